@@ -1,0 +1,134 @@
+* Wenlo error amplifier bench
+
+* VCTRL level by supply: 0.45 V at slow, 0.55 V at typ, 0.65 V at fast
+.param vctrl = {0.55 + (vdd - 1.2)*0.1/0.12}
+
+* supply with a 10 us ramp
+VSUP sup 0 dc {vdd} pwl(0 0 10u {vdd})
+RSUP sup vin 1
+
+* reference through its series resistor
+VREF ref 0 0.6
+RREF ref inp 10k
+
+* bias block, second output into a diode like the core's
+XBIAS vin 0 ib ibcore wenlo_bias
+XCOREDIODE ibcore ibcore 0 0 sg13_lv_nmos w=3u l=8u
+
+XEA vin 0 inp inn out ib wenlo_ea
+
+* gate of MC
+XCL out 0 cap_cmim w=8.2u l=8.2u
+
+* output servo
+* The servo holds OUT at VLEVEL through a 1e9 s RC, so the AC run sees the open loop.
+* Its tanh keeps INN inside the rails, because an unbounded servo finds a false operating
+* point where gate leakage of XM2 holds OUT at ground.
+BSERVO servo 0 V = v(mode)*(0.6 + 0.6*tanh(200*(v(out) - v(level)))) + (1 - v(mode))*v(innset)
+RSERVO servo filt 1meg
+CSERVO filt 0 1k
+VAC inn filt dc 0 ac 1
+VMODE mode 0 1
+VLEVEL level 0 {vctrl}
+VINNSET innset 0 0
+
+* output hold, closed only for the start-up sweep
+RHOLD out hold 1e15
+VHOLD hold 0 {vctrl}
+
+.control
+save all @n.xea.xmb.nsg13_lv_nmos[ids] @n.xea.xmts.nsg13_lv_nmos[ids] @n.xea.xm1.nsg13_lv_nmos[ids]
++ @n.xea.xm2.nsg13_lv_nmos[ids] @n.xea.xm2.nsg13_lv_nmos[gm] @n.xea.xpo.nsg13_lv_pmos[ids]
+
+* Read the operating point at the VCTRL level
+op
+let vctrl_v = v(level)
+let ib_ua = @n.xea.xmb.nsg13_lv_nmos[ids]*1e6
+let tail_ua = (@n.xea.xm1.nsg13_lv_nmos[ids] + @n.xea.xm2.nsg13_lv_nmos[ids])*1e6
+let startup_tail_ua = @n.xea.xmts.nsg13_lv_nmos[ids]*1e6
+let pair_gm_us = @n.xea.xm2.nsg13_lv_nmos[gm]*1e6
+let mirror_v = v(xea.mirror)
+let tail_v = v(xea.tail)
+let sys_offset_mv = (v(inp) - v(inn))*1e3
+print vctrl_v ib_ua tail_ua startup_tail_ua pair_gm_us mirror_v tail_v sys_offset_mv
+set vctrl_text = "$&vctrl_v"
+destroy
+
+* Measure gain and unity-gain frequency
+echo "ea: AC with OUT at $vctrl_text V"
+ac dec 20 1 10meg
+let outer = mag(v(out)/(v(inn) - v(inp)))*2/3
+let outer_gain_db = db(outer[0])
+meas ac ugf_hz when outer=1 fall=1
+let ugf_khz = ugf_hz/1e3
+print outer_gain_db ugf_khz
+destroy
+
+* Sweep the OUT level
+* Tight tolerances here, because the gain is the slope of INN against OUT.
+echo "ea: gain against OUT level"
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+dc vlevel 0.25 0.85 0.01
+option reltol=1e-4 vntol=1e-6 abstol=1e-12
+let levels = v(out)
+let gains = db(abs(deriv(v(out))/deriv(v(inn)))*2/3)
+let points = length(levels)
+print levels gains
+
+* Find the peak
+let peak_index = 0
+let index = 0
+repeat $&points
+  if gains[index] > gains[peak_index]
+    let peak_index = index
+  end
+  let index = index + 1
+end
+let limit = gains[peak_index] - 6
+
+* Walk down to the 6 dB point
+let index = peak_index
+let floor_v = levels[0]
+let searching = 1
+repeat $&points
+  if searching > 0
+    if index > 0
+      let below = index - 1
+      if gains[below] < limit
+        let floor_v = levels[below] + (levels[index] - levels[below])*(limit - gains[below])/(gains[index] - gains[below])
+        let searching = 0
+      else
+        let index = below
+      end
+    else
+      let searching = 0
+    end
+  end
+end
+let peak_gain_db = gains[peak_index]
+let peak_level_v = levels[peak_index]
+print peak_gain_db peak_level_v floor_v
+
+* Sweep INN with OUT held
+echo "ea: start-up current against INN"
+alter vmode dc = 0
+alter rhold = 1
+dc vinnset 0 0.6 0.005
+let start_na = @n.xea.xpo.nsg13_lv_pmos[ids]*1e9
+let startup_full_na = start_na[0]
+meas dc inn_release_v find v(inn) when start_na=20 fall=last
+let release_ratio = inn_release_v/v(inp)[0]
+let startup_off_na = abs(start_na[length(start_na) - 1])
+print startup_full_na release_ratio startup_off_na
+destroy
+
+* Start from 0 V with INN low
+echo "ea: start-up transient"
+alter rhold = 1e15
+tran 50n 40u uic
+meas tran out_100mv_s when v(out)=0.1 rise=1
+meas tran out_400mv_s when v(out)=0.4 rise=1
+let startup_slew_vus = 0.3/(out_400mv_s - out_100mv_s)/1e6
+print startup_slew_vus
+.endc
+.end

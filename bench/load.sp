@@ -1,0 +1,37 @@
+* Wenlo DC load regulation
+
+.include ip/wenlo.spice
+
+* supply, reference and load
+VSUP vsup 0 {vdd}
+RSUP vsup vin 1
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+ILOAD vout 0 0
+CLOAD vout 0 100p
+XDUT vin vout vref 0 wenlo
+
+.control
+save v(vout) v(xdut.vctrl) v(xdut.xcore.vg) v(xdut.xcore.nc) v(xdut.fb) i(VSUP)
+save @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
+
+* sweep the load
+dc ILOAD 0 1m 10u
+let err = abs(v(vout) - 0.9)
+let vout_error_mv = 1000*vecmax(err)
+let last = length(v(vout)) - 1
+let vout_0_v = v(vout)[0]
+let vout_1m_v = v(vout)[last]
+let vctrl_0_v = v(xdut.vctrl)[0]
+let vctrl_1m_v = v(xdut.vctrl)[last]
+let vg_0_v = v(xdut.xcore.vg)[0]
+let vg_1m_v = v(xdut.xcore.vg)[last]
+let nc_0_v = v(xdut.xcore.nc)[0]
+let nc_1m_v = v(xdut.xcore.nc)[last]
+let mc = @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
+let ic_0_ua = 1e6*mc[0]
+let ic_1m_ua = 1e6*mc[last]
+let iq_dc_ua = -1e6*i(VSUP)[0]
+print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v ic_0_ua ic_1m_ua iq_dc_ua
+.endc
+.end

@@ -1,0 +1,79 @@
+"""Netlist edits and readings for the Tian loop probes."""
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _subckt(text, name):
+    pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", re.I | re.M | re.S)
+    found = pattern.search(text)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return found.group(0)
+
+
+def split_gate(text, cell, new_name, devices, net):
+    """Copy a cell with the gates of the named devices moved from net to netP.
+
+    Both nets become extra ports, so a probe can sit between them.
+    """
+    body = _subckt(text, cell)
+    lines = body.splitlines()
+    header = lines[0].split()
+    lines[0] = " ".join([header[0], new_name] + header[2:] + [net, net + "P"])
+    wanted = {name.upper() for name in devices}
+    moved = set()
+    for index, line in enumerate(lines[1:], start=1):
+        tokens = line.split()
+        if tokens and tokens[0].upper() in wanted:
+            if len(tokens) < 6 or tokens[2].upper() != net.upper():
+                raise ValueError(f"{tokens[0]} does not have its gate on {net}")
+            tokens[2] = net + "P"
+            lines[index] = " ".join(tokens)
+            moved.add(tokens[0].upper())
+    if moved != wanted:
+        raise ValueError(f"devices not found in {cell}: {sorted(wanted - moved)}")
+    lines[-1] = ".ends " + new_name
+    return "\n".join(lines)
+
+
+def split_top(text):
+    """Copy the top cell with the VG and VCTRL probe points brought out."""
+    body = _subckt(text, "wenlo")
+    lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    header = lines[0].split()
+    lines[0] = " ".join([header[0], "wenlo_probe"] + header[2:] + ["VG", "VGP", "VCTRL", "VCTRLP"])
+    found = False
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[-1].lower() == "wenlo_core":
+            ports = tokens[1:-1]
+            if len(ports) != 5 or ports[3].upper() != "VCTRL":
+                raise ValueError("the core instance does not have VCTRL as its fourth port")
+            ports[3] = "VCTRLP"
+            lines[index] = " ".join([tokens[0]] + ports + ["VG", "VGP", "wenlo_core_probe"])
+            found = True
+    if not found:
+        raise ValueError("no wenlo_core instance in the top cell")
+    lines[-1] = ".ends wenlo_probe"
+    return "\n".join(lines)
+
+
+def read_values(output):
+    """Every 'name = number' line of an ngspice run, as floats."""
+    values = {}
+    for line in output.splitlines():
+        match = re.match(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def phase_margin(phase_dc, phase_at_crossing):
+    """Phase margin in degrees from the loop gain's phase at DC and at unity gain.
+
+    The phase is continuous from DC, so a negative loop starts near 0 degrees.
+    """
+    if abs(phase_dc) > 45:
+        raise ValueError(f"loop gain phase at DC is {phase_dc:.1f} deg, so the loop is not negative")
+    return 180.0 + phase_at_crossing - phase_dc

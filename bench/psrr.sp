@@ -1,0 +1,21 @@
+* Wenlo supply rejection
+
+.include ip/wenlo.spice
+
+* supply with an AC ripple, reference, 1 mA load
+VSUP vsup 0 dc {vdd} ac 1
+RSUP vsup vin 1
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+ILOAD vout 0 1m
+CLOAD vout 0 100p
+XDUT vin vout vref 0 wenlo
+
+.control
+ac dec 20 10 10meg
+let rejection = -db(v(vout)/v(vin))
+meas ac psrr_100k_db find rejection at=100k
+meas ac psrr_1k_db find rejection at=1k
+print psrr_100k_db psrr_1k_db
+.endc
+.end

@@ -1,0 +1,19 @@
+* Wenlo feedback divider
+
+.subckt wenlo_div VOUT FB VSS
+
+* three equal units, 600 kohm and 405 um2 each
+* separate instances, so each unit draws its own mismatch
+XRTOP VOUT FB VSS rhigh w=1u l=405u b=0
+XRMID FB MID VSS rhigh w=1u l=405u b=0
+XRBOT MID VSS VSS rhigh w=1u l=405u b=0
+
+* end dummies
+XRDA VSS VSS VSS rhigh w=1u l=405u b=0
+XRDB VSS VSS VSS rhigh w=1u l=405u b=0
+
+* wire load estimates
+CWFB FB VSS 5f
+CWMID MID VSS 5f
+
+.ends wenlo_div

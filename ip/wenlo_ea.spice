@@ -1,0 +1,42 @@
+* Wenlo error amplifier
+
+.subckt wenlo_ea VIN VSS INP INN OUT IB
+
+* bias diode and tails
+XMB IB IB VSS VSS sg13_lv_nmos w=1u l=8u $ weak inversion at every corner, saturated above 0.1 V
+XMT1 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
+XMT2 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
+XMT3 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
+XMTS stail IB VSS VSS sg13_lv_nmos w=1u l=8u
+
+* input pair
+XM1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=30u $ gm/ID 12 at slow lowers the tail node for the floor, long L for gain
+XM2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=30u
+
+* load mirror
+XM3 mirror mirror VIN VIN sg13_lv_pmos w=0.9u l=24u $ strong inversion, diode level near VCTRL at every corner
+XM4 OUT mirror VIN VIN sg13_lv_pmos w=0.9u l=24u
+
+* compensation
+XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow
+
+* start-up pair
+* XPB returns twice the XMS2 current to sdiode, so XPD carries only the excess of XMS1
+* and turns fully off once INN rises past about 3/4 of INP.
+XMS1 sdiode INP stail VSS sg13_lv_nmos w=0.5u l=2u $ narrow side of the start-up pair
+XMS2 sreturn INN stail VSS sg13_lv_nmos w=8u l=2u $ 16x XMS1, moves the crossover below INP
+
+* start-up mirrors
+XPR sreturn sreturn VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
+XPB sdiode sreturn VIN VIN sg13_lv_pmos w=2u l=2u $ 2x XPR, holds XPD off above the crossover
+XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
+XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
+
+* wire load estimates
+CW1 mirror VSS 2f
+CW2 tail VSS 2f
+CW3 sdiode VSS 1f
+CW4 sreturn VSS 1f
+CW5 stail VSS 1f
+
+.ends wenlo_ea
