@@ -12,7 +12,7 @@ CLOAD vout 0 100p
 XDUT vin vout vref 0 wenlo
 
 .control
-save v(vout) v(xdut.vctrl) v(xdut.xcore.vg) v(xdut.xcore.nc) v(xdut.fb) i(VSUP)
+save v(vout) v(xdut.vctrl) v(xdut.xcore.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP)
 save @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
 
 * sweep the load
@@ -28,10 +28,12 @@ let vg_0_v = v(xdut.xcore.vg)[0]
 let vg_1m_v = v(xdut.xcore.vg)[last]
 let nc_0_v = v(xdut.xcore.nc)[0]
 let nc_1m_v = v(xdut.xcore.nc)[last]
+let vrep_0_v = v(xdut.xcore.vrep)[0]
+let vrep_1m_v = v(xdut.xcore.vrep)[last]
 let mc = @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
 let ic_0_ua = 1e6*mc[0]
 let ic_1m_ua = 1e6*mc[last]
 let iq_dc_ua = -1e6*i(VSUP)[0]
-print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v ic_0_ua ic_1m_ua iq_dc_ua
+print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v vrep_0_v vrep_1m_v ic_0_ua ic_1m_ua iq_dc_ua
 .endc
 .end

@@ -71,7 +71,7 @@ def main():
 
     # build the probed copies of the core and the top
     core = probe.split_gate(Path(cells).read_text(), "wenlo_core", "wenlo_core_probe",
-                            ("XMP", "XMS"), "VG")
+                            ("XMP", "XMS", "XCM", "XCZ"), "VG")
     top = probe.split_top((ROOT / "ip" / "wenlo.spice").read_text())
     runs = RUN.format(name="inner", upper="INNER", node="vgp") + "\n" + \
         RUN.format(name="outer", upper="OUTER", node="vctrlp")

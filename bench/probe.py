@@ -13,7 +13,7 @@ def _subckt(text, name):
 
 
 def split_gate(text, cell, new_name, devices, net):
-    """Copy a cell with the gates of the named devices moved from net to netP.
+    """Copy a cell with the named devices' terminals moved from net to netP.
 
     Both nets become extra ports, so a probe can sit between them.
     """
@@ -25,12 +25,16 @@ def split_gate(text, cell, new_name, devices, net):
     moved = set()
     for index, line in enumerate(lines[1:], start=1):
         tokens = line.split()
-        if tokens and tokens[0].upper() in wanted:
-            if len(tokens) < 6 or tokens[2].upper() != net.upper():
-                raise ValueError(f"{tokens[0]} does not have its gate on {net}")
-            tokens[2] = net + "P"
-            lines[index] = " ".join(tokens)
-            moved.add(tokens[0].upper())
+        if not tokens or tokens[0].upper() not in wanted:
+            continue
+        nodes = [position for position, token in enumerate(tokens[1:], start=1)
+                 if "=" not in token and token.upper() == net.upper()]
+        if not nodes:
+            raise ValueError(f"{tokens[0]} has no terminal on {net}")
+        for position in nodes:
+            tokens[position] = net + "P"
+        lines[index] = " ".join(tokens)
+        moved.add(tokens[0].upper())
     if moved != wanted:
         raise ValueError(f"devices not found in {cell}: {sorted(wanted - moved)}")
     lines[-1] = ".ends " + new_name
