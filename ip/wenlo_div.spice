@@ -8,6 +8,10 @@ XRTOP VOUT FB VSS rhigh w=1u l=405u b=0
 XRMID FB MID VSS rhigh w=1u l=405u b=0
 XRBOT MID VSS VSS rhigh w=1u l=405u b=0
 
+* feedback filter
+* 5 pF on FB puts a pole near 80 kHz, so the amplifier sees less of a fast load dip and of the inner loop
+XCF FB VSS cap_cmim w=37u l=37u
+
 * end dummies
 XRDA VSS VSS VSS rhigh w=1u l=405u b=0
 XRDB VSS VSS VSS rhigh w=1u l=405u b=0

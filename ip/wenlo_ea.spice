@@ -18,7 +18,7 @@ XM3 mirror mirror VIN VIN sg13_lv_pmos w=0.9u l=24u $ strong inversion, diode le
 XM4 OUT mirror VIN VIN sg13_lv_pmos w=0.9u l=24u
 
 * compensation
-XCC OUT VSS cap_cmim w=72u l=72u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow
+XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow
 
 * start-up pair
 * XPB returns twice the XMS2 current to sdiode, so XPD carries only the excess of XMS1
