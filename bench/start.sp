@@ -22,6 +22,14 @@ let error = abs(v(vout) - 0.9)
 meas tran settle_at when error=0.027 cross=last
 meas tran vout_end_v avg v(vout) from=140u to=150u
 let settle_us = 1e6*(settle_at - 10u)
+
+* count an early settle as zero and an unsettled end as the whole run
+if settle_us < 0
+  let settle_us = 0
+end
+if abs(vout_end_v - 0.9) > 0.027
+  let settle_us = 1e6*(150u - 10u)
+end
 print settle_us vout_end_v
 .endc
 .end

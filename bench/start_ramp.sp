@@ -1,0 +1,34 @@
+* Wenlo start-up after a 10 ms supply ramp
+
+.include ip/wenlo.spice
+
+* slow supply ramp, reference, no load
+VSUP vsup 0 pwl(0 0 10m {vdd})
+RSUP vsup vin 1
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+CLOAD vout 0 100p
+XDUT vin vout vref 0 wenlo
+
+.control
+save v(vout)
+
+* every node starts at 0 V
+tran 1u 10.1m 0 1u uic
+
+* settle time from the ramp's end, last exit from a 3% band
+let error = abs(v(vout) - 0.9)
+meas tran settle_at when error=0.027 cross=last
+meas tran vout_end_v avg v(vout) from=10.05m to=10.1m
+let settle_us = 1e6*(settle_at - 10m)
+
+* count an early settle as zero and an unsettled end as the whole run
+if settle_us < 0
+  let settle_us = 0
+end
+if abs(vout_end_v - 0.9) > 0.027
+  let settle_us = 1e6*(10.1m - 10m)
+end
+print settle_us vout_end_v
+.endc
+.end
