@@ -39,13 +39,13 @@ print v(vout) v(vg) v(vctrl)
 
 RUN = """* {name} loop
 alter V{upper} acmag=1
-ac dec 40 10 1g
+ac dec 100 10 1g
 set first = $curplot
 let vx = v({node})
 let ix = i(V{upper})
 alter V{upper} acmag=0
 alter I{upper} acmag=1
-ac dec 40 10 1g
+ac dec 100 10 1g
 alter I{upper} acmag=0
 let vy = v({node})
 let iy = i(V{upper})

@@ -73,11 +73,14 @@ def read_values(output):
     return values
 
 
-def phase_margin(phase_dc, phase_at_crossing):
-    """Phase margin in degrees from the loop gain's phase at DC and at unity gain.
+def phase_margin(phase_start, phase_at_crossing):
+    """Phase margin in degrees from the loop gain's phase at the sweep's start and at unity gain.
 
-    The phase is continuous from DC, so a negative loop starts near 0 degrees.
+    The phase is continuous from the start, so a negative loop starts within 90 degrees of zero.
     """
-    if abs(phase_dc) > 45:
-        raise ValueError(f"loop gain phase at DC is {phase_dc:.1f} deg, so the loop is not negative")
-    return 180.0 + phase_at_crossing - phase_dc
+    if abs(phase_start) >= 90:
+        raise ValueError(f"loop gain phase at the start is {phase_start:.1f} deg, so the loop is not negative")
+    margin = 180.0 + phase_at_crossing
+    if not -180.0 < margin <= 180.0:
+        raise ValueError(f"phase margin of {margin:.1f} deg is outside one turn")
+    return margin

@@ -1,0 +1,43 @@
+# Wenlo build, characterisation and tests
+
+PYTHON ?= python3
+CONFIG := signoff/wenlo.toml
+BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp
+TABLES := build/gmid/typ/nmos.npz
+
+.PHONY: all tables sizing typ test signoff clean
+
+all: sizing
+
+$(TABLES): sizing/gmid.py sizing/gmid_sweep.sp
+	$(PYTHON) sizing/gmid.py
+
+tables: $(TABLES)
+
+sizing: $(TABLES)
+	$(PYTHON) sizing/bias.py
+	$(PYTHON) sizing/ea.py
+	$(PYTHON) sizing/core.py
+	$(PYTHON) sizing/div.py
+
+# run every bench at the typical corner and print one table; a missed row still prints
+typ: $(TABLES)
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+		echo "running $$bench at typ"; \
+		rm -f build/signoff/wenlo.sim.$$bench/spec/table.md; \
+		signoff sim $(CONFIG) $$bench --corner typ > build/typ_$$bench.log 2>&1; \
+		test -s build/signoff/wenlo.sim.$$bench/spec/table.md || { cat build/typ_$$bench.log; exit 1; }; \
+	done
+	@echo
+	@head -n 2 build/signoff/wenlo.sim.load/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/wenlo.sim.$$bench/spec/table.md; done
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: sizing
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
