@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each note below is a failure met while building the first cut, with its cause and fix. Figures come from the schematic, on the bench and corner named.
+
+Core
+----
+
+Core bias port left open
+   The summing diode sat on an internal net, so the core's IB port drove nothing and the sink ran only on the sense current. The load bench found a DC point with VOUT at 0.09 V. The diode now sits on IB itself.
+
+Sense path latch
+   With a short sense device and a sink of three times the summing diode, a second DC point existed with VG near 0.13 V and VOUT at VIN (load bench, typical). There the sense device's current, times the sink ratio, beat the largest pull-up that the level shift could give. The pull-up was widened (XMP2 8/2 um), and the sense device was made long (0.15/8 um) with its drain held near VOUT.
+
+VG conductance to VOUT
+   A 150 kohm resistor from VG to VOUT cut MC off at slow, because VG sits about 0.2 V below VOUT there at zero load (VOUT 0.74 V with VCTRL at its limit). The conductance now ends on VREP, a replica of MP's zero-load gate.
+
+VG conductance current at load
+   Even on VREP, the resistor carried 2.5 uA to 2.8 uA at 1 mA, and the sense path had to cover it. The balance differed by corner, so MC's current rose 6x at slow, the inner loop shifted VOUT by 52 mV, and settling took 23 us at slow (step bench). XMG replaced the resistor. Its current saturates near 0.1 uA, and the inner shift is now 8.9 mV at slow (shift bench).
+
+Sense ratio over corners
+   The sense device's drain sat at the summing diode (0.3 V) while MP's sat at VOUT, so at slow, with MP near triode, the sense share was several times larger than at fast. XMSC, gated by VCTRL like MC, now holds the sense drain near VOUT.
+
+Dynamic sink biased from VREP
+   Biasing the dynamic sink's gate from VREP closed a positive loop through the VG conductance, and the loop gain at VG came out negative at DC (loop bench, typical). The dynamic sink has its own bias line, NDB.
+
+Dynamic sink at minimum length
+   At L = 0.13 um, drain-induced barrier lowering doubled XMD's current against its diode, to 0.43 uA at fast, which raised the fast quiescent current. Both devices now have L = 0.5 um.
+
+Loop probe split
+   With only MP's and MS's gates moved to the probe's far side, Cm still coupled VG to VOUT inside the broken loop. That local loop had right-half-plane poles, and the loop bench read 395 degrees at slow. Cm and the 8 pF branch now move with MP's gate, since they belong to the pass device's gate load.
+
+Inner and outer loops too close
+   At zero load the outer loop ran at a third of the inner loop, and the inner phase margin was 27 deg to 38 deg (loop bench). A faster inner loop (a stronger sink and a 1:4 level shift) and a 2 pF filter on FB raised it to 49.2 deg worst.
+
+Quiescent current over the limit
+   With a 1:1 level shift and a sink of three times the summing diode, the typical quiescent current was 6.04 uA (iq bench). The middle branch of the level shift now runs at a quarter of MC's current, and the sink ratio is 2.5, giving 5.04 uA.
+
+Error amplifier
+---------------
+
+Pair in weak inversion
+   The first pair (2.5/8 um) left the tail node at 0.30 V to 0.37 V, so the output floor was 0.41 V at slow and 0.52 V at fast. A long pair in moderate inversion (0.8/30 um) lowered the slow floor to 0.389 V and raised the gain by 4.6 dB.
+
+Floor at fast
+   The floor follows INP less the pair's threshold, which is low at ff and 70 C. Pair sizes from 2.5/8 um to 0.5/40 um all gave 0.48 V to 0.52 V at fast. The floor row is judged at slow, where VCTRL is lowest, and VCTRL sits 115 mV above the floor at fast.
+
+Start-up leak when settled
+   A plain 16:1 start-up pair left 1/17 of its tail flowing at INN = INP, 35 nA to 60 nA into OUT. A return current of twice the narrow side brought it to 0.13 nA at fast.
+
+Amplifier bench, gate leakage and false points
+   Holding INN through 1 Gohm dropped it by up to 60 mV at fast through gate leakage. A 1 Mohm hold, a tanh limit on the servo and a continuous DC sweep for the floor replaced it.
+
+Outer gain
+   A five-transistor amplifier's gain is bounded by the NMOS gm/gds, about 55 at L = 30 um and VDS 0.2 V, so the outer gain is 31.5 dB to 32.9 dB against the 42 dB row. A cascode would break the floor. The systematic error that the row guards is held instead by placing the load diode at the control-gate level, so the systematic input offset is at most 0.32 mV.
+
+Bias
+----
+
+Start-up node lifted by a supply edge
+   A fast supply edge lifted the start-up node through the injector's gate, and the 10 us ramp took 54 us to start at slow. A 54 fF capacitor on that node holds it low.
+
+Held-state bench with ``uic``
+   With ``uic``, the kit's transistor models start with their charges at zero, and the PMOS gate line collapsed from VIN within 0.1 ns, so the bench passed with the start-up branch removed. The bench now sets the held state with ``.ic`` through the initial operating point.
+
+Settling at slow
+----------------
+
+The settling row is still missed at slow, where it reads 12.4 us against 10 us (step bench). The output dips for about 3 us, the amplifier integrates the dip and lifts VCTRL by about 20 mV, and the 26 kHz outer loop takes about 8 us to bring that back under 10 mV. These attempts were made, each on the step and loop benches at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settling, slow
+     - Cost
+   * - Cc doubled to 7.8 pF, for a slower outer loop and a smaller bump
+     - 16.5 us at typical, worse
+     - none
+   * - 5 pF filter on FB
+     - 14.0 us
+     - outer phase margin 57 deg
+   * - Dynamic sink at four times its diode, 2 pF coupling, 4.4 Mohm
+     - 11.9 us
+     - inner phase margin 41.5 deg at fast and 100 uA, 5.8 uA quiescent at typical
+   * - Present design, 2 pF filter, dynamic sink at twice its diode
+     - 12.4 us
+     - none
