@@ -1,5 +1,4 @@
 * Bias block start-up after a 10 us supply ramp
-.param vdd=1.2
 
 * supply ramp through 1 ohm
 VSUPPLY supply 0 PWL(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 * Bias block release from its zero-current state at full supply
-.param vdd=1.2
 
 * supply through 1 ohm, already up
 VSUPPLY supply 0 {vdd}

@@ -1,5 +1,4 @@
 * Bias block start-up after a 10 ms supply ramp
-.param vdd=1.2
 
 * slow supply ramp through 1 ohm
 VSUPPLY supply 0 PWL(0 0 10m {vdd})

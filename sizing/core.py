@@ -103,12 +103,12 @@ def main():
     report("XMP1", 2.0, 2.0, "diode of the PMOS mirror")
     report("XMP2", 2.0 * MIRROR_RATIO, 2.0, f"{MIRROR_RATIO}:1, pull-up at VG")
 
-    # Check the VG sink ratio
-    print("VG sink", flush=True)
+    # Check the VG sink ratio, with IB from the bias bench
+    print("VG sink, IB from the bias bench (schematic)", flush=True)
     for corner, ib in (("slow", 0.196e-6), ("typ", 0.302e-6), ("fast", 0.532e-6)):
         sink = gmid.table("nmos", corner, "4u").at_density(ib / 2.0)
         print(f"  {corner:4} IB {ib * 1e9:4.0f} nA  diode VGS {sink['vgs']:.3f} V  "
-              f"sink {SINK_RATIO * ib * 1e6:.2f} uA", flush=True)
+              f"sink from IB alone {SINK_RATIO * ib * 1e6:.2f} uA", flush=True)
     report("XMNS", 2.0, 4.0, "summing diode")
     report("XMSK", 2.0 * SINK_RATIO, 4.0, f"{SINK_RATIO} times the summing diode")
 
