@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Wenlo loop stability, Tian probes at VG and VCTRL."""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,13 +12,8 @@ DECK = """* Wenlo loop gains
 .include {header}
 .include {cells}
 {probed}
-VSUP vsup 0 {{vdd}}
-RSUP vsup vin 1
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
+{sources}
 ILOAD vout 0 {{iload}}
-CLOAD vout 0 100p
-XDUT vin vout vref 0 vg vgp vctrl vctrlp wenlo_probe
 
 * probes, shorts at DC
 VINNER vgp vg dc 0 ac 0
@@ -75,16 +68,9 @@ def main():
     top = probe.split_top((ROOT / "ip" / "wenlo.spice").read_text())
     runs = RUN.format(name="inner", upper="INNER", node="vgp") + "\n" + \
         RUN.format(name="outer", upper="OUTER", node="vctrlp")
-    deck = DECK.format(header=header, cells=cells, probed=core + "\n" + top, runs=runs)
-    (work / "loop.sp").write_text(deck)
-
-    # run ngspice
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
-    (work / "loop.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        sys.exit("ngspice failed on the loop deck; see loop.log")
-
-    values = probe.read_values(result.stdout)
+    deck = DECK.format(header=header, cells=cells, probed=core + "\n" + top,
+                       sources=probe.SOURCES, runs=runs)
+    values = probe.run_deck(work, "loop", deck)
     for name in ("inner", "outer"):
         margin = probe.phase_margin(values[f"phase0_{name}"], values[f"phase_{name}"])
         print(f"pm_{name}_deg = {margin:.3f}")

@@ -1,7 +1,17 @@
-"""Netlist edits and readings for the Tian loop probes."""
+"""Netlist edits, runs and readings for the loop probes."""
 import re
+import subprocess
+import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# supply, reference and load around the probed top
+SOURCES = """VSUP vsup 0 {vdd}
+RSUP vsup vin 1
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+CLOAD vout 0 100p
+XDUT vin vout vref 0 vg vgp vctrl vctrlp wenlo_probe"""
 
 
 def _subckt(text, name):
@@ -84,3 +94,13 @@ def phase_margin(phase_start, phase_at_crossing):
     if not -180.0 < margin <= 180.0:
         raise ValueError(f"phase margin of {margin:.1f} deg is outside one turn")
     return margin
+
+
+def run_deck(work, name, deck):
+    """Run one deck in ngspice and return its printed values, or stop on any error."""
+    (work / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+        sys.exit(f"ngspice failed on {name}.sp; see {name}.log")
+    return read_values(result.stdout)

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Wenlo inner-loop output shift with the control gate held."""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,13 +12,8 @@ DECK = """* Wenlo inner-loop shift
 .include {header}
 .include {cells}
 {probed}
-VSUP vsup 0 {{vdd}}
-RSUP vsup vin 1
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
+{sources}
 ILOAD vout 0 0
-CLOAD vout 0 100p
-XDUT vin vout vref 0 vg vgp vctrl vctrlp wenlo_probe
 VINNER vgp vg 0
 {hold}
 
@@ -40,15 +33,6 @@ print inner_shift_mv
 """
 
 
-def run(work, name, deck):
-    (work / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        sys.exit(f"ngspice failed on {name}.sp; see {name}.log")
-    return probe.read_values(result.stdout)
-
-
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
@@ -58,17 +42,17 @@ def main():
     core = probe.split_gate(Path(cells).read_text(), "wenlo_core", "wenlo_core_probe",
                             ("XMP", "XMS", "XCM", "XCZ"), "VG")
     top = probe.split_top((ROOT / "ip" / "wenlo.spice").read_text())
-    fields = {"header": header, "cells": cells, "probed": core + "\n" + top}
+    fields = {"header": header, "cells": cells, "probed": core + "\n" + top, "sources": probe.SOURCES}
 
     # find the closed-loop control gate at zero load
-    closed = run(work, "closed", DECK.format(hold="VOUTER vctrlp vctrl 0", sweep="", **fields))
+    closed = probe.run_deck(work, "closed", DECK.format(hold="VOUTER vctrlp vctrl 0", sweep="", **fields))
     if "vctrl_level" not in closed:
         sys.exit("no control-gate level in closed.log")
     level = closed["vctrl_level"]
     print(f"vctrl_0_v = {level:.6f}")
 
     # hold it there, with the amplifier's output left on its own, and sweep the load
-    held = run(work, "held", DECK.format(hold=f"VHOLD vctrlp 0 {level:.9f}", sweep=SWEEP, **fields))
+    held = probe.run_deck(work, "held", DECK.format(hold=f"VHOLD vctrlp 0 {level:.9f}", sweep=SWEEP, **fields))
     print(f"inner_shift_mv = {held['inner_shift_mv']:.4f}")
 
 

@@ -126,3 +126,15 @@ def test_tian_probe_on_a_known_loop(tmp_path, gain, pole1, pole2):
     assert values["ugf_inner"] == pytest.approx(crossing, rel=0.01)
     measured = probe.phase_margin(values["phase0_inner"], values["phase_inner"])
     assert measured == pytest.approx(margin, abs=0.5)
+
+
+def test_run_deck_stops_on_an_ngspice_error(tmp_path):
+    deck = "* broken deck\nV1 a 0 1\nXR1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        probe.run_deck(tmp_path, "broken", deck)
+    assert (tmp_path / "broken.log").exists()
+
+
+def test_run_deck_reads_a_good_deck(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 3k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert probe.run_deck(tmp_path, "good", deck)["half"] == pytest.approx(0.25)
