@@ -56,7 +56,7 @@ The plan was reviewed before design work by readers who worked concrete cases th
      - Starting every node at 0 V with a rising supply starts a beta multiplier by itself, so a dead start-up branch passes. On a supply that rises in 10 ms, leakage holds the PMOS gate line at VIN and the bias stays off.
      - Serious
      - Two benches cover it. One releases the bias at full VIN from its zero-current state, and one ramps the supply over 10 ms, for the bias alone and for the whole regulator.
-     - ``bias_held``: 3.76 us worst (slow), and the planted fault ``dead_startup`` (start-up injector removed) makes it fail. ``bias_ramp`` and ``start_ramp``: settled before the ramp ends at every corner.
+     - ``bias_held``: 3.76 us worst (slow), and the planted fault ``dead_startup`` (start-up injector removed) makes it fail. In a scratch run with the injector removed, the 10 us ramp bench still started at typical (2.1 us) and fast, so the case held. ``bias_ramp`` and ``start_ramp``: settled before the ramp ends at every corner.
 
 Changes since the reviewed plan
 -------------------------------
