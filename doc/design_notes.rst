@@ -75,14 +75,17 @@ The settling row is still missed at slow, where it reads 12.4 us against 10 us (
      - Settling, slow
      - Cost
    * - Cc doubled to 7.8 pF, for a slower outer loop and a smaller bump
-     - 16.5 us at typical, worse
-     - none
+     - 15.4 us (2.0 us at typical)
+     - outer unity gain 13 kHz at slow, under the 25 kHz that the plan sets
    * - 5 pF filter on FB
      - 14.0 us
      - outer phase margin 57 deg
    * - Dynamic sink at four times its diode, 2 pF coupling, 4.4 Mohm
      - 11.9 us
      - inner phase margin 41.5 deg at fast and 100 uA, 5.8 uA quiescent at typical
+   * - Sense device at L = 16 um, for a smaller inner shift (1.7 mV at slow)
+     - 12.7 us
+     - none
    * - Present design, 2 pF filter, dynamic sink at twice its diode
      - 12.4 us
      - none
