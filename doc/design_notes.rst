@@ -36,6 +36,18 @@ Inner and outer loops too close
 Quiescent current over the limit
    With a 1:1 level shift and a sink of three times the summing diode, the typical quiescent current was 6.04 uA (iq bench). The middle branch of the level shift now runs at a quarter of MC's current, and the sink ratio is 2.5, giving 5.04 uA.
 
+Measurement
+-----------
+
+Phase margin offset by the start phase
+   The loop bench first took the margin as 180 deg plus the crossing phase less the phase at 10 Hz. Where a pole sits near 10 Hz that start phase is not zero, and the known-answer test read 71.3 deg against an exact 65.6 deg. The margin is now 180 deg plus the crossing phase, and the start phase only tells a negative loop from a positive one.
+
+Unit check on a small error
+   signoff took function_typ's 0.47 mV for a figure printed without its unit prefix and failed the row. The load bench now lists the figure under ``as_printed``.
+
+Supply set inside the bias decks
+   The bias decks set ``.param vdd=1.2`` themselves. The value that signoff appends later overrode it, so no result changed, but the lines were removed so that the corner's supply is the only one.
+
 Error amplifier
 ---------------
 
