@@ -15,7 +15,8 @@ RREF ref inp 10k
 XBIAS vin 0 ib ibcore wenlo_bias
 XCOREDIODE ibcore ibcore 0 0 sg13_lv_nmos w=3u l=8u
 
-XEA vin 0 inp inn out ib wenlo_ea
+VOUTS vout 0 0.9
+XEA vin 0 vout inp inn out ib wenlo_ea
 
 * gate of MC
 XCL out 0 cap_cmim w=8.2u l=8.2u

@@ -12,7 +12,7 @@ CLOAD vout 0 100p
 XDUT vin vout vref 0 wenlo
 
 .control
-save v(vout) v(xdut.vctrl) v(xdut.xcore.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP)
+save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP)
 save @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
 
 * sweep the load
@@ -24,8 +24,8 @@ let vout_0_v = v(vout)[0]
 let vout_1m_v = v(vout)[last]
 let vctrl_0_v = v(xdut.vctrl)[0]
 let vctrl_1m_v = v(xdut.vctrl)[last]
-let vg_0_v = v(xdut.xcore.vg)[0]
-let vg_1m_v = v(xdut.xcore.vg)[last]
+let vg_0_v = v(xdut.vg)[0]
+let vg_1m_v = v(xdut.vg)[last]
 let nc_0_v = v(xdut.xcore.nc)[0]
 let nc_1m_v = v(xdut.xcore.nc)[last]
 let vrep_0_v = v(xdut.xcore.vrep)[0]

@@ -63,12 +63,10 @@ def main():
           flush=True)
 
     # build the probed copies of the core and the top
-    core = probe.split_gate(Path(cells).read_text(), "wenlo_core", "wenlo_core_probe",
-                            ("XMP", "XMS", "XCM", "XCZ"), "VG")
     top = probe.split_top((ROOT / "ip" / "wenlo.spice").read_text())
     runs = RUN.format(name="inner", upper="INNER", node="vgp") + "\n" + \
         RUN.format(name="outer", upper="OUTER", node="vctrlp")
-    deck = DECK.format(header=header, cells=cells, probed=core + "\n" + top,
+    deck = DECK.format(header=header, cells=cells, probed=top,
                        sources=probe.SOURCES, runs=runs)
     values = probe.run_deck(work, "loop", deck)
     for name in ("inner", "outer"):

@@ -22,37 +22,12 @@ def _subckt(text, name):
     return found.group(0)
 
 
-def split_gate(text, cell, new_name, devices, net):
-    """Copy a cell with the named devices' terminals moved from net to netP.
-
-    Both nets become extra ports, so a probe can sit between them.
-    """
-    body = _subckt(text, cell)
-    lines = body.splitlines()
-    header = lines[0].split()
-    lines[0] = " ".join([header[0], new_name] + header[2:] + [net, net + "P"])
-    wanted = {name.upper() for name in devices}
-    moved = set()
-    for index, line in enumerate(lines[1:], start=1):
-        tokens = line.split()
-        if not tokens or tokens[0].upper() not in wanted:
-            continue
-        nodes = [position for position, token in enumerate(tokens[1:], start=1)
-                 if "=" not in token and token.upper() == net.upper()]
-        if not nodes:
-            raise ValueError(f"{tokens[0]} has no terminal on {net}")
-        for position in nodes:
-            tokens[position] = net + "P"
-        lines[index] = " ".join(tokens)
-        moved.add(tokens[0].upper())
-    if moved != wanted:
-        raise ValueError(f"devices not found in {cell}: {sorted(wanted - moved)}")
-    lines[-1] = ".ends " + new_name
-    return "\n".join(lines)
-
-
 def split_top(text):
-    """Copy the top cell with the VG and VCTRL probe points brought out."""
+    """Copy the top cell with the VG and VCTRL probe points brought out.
+
+    The core's level-shift output (VGD) stays on VG and its pass gate moves to VGP,
+    so the probe needs no edit inside the core and works on an extracted core too.
+    """
     body = _subckt(text, "wenlo")
     lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
     header = lines[0].split()
@@ -62,10 +37,11 @@ def split_top(text):
         tokens = line.split()
         if tokens and tokens[-1].lower() == "wenlo_core":
             ports = tokens[1:-1]
-            if len(ports) != 5 or ports[3].upper() != "VCTRL":
-                raise ValueError("the core instance does not have VCTRL as its fourth port")
+            if len(ports) != 7 or ports[3].upper() != "VCTRL" or ports[5:] != ["VG", "VG"]:
+                raise ValueError("the core instance does not have VCTRL as its fourth port and VG on its last two")
             ports[3] = "VCTRLP"
-            lines[index] = " ".join([tokens[0]] + ports + ["VG", "VGP", "wenlo_core_probe"])
+            ports[6] = "VGP"
+            lines[index] = " ".join([tokens[0]] + ports + [tokens[-1]])
             found = True
     if not found:
         raise ValueError("no wenlo_core instance in the top cell")

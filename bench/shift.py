@@ -39,10 +39,8 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     print(f"inner shift bench at {os.environ.get('SIGNOFF_CORNER')}", flush=True)
 
-    core = probe.split_gate(Path(cells).read_text(), "wenlo_core", "wenlo_core_probe",
-                            ("XMP", "XMS", "XCM", "XCZ"), "VG")
     top = probe.split_top((ROOT / "ip" / "wenlo.spice").read_text())
-    fields = {"header": header, "cells": cells, "probed": core + "\n" + top, "sources": probe.SOURCES}
+    fields = {"header": header, "cells": cells, "probed": top, "sources": probe.SOURCES}
 
     # find the closed-loop control gate at zero load
     closed = probe.run_deck(work, "closed", DECK.format(hold="VOUTER vctrlp vctrl 0", sweep="", **fields))

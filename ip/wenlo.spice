@@ -2,11 +2,13 @@
 
 .subckt wenlo VIN VOUT VREF VSS
 XBIAS VIN VSS IBEA IBCORE wenlo_bias
-XEA VIN VSS VREF FB VCTRL IBEA wenlo_ea
-XCORE VIN VSS VOUT VCTRL IBCORE wenlo_core
+XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea
+* the level shift's output and the pass gate meet here, so a probe can sit between them
+XCORE VIN VSS VOUT VCTRL IBCORE VG VG wenlo_core
 XDIV VOUT FB VSS wenlo_div
 
 * wire load estimates
 CWVCTRL VCTRL VSS 10f
 CWFB FB VSS 5f
+CWVG VG VSS 5f
 .ends wenlo

@@ -1,6 +1,6 @@
 * Wenlo regulator core
 
-.subckt wenlo_core VIN VSS VOUT VCTRL IB
+.subckt wenlo_core VIN VSS VOUT VCTRL IB VGD VG
 
 * pass device
 XMP VOUT VG VIN VIN sg13_lv_pmos w=56u l=0.13u ng=14 $ 1.39 mA at VSG 0.83 V, VSD 0.18 V, slow; 70 nA leakage at fast
@@ -17,11 +17,11 @@ XMN2 NL NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * The middle branch runs at a quarter of the control current to save quiescent current.
 * XMP2 is kept wide so that its pull-up beats the sense path's sink with VG near VSS.
 XMP1 NL NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMP2 VG NL VIN VIN sg13_lv_pmos w=8u l=2u ng=2
+XMP2 VGD NL VIN VIN sg13_lv_pmos w=8u l=2u ng=2
 
 * VG sink
 XMNS IB IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ sums IB, sense and dynamic currents
-XMSK VG IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 $ 2.5 times the sum
+XMSK VGD IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 $ 2.5 times the sum
 
 * adaptive sense
 * XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD at every corner
@@ -43,7 +43,7 @@ XMR VREP VREP VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1
 XMRS VREP IB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XMR2 VRB VRB VREP VIN sg13_lv_pmos w=0.3u l=2u ng=1
 XMRBS VRB IB VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1
-XMG VG VRB VREP VIN sg13_lv_pmos w=0.6u l=2u ng=1 $ about 4 uS at zero load
+XMG VGD VRB VREP VIN sg13_lv_pmos w=0.6u l=2u ng=1 $ about 4 uS at zero load
 
 * pole splitting
 XCM VG VOUT cap_cmim w=34u l=34u $ 1.7 pF
@@ -51,7 +51,6 @@ XCZ VG VZ cap_cmim w=73u l=73u $ 8 pF
 XRZ VZ VOUT VSS rhigh w=0.5u l=18u b=0 $ 50 kohm
 
 * wire load estimates
-CWVG VG VSS 5f
 CWVOUT VOUT VSS 20f
 CWNC NC VSS 2f
 CWNL NL VSS 2f

@@ -1,6 +1,6 @@
 * Wenlo error amplifier
 
-.subckt wenlo_ea VIN VSS INP INN OUT IB
+.subckt wenlo_ea VIN VSS VOUT INP INN OUT IB
 
 * bias diode and tails
 XMB IB IB VSS VSS sg13_lv_nmos w=1u l=8u $ weak inversion at every corner, saturated above 0.1 V

@@ -12,56 +12,19 @@ sys.path.insert(0, str(ROOT / "bench"))
 import loop  # noqa: E402
 import probe  # noqa: E402
 
-CORE = """* cells
-.subckt wenlo_core VIN VSS VOUT VCTRL IB
-XMP VOUT VG VIN VIN sg13_lv_pmos w=56u l=0.13u ng=14
-XMP2 VG NL VIN VIN sg13_lv_pmos w=8u l=2u ng=2
-XCM VG VOUT cap_cmim w=34u l=34u
-.ends wenlo_core
-.subckt other A B
-R1 A B 1k
-.ends other
-"""
-
 TOP = """* top
 .subckt wenlo VIN VOUT VREF VSS
-XEA VIN VSS VREF FB VCTRL IBEA wenlo_ea
-XCORE VIN VSS VOUT VCTRL IBCORE wenlo_core
+XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea
+XCORE VIN VSS VOUT VCTRL IBCORE VG VG wenlo_core
 .ends wenlo
 """
-
-
-def test_split_gate_moves_only_the_named_terminals():
-    text = probe.split_gate(CORE, "wenlo_core", "wenlo_core_probe", ("XMP", "XCM"), "VG")
-    lines = text.splitlines()
-    assert lines[0] == ".subckt wenlo_core_probe VIN VSS VOUT VCTRL IB VG VGP"
-    assert "XMP VOUT VGP VIN VIN sg13_lv_pmos w=56u l=0.13u ng=14" in lines
-    assert "XCM VGP VOUT cap_cmim w=34u l=34u" in lines
-    assert "XMP2 VG NL VIN VIN sg13_lv_pmos w=8u l=2u ng=2" in lines
-    assert lines[-1] == ".ends wenlo_core_probe"
-    assert "other" not in text
-
-
-def test_split_gate_fails_on_a_missing_device():
-    with pytest.raises(ValueError, match="XMS"):
-        probe.split_gate(CORE, "wenlo_core", "p", ("XMP", "XMS"), "VG")
-
-
-def test_split_gate_fails_on_a_device_off_the_net():
-    with pytest.raises(ValueError, match="no terminal"):
-        probe.split_gate(CORE, "wenlo_core", "p", ("XMP2",), "VOUT")
-
-
-def test_split_gate_fails_on_a_missing_cell():
-    with pytest.raises(ValueError, match="no subcircuit"):
-        probe.split_gate(CORE, "wenlo_bias", "p", ("XMP",), "VG")
 
 
 def test_split_top_breaks_the_control_gate():
     lines = probe.split_top(TOP).splitlines()
     assert lines[0] == ".subckt wenlo_probe VIN VOUT VREF VSS VG VGP VCTRL VCTRLP"
-    assert "XEA VIN VSS VREF FB VCTRL IBEA wenlo_ea" in lines
-    assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP wenlo_core_probe" in lines
+    assert "XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea" in lines
+    assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP wenlo_core" in lines
 
 
 def test_split_top_fails_without_a_core():
@@ -72,6 +35,11 @@ def test_split_top_fails_without_a_core():
 def test_split_top_fails_on_a_changed_port_order():
     with pytest.raises(ValueError, match="fourth port"):
         probe.split_top(TOP.replace("VOUT VCTRL IBCORE", "VCTRL VOUT IBCORE"))
+
+
+def test_split_top_fails_on_a_joined_gate_missing():
+    with pytest.raises(ValueError, match="last two"):
+        probe.split_top(TOP.replace("IBCORE VG VG", "IBCORE VGD VG"))
 
 
 def test_read_values_takes_print_and_meas_lines():
