@@ -5,9 +5,9 @@ CONFIG := signoff/wenlo.toml
 BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing typ test signoff clean
+.PHONY: all tables sizing layout typ crossings test signoff clean
 
-all: sizing
+all: sizing layout
 
 $(TABLES): sizing/gmid.py sizing/gmid_sweep.sp
 	$(PYTHON) sizing/gmid.py
@@ -19,6 +19,12 @@ sizing: $(TABLES)
 	$(PYTHON) sizing/ea.py
 	$(PYTHON) sizing/core.py
 	$(PYTHON) sizing/div.py
+
+# draw the core
+layout: build/gds/wenlo_core.gds
+
+build/gds/wenlo_core.gds: layout/wenlo_core.py
+	$(PYTHON) layout/wenlo_core.py $@
 
 # run every bench at the typical corner and print one table; a missed row still prints
 typ: $(TABLES)
@@ -33,11 +39,16 @@ typ: $(TABLES)
 	@head -n 2 build/signoff/wenlo.sim.load/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/wenlo.sim.$$bench/spec/table.md; done
 
+# run the block benches once at the crossings, outside CI, and write their table into the design notes
+crossings: $(TABLES) layout
+	$(PYTHON) bench/crossings.py
+
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: sizing
+signoff: sizing layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build
