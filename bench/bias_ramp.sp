@@ -19,16 +19,12 @@ let icore = i(VSENSE)
 meas tran ifinal avg icore from=11.9m to=12m
 let error = abs(icore / ifinal - 1)
 
-* time from the ramp's end until the current stays within 5%
-meas tran tsettle when error=0.05 cross=last
-let settle_us = (tsettle - 10e-3) * 1e6
-if settle_us < 0
-  let settle_us = 0
-end
-
-* a bias that never started counts as the rest of the run
+* time from the ramp's end until the current stays within 5%, or the rest of the run for a bias that never started
 if ifinal < 100e-9
   let settle_us = 2000
+else
+  meas tran tsettle when error=0.05 cross=last
+  let settle_us = max((tsettle - 10e-3) * 1e6, 0)
 end
 print settle_us
 .endc

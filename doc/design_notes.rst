@@ -70,10 +70,22 @@ Bias
 ----
 
 Start-up node lifted by a supply edge
-   A fast supply edge lifted the start-up node through the injector's gate, and the 10 us ramp took 54 us to start at slow. A 54 fF capacitor on that node holds it low.
+   A fast supply edge lifted the start-up node through the injector's gate, and the 10 us ramp took 54 us to start at slow. A capacitor on that node holds it low. It was 54 fF and is 24 fF since the rebuild below, which keeps the node under a third of the edge.
 
 Held-state bench with ``uic``
-   With ``uic``, the kit's transistor models start with their charges at zero, and the PMOS gate line collapsed from VIN within 0.1 ns, so the bench passed with the start-up branch removed. The bench now sets the held state with ``.ic`` through the initial operating point.
+   With ``uic``, the kit's transistor models start with their charges at zero, and the PMOS gate line collapsed from VIN within 0.1 ns, so the bench passed with the start-up branch removed. The bench now sets the held state through the initial operating point and releases it with switches.
+
+Start-up dead from the zero-current state
+   In every DC state the old sense device MSN carried 1/107 of MN2's current while MSP carried MP1's, so SU rested at VIN and the injector stayed off. From the circuit's own zero-current state the bias started only from leakage, in 42.4 us at slow (bias_held, schematic). The start-up now compares a leaker with a bias mirror. MSL is a copy of MN2 with its gate at VSS and its source on NS, so at zero current it leaks what MN2 leaks, four times what the stack of four mirror units (MSP1 to MSP4) receives through MP1. SU then rests at 14 mV to 40 mV and the injector gives 0.8 uA to 2.1 uA at every corner and crossing. Once the core runs, I x RB puts MSL's gate below its source, its leakage falls to at most 3.3 nA (ff_wcs), and the stack holds SU at VIN.
+
+Held bench with PG at VIN
+   Holding PG at exactly VIN hid the dead start-up, because it took MN2's leakage off MP1 and so off the start-up mirror, a state the circuit never rests in. The bench now finds PG's own level in a first operating point with only NG held at 0 V, then holds PG there and NG at 0 V and releases both. At fast that level passes 85 nA to IB_CORE, which is MN2's own leakage with NG at 0 V.
+
+Slow release with an eight-unit stack
+   A first version had eight mirror units in series, a leaker of four MN2 units and the 54 fF capacitor. SU rose at an eighth of a branch, the injector overdrove the core for about 4 us, and in a trial run of the held bench the bias took 12.1 us to settle at slow. Four units in series with an eight-unit leaker keep the same margin of four, and 24 fF holds SU under a third of a supply edge, so the start now takes 3.0 us at slow.
+
+Bias currents after the rebuild
+   The old sense device drew 1.6 nA at typical and 7.4 nA at fast through RB, which lowered MN2's current. MSL draws 0.22 nA and 3.0 nA, so IB_CORE rose from 302.3 nA to 306.6 nA at typical, from 196.0 nA to 196.8 nA at slow and from 532.0 nA to 545.8 nA at fast (bias bench, schematic). RB is unchanged.
 
 Settling at slow
 ----------------

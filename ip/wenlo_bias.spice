@@ -15,14 +15,17 @@ XMCORE2 IB_CORE PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1
 XMCORE3 IB_CORE PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1
 
 * start-up
-* At zero current MSN leaks more than MSP, so SU rests well below VIN and MSI injects into NG.
-* Once the core runs, MSP lifts SU to VIN, and MSN, sharing MN2's source, draws only about 1% of a branch.
-XMSP SU PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1 $ one mirror unit
-XMSN SU NG NS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ minimum width, density of one MN2 finger
-XMSI NG SU VIN VIN sg13_lv_pmos w=0.15u l=4u ng=1 $ about 0.7 uA into NG while SU is low
-XCSU SU VSS cap_cmim w=6u l=6u $ 54 fF keeps a supply edge from lifting SU through MSI's gate
+* With the core dead, MSL leaks what MN2 leaks, four times the stack's share of it, so SU rests near VSS and MSI injects.
+* Once the core runs, NS lifts MSL's source by I x RB, which cuts its leakage about eightfold, and the stack holds SU at VIN.
+XMSP1 SP1 PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1 $ four mirror units in series, a quarter of a branch
+XMSP2 SP2 PG SP1 VIN sg13_lv_pmos w=1.5u l=8u ng=1
+XMSP3 SP3 PG SP2 VIN sg13_lv_pmos w=1.5u l=8u ng=1
+XMSP4 SU PG SP3 VIN sg13_lv_pmos w=1.5u l=8u ng=1
+XMSL SU VSS NS VSS sg13_lv_nmos w=16u l=4u ng=8 $ copy of MN2 with its gate at VSS, about 3 nA at fast once running
+XMSI NG SU VIN VIN sg13_lv_pmos w=0.15u l=4u ng=1 $ about 1 uA into NG while SU is low
+XCSU SU VSS cap_cmim w=4u l=4u $ 24 fF keeps SU under a third of a supply edge
 
 * estimated wire loads
-CWPG PG VSS 4f
+CWPG PG VSS 6f
 CWNG NG VSS 5f
 .ends wenlo_bias

@@ -21,7 +21,8 @@ OUTPUT_UNITS = {"IB_EA": 1, "IB_CORE": 3}
 BLOCK_BUDGET = 0.6e-6
 RELEASED_MAX = 20e-9
 SPARE_MIN = 0.10
-STEP_SHARE = 0.2
+STEP_SHARE = 1 / 3
+STARTUP_STACK = 4
 
 # Choices
 CORE_LENGTH = "4u"
@@ -154,17 +155,28 @@ def main():
     if spare < SPARE_MIN:
         raise SystemExit("stack headroom below budget")
 
-    # Size the start-up branch
-    step("start-up branch")
-    released = {name: current[name] * WIDTH_MIN / (RATIO * unit_width) for name in corner_list}
-    print("   MSN shares MN2's source, so it carries the density of one MN2 finger: "
-          + ", ".join(f"{name} {value * 1e9:.1f} nA" for name, value in released.items())
-          + f" (at most {RELEASED_MAX * 1e9:.0f} nA)")
-    # The tables are for 1 um wide devices, and a 0.15 um device conducts several times more at these
-    # densities (about 4x at fast in simulation), so keep a factor of 4 in hand.
+    # Compare the leaker with the stack, dead and running
+    step(f"start-up leaker against a stack of {STARTUP_STACK} mirror units")
+    print(f"   dead: MSL leaks what MN2 leaks and the stack carries 1/{STARTUP_STACK} of it through MP1, "
+          f"a margin of {STARTUP_STACK} set by geometry alone")
+    released = {}
+    for name in corner_list:
+        rise = source_rise(nmos[name], current[name], unit_width)
+        floor = nmos[name]
+        slope = floor.gm_id[0]
+        released[name] = RATIO * unit_width * floor.id_w[0] * math.exp(-slope * rise)
+        share = current[name] / STARTUP_STACK
+        print(f"   {name:4} running: stack {share * 1e9:5.1f} nA against MSL {released[name] * 1e9:6.3f} nA "
+              f"(VGS = -{rise * 1e3:.0f} mV, {share / released[name]:.0f}x)")
+    # The tables are taken at VDS = 0.3 V while MSL sees nearly VIN once running, and the bias bench
+    # reads about 10% more at fast, so keep a factor of 4 in hand.
     if max(released.values()) > RELEASED_MAX / 4:
         raise SystemExit("released start-up current too close to its budget")
+    if min(current[name] / STARTUP_STACK / released[name] for name in corner_list) < 10:
+        raise SystemExit("running stack current too close to the leaker's")
+
     # Read the injection at VSG = VIN, where the tables end at 1.2 V
+    step("start-up injector and hold capacitor")
     injection = {}
     for name, (vdd, _, _) in corner_list.items():
         table = injector_table[name]
@@ -174,17 +186,19 @@ def main():
     holding = coupling * (1 - STEP_SHARE) / STEP_SHARE
     side = round_up(math.sqrt(holding / CMIM_PER_UM2), 1.0)
     hold_cap = side ** 2 * CMIM_PER_UM2
-    release = hold_cap * corner_list["slow"][0] / 2 / current["slow"]
+    release = hold_cap * corner_list["slow"][0] / 2 / (current["slow"] / STARTUP_STACK)
     print(f"   MSI gate couples {coupling * 1e15:.1f} fF to VIN, so SU needs {holding * 1e15:.0f} fF to VSS: "
-          f"cap_cmim {side:g} x {side:g} um ({hold_cap * 1e15:.0f} fF), released in about {release * 1e6:.1f} us at slow")
-    devices.append(("MSP", mirror_width, MIRROR_LENGTH, "one mirror unit lifts SU"))
-    devices.append(("MSN", WIDTH_MIN, CORE_LENGTH, "holds SU low at zero current"))
+          f"cap_cmim {side:g} x {side:g} um ({hold_cap * 1e15:.0f} fF), lifted to VIN/2 in about "
+          f"{release * 1e6:.1f} us at slow")
+    devices.append((f"MSP1..{STARTUP_STACK}", mirror_width, MIRROR_LENGTH,
+                    f"{STARTUP_STACK} mirror units in series lift SU once running"))
+    devices.append(("MSL", RATIO * unit_width, CORE_LENGTH, "copy of MN2, gate at VSS, holds SU low while dead"))
     devices.append(("MSI", WIDTH_MIN, STARTUP_LENGTH, "injects into NG while SU is low"))
     devices.append(("CSU", side, f"{side:g}u", "holds SU low through a supply edge"))
 
     # Estimate the gate-line wire loads
     step("gate-line wire loads")
-    pmos_gates = 2 + sum(OUTPUT_UNITS.values()) + 1
+    pmos_gates = 2 + sum(OUTPUT_UNITS.values()) + STARTUP_STACK
     routes = {"PG": pmos_gates * (mirror_width + 2) + 20, "NG": (RATIO + 1) * (unit_width + 1) + 20}
     for line, route in routes.items():
         print(f"   {line}: about {route:.0f} um of route, {route * WIRE_PER_UM * 1e15:.0f} fF")
@@ -193,7 +207,7 @@ def main():
     step("block current at typical")
     units = 2 + sum(OUTPUT_UNITS.values())
     total = units * current["typ"] + released["typ"]
-    print(f"   {units} x {current['typ'] * 1e9:.1f} nA + {released['typ'] * 1e9:.1f} nA start-up = "
+    print(f"   {units} x {current['typ'] * 1e9:.1f} nA + {released['typ'] * 1e9:.2f} nA start-up = "
           f"{total * 1e6:.3f} uA (budget about {BLOCK_BUDGET * 1e6:.1f} uA)")
 
     print()
