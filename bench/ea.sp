@@ -1,7 +1,7 @@
 * Wenlo error amplifier bench
 
-* VCTRL level by supply: 0.45 V at slow, 0.55 V at typ, 0.65 V at fast
-.param vctrl = {0.55 + (vdd - 1.2)*0.1/0.12}
+* control current over the core's bias current at zero load (load bench, ic_0_ua)
+.param ic_ratio = 5
 
 * supply with a 10 us ramp
 VSUP sup 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -13,7 +13,12 @@ RREF ref inp 10k
 
 * bias block, second output into a diode like the core's
 XBIAS vin 0 ib ibcore wenlo_bias
-XCOREDIODE ibcore ibcore 0 0 sg13_lv_nmos w=3u l=8u
+XCOREDIODE ibsense ibsense 0 0 sg13_lv_nmos w=3u l=8u
+VICORE ibcore ibsense 0
+
+* replica of MC at the control current, its gate is the regulator's VCTRL
+XMCR mcg mcg vout vout sg13_lv_pmos w=16u l=1u ng=4
+FMCR mcg 0 VICORE {ic_ratio}
 
 VOUTS vout 0 0.9
 XEA vin 0 vout inp inn out ib wenlo_ea
@@ -30,16 +35,23 @@ RSERVO servo filt 1meg
 CSERVO filt 0 1k
 VAC inn filt dc 0 ac 1
 VMODE mode 0 1
-VLEVEL level 0 {vctrl}
+VLEVEL level 0 0.55
 VINNSET innset 0 0
 
 * output hold, closed only for the start-up sweep
 RHOLD out hold 1e15
-VHOLD hold 0 {vctrl}
+VHOLD hold 0 0.55
 
 .control
 save all @n.xea.xmb.nsg13_lv_nmos[ids] @n.xea.xmts.nsg13_lv_nmos[ids] @n.xea.xm1.nsg13_lv_nmos[ids]
 + @n.xea.xm2.nsg13_lv_nmos[ids] @n.xea.xm2.nsg13_lv_nmos[gm] @n.xea.xpo.nsg13_lv_pmos[ids]
+
+* Move the OUT level to the replica's gate
+op
+let replica_v = v(mcg)
+alter vlevel dc = replica_v
+alter vhold dc = replica_v
+destroy
 
 * Read the operating point at the VCTRL level
 op

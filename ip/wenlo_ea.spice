@@ -13,9 +13,9 @@ XMTS stail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XM1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=30u $ gm/ID 12 at slow lowers the tail node for the floor, long L for gain
 XM2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=30u
 
-* load mirror
-XM3 mirror mirror VIN VIN sg13_lv_pmos w=0.9u l=24u $ strong inversion, diode level near VCTRL at every corner
-XM4 OUT mirror VIN VIN sg13_lv_pmos w=0.9u l=24u
+* load mirror on VOUT
+XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u
+XM4 OUT mirror VOUT VOUT sg13_lv_pmos w=16u l=10u
 
 * compensation
 XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow
