@@ -45,6 +45,7 @@ VHOLD hold 0 0.55
 .control
 save all @n.xea.xmb.nsg13_lv_nmos[ids] @n.xea.xmts.nsg13_lv_nmos[ids] @n.xea.xm1.nsg13_lv_nmos[ids]
 + @n.xea.xm2.nsg13_lv_nmos[ids] @n.xea.xm2.nsg13_lv_nmos[gm] @n.xea.xpo.nsg13_lv_pmos[ids]
++ @n.xea.xnoo.nsg13_lv_nmos[ids]
 
 * Move the OUT level to the replica's gate
 op
@@ -133,6 +134,17 @@ meas dc inn_release_v find v(inn) when start_na=20 fall=last
 let release_ratio = inn_release_v/v(inp)[0]
 let startup_off_na = abs(start_na[length(start_na) - 1])
 print startup_full_na release_ratio startup_off_na
+destroy
+
+* Sweep INN above INP
+echo "ea: overvoltage pull-down against INN"
+dc vinnset 0.6 0.7 0.001
+let down_na = @n.xea.xnoo.nsg13_lv_nmos[ids]*1e9
+let ov_off_na = abs(down_na[0])
+meas dc inn_ov_v find v(inn) when down_na=20 rise=1
+let ov_ratio = inn_ov_v/v(inp)[0]
+let ov_full_na = down_na[length(down_na) - 1]
+print ov_off_na ov_ratio ov_full_na
 destroy
 
 * Start from 0 V with INN low

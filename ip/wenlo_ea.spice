@@ -8,6 +8,7 @@ XMT1 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMT2 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMT3 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMTS stail IB VSS VSS sg13_lv_nmos w=1u l=8u
+XMTO otail IB VSS VSS sg13_lv_nmos w=1u l=8u
 
 * input pair
 XM1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=30u $ gm/ID 12 at slow lowers the tail node for the floor, long L for gain
@@ -32,11 +33,43 @@ XPB sdiode sreturn VIN VIN sg13_lv_pmos w=2u l=2u $ 2x XPR, holds XPD off above 
 XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
 
+* overvoltage pair
+* XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN
+* passes INP by n Ut ln 2, about 1.04 INP, and nothing flows in the pull-down below that.
+XMO1 oref INP otail VSS sg13_lv_nmos w=2u l=2u
+XMO2 osense INN otail VSS sg13_lv_nmos w=2u l=2u
+
+* overvoltage mirrors
+* Short PMOS keep the gate load on osense small, so the pull-down follows FB within a few 100 ns.
+XPOR oref oref VIN VIN sg13_lv_pmos w=1u l=0.5u
+XPOB osense oref VIN VIN sg13_lv_pmos w=2u l=0.5u $ 2x XPOR sets the threshold
+XPOD osense osense VIN VIN sg13_lv_pmos w=1u l=0.5u
+XPOO odown osense VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 $ 8x XPOD
+XNOD odown odown VSS VSS sg13_lv_nmos w=0.5u l=4u
+XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=4u $ narrow and long, leaks under 2 nA at fast
+XNVS VOUT odown VSS VSS sg13_lv_nmos w=8u l=1u
+
+* leakage floor
+* XNOL takes up to one IB from odown, so the leakage of XPOO at fast never reaches XNOO.
+XNOL odown IB VSS VSS sg13_lv_nmos w=1u l=8u
+
+* pull-down limit
+* XPF copies MC's current at 1/64, and XNFS subtracts four times that from odown, so the
+* pull-down stops once MC draws about eight times its zero-load current and VOUT falls on its own.
+XPF ofb OUT VOUT VOUT sg13_lv_pmos w=1u l=4u $ MC's density at 1/64 of its width
+XNFD ofb ofb VSS VSS sg13_lv_nmos w=1u l=4u
+XNFS odown ofb VSS VSS sg13_lv_nmos w=2u l=4u
+
 * wire load estimates
 CW1 mirror VSS 2f
 CW2 tail VSS 2f
 CW3 sdiode VSS 1f
 CW4 sreturn VSS 1f
 CW5 stail VSS 1f
+CW6 otail VSS 1f
+CW7 oref VSS 1f
+CW8 osense VSS 1f
+CW9 odown VSS 1f
+CW10 ofb VSS 1f
 
 .ends wenlo_ea
