@@ -63,8 +63,61 @@ Start-up leak when settled
 Amplifier bench, gate leakage and false points
    Holding INN through 1 Gohm dropped it by up to 60 mV at fast through gate leakage. A 1 Mohm hold, a tanh limit on the servo and a continuous DC sweep for the floor replaced it.
 
+Load mirror on VIN
+   The load diode (0.9/24 um) sat on VIN in strong inversion, so the mirror node followed the supply while VCTRL followed VOUT. At fs, 1.08 V, 70 C the node fell to 0.33 V, the diode-side input device had 0.17 V across it, and VOUT read 0.868 V (32.6 mV, load bench, schematic). The load pair now has its sources and wells on VOUT, and the diode runs at MC's current density (MC's W/L times the pair's tenth of the control current). The mirror node then sits 6 mV to 8 mV above VCTRL at typ, slow and fast (ea bench), and vout_error_mv is at most 1.6 mV at the three corners and every crossing (load bench, schematic), 0.82 mV at fs, 1.08 V, 70 C.
+
+Load length
+   At MC's own length (1.6/1 um) the load costs about 3 dB of gain. Diodes of one W/L at L = 1 um to 10 um sit within 7 mV of MC's VSG at every corner, and 24 um sits 25 mV lower. L = 10 um (16/10 um) is within 0.5 dB of the 24 um load at a third of its area.
+
+Amplifier bench level
+   The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying five times the core's bias current, and reads 0.546 V, 0.498 V and 0.598 V at typ, slow and fast against the load bench's vctrl_0_v of 0.547 V, 0.499 V and 0.597 V. If the core's control current changes, the bench's ``ic_ratio`` follows the load bench's ic_0_ua.
+
+Pull-down leakage
+   The first overvoltage pull-down (8/1 um at OUT) leaked 68 nA at fast with its gate at 0 V, and VOUT settled 62 mV low (load bench, schematic). The output device is now 0.5/4 um with its own 0.5/4 um diode, and a one-unit sink under the diode absorbs the PMOS mirror's leakage. The pull-down now leaks 1.6 nA at fast (ea bench, ov_off_na), a 1.2 mV shift.
+
+Pull-down overshoot
+   A bang-bang pull-down of about 1.4 uA drove VCTRL to 0.10 V at slow, because the FB filter and a 0.5 pF gate on the detector node delayed its release by about 2 us, and VOUT fell to 0.62 V (recover bench, schematic). The detector mirrors are now short, a copy of MC's current at 1/64 (XPF) eases the pull-down once MC draws many times its zero-load current, and a VOUT discharge device (XNVS) on the same gate line takes the overshoot off VOUT directly.
+
 Outer gain
-   A five-transistor amplifier's gain is bounded by the NMOS gm/gds, about 55 at L = 30 um and VDS 0.2 V, so the outer gain is 31.5 dB to 32.9 dB against the 42 dB row. A cascode would break the floor. The systematic error that the row guards is held instead by placing the load diode at the control-gate level, so the systematic input offset is at most 0.32 mV.
+   The amplifier's gain is bounded by the NMOS pair's gm/gds at VDS near 0.3 V, and the outer gain reads 31.4 dB, 31.7 dB and 30.5 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.8 mV (ea bench, sys_offset_mv, fast). Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Outer gain, typ / slow / fast
+        - Cost
+      * - Longer load on VOUT at MC's density: 1.6/1, 6.4/4, 16/10, 38.4/24 and 76.8/48 um
+        - 28.5 / 29.6 / 26.5 dB at 1 um, 31.4 / 31.7 / 30.7 dB at 10 um, 32.1 / 32.2 / 31.8 dB at 48 um
+        - area, and the 24 um and 48 um diodes sit 25 mV to 60 mV below VCTRL
+      * - Pair inversion level and length: 0.4/30, 2/30 and 0.8/60 um
+        - 32.0 / 32.6 / 30.5 dB, 30.7 / 30.9 / 30.2 dB and 32.6 / 33.0 / 31.2 dB
+        - the weaker pair raises the tail node and the floor (0.41 V at slow); 0.8/60 um drops the pair gm by a quarter and the outer unity gain with it
+      * - Positive feedback in the load: a 0.5/60 um PMOS from VOUT into the mirror node, gate on OUT
+        - 63.1 / 56.5 / 52.8 dB (0.5/30 um: 30.7 / 32.5 / 29.0 dB; 0.5/120 um: 37.3 / 37.0 dB and no start-up at fast)
+        - the gain peaks sharply at one output level, so the floor reads 0.485 V at slow against 0.40 V, and the cancellation rests on matching a 30 um2 device to the load's conductance
+      * - Present design, 16/10 um load, 0.8/30 um pair
+        - 31.4 / 31.7 / 30.5 dB
+        - none
+
+Overload recovery
+   The amplifier's output is pulled down when FB passes INP by n Ut ln 2 (INN/INP 1.053 to 1.058, ea bench, ov_ratio), and the pull-down takes no current below that. The recovery row is still missed. At slow the release leaves VG at VIN while VOUT falls, the VG sink needs several microseconds to bring it back, and VOUT dips to about 0.81 V before it settles. These attempts were made on the recover bench (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - recover_us, typ / slow / fast
+      * - VOUT load mirror, no pull-down
+        - 5.6 / 25.8 / 3.6 us
+      * - Bang-bang pull-down at OUT, 8x and 32x mirrors
+        - 13.1 / 19.5 / 9.8 us
+      * - Short detector mirrors
+        - 9.3 / 16.1 / 6.4 us
+      * - MC-copy limit at four, two, one and half times
+        - 5.6 / 24.2 / 3.6 us, 5.6 / 22.3 / 3.7 us, 6.2 / 15.5 / 3.8 us, 7.6 / 15.3 / 4.7 us
+      * - Limit at two times with a VOUT discharge of 8/1 um (present design)
+        - 5.6 / 13.9 / 3.6 us
 
 Bias
 ----

@@ -15,7 +15,9 @@ XM1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=30u $ gm/ID 12 at slow lowers the 
 XM2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=30u
 
 * load mirror on VOUT
-XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u
+* The diode runs at MC's current density with its well on VOUT, so the mirror node sits at VCTRL
+* at every supply, process and temperature.
+XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u $ MC's W/L times a tenth of its current, 10 um for gain
 XM4 OUT mirror VOUT VOUT sg13_lv_pmos w=16u l=10u
 
 * compensation
@@ -34,28 +36,28 @@ XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
 
 * overvoltage pair
-* XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN
-* passes INP by n Ut ln 2, about 1.04 INP, and nothing flows in the pull-down below that.
-XMO1 oref INP otail VSS sg13_lv_nmos w=2u l=2u
+* XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN passes
+* about 1.05 INP, and nothing flows in the pull-down below that.
+XMO1 oref INP otail VSS sg13_lv_nmos w=2u l=2u $ weak inversion, threshold n Ut ln 2
 XMO2 osense INN otail VSS sg13_lv_nmos w=2u l=2u
 
 * overvoltage mirrors
-* Short PMOS keep the gate load on osense small, so the pull-down follows FB within a few 100 ns.
+* Short PMOS keep the gate load on osense small, because the pull-down must let go soon after FB.
 XPOR oref oref VIN VIN sg13_lv_pmos w=1u l=0.5u
 XPOB osense oref VIN VIN sg13_lv_pmos w=2u l=0.5u $ 2x XPOR sets the threshold
 XPOD osense osense VIN VIN sg13_lv_pmos w=1u l=0.5u
 XPOO odown osense VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 $ 8x XPOD
 XNOD odown odown VSS VSS sg13_lv_nmos w=0.5u l=4u
 XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=4u $ narrow and long, leaks under 2 nA at fast
-XNVS VOUT odown VSS VSS sg13_lv_nmos w=8u l=1u
+XNVS VOUT odown VSS VSS sg13_lv_nmos w=8u l=1u $ discharges VOUT with MP off, about 30 uA
 
 * leakage floor
 * XNOL takes up to one IB from odown, so the leakage of XPOO at fast never reaches XNOO.
 XNOL odown IB VSS VSS sg13_lv_nmos w=1u l=8u
 
 * pull-down limit
-* XPF copies MC's current at 1/64, and XNFS subtracts four times that from odown, so the
-* pull-down stops once MC draws about eight times its zero-load current and VOUT falls on its own.
+* XPF copies MC's current at 1/64, and XNFS subtracts twice that from odown, so the
+* pull-down eases once MC draws many times its zero-load current and VCTRL is not driven far below its level.
 XPF ofb OUT VOUT VOUT sg13_lv_pmos w=1u l=4u $ MC's density at 1/64 of its width
 XNFD ofb ofb VSS VSS sg13_lv_nmos w=1u l=4u
 XNFS odown ofb VSS VSS sg13_lv_nmos w=2u l=4u

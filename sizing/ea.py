@@ -30,7 +30,13 @@ AVT_PMOS = 2.2e-3
 
 TABLE_LENGTH = "8u"
 PAIR_GM_ID = 12.0
-LOAD_LENGTH = 24.0
+
+# MC and its control current, five times the core's bias of three units (load bench, ic_0_ua)
+MC_WIDTH, MC_LENGTH = 16.0, 1.0
+CONTROL_RATIO = 5 * 3
+
+# Load L of 10 um keeps the gain within 0.5 dB of 24 um at a third of the area, 1 um costs 3 dB (ea bench)
+LOAD_LENGTH = 10.0
 
 # Pair gm/gds grows slowly past 30 um (40 um added 0.6 dB in the ea bench at slow, schematic)
 PAIR_LENGTH = 30.0
@@ -39,11 +45,11 @@ START_WIDTH_RATIO = 16
 START_MIRROR_RATIO = 2
 START_NARROW_WIDTH = 0.5
 START_LENGTH = "2u"
+VOUT = 0.90
 
-
-def vctrl(corner):
-    return 0.55 + (VDD[corner] - 1.2) * 0.1 / 0.12
-
+# Overvoltage pair returns twice its reference side, the output mirrors gain 8 then 1
+OV_RETURN = 2
+OV_GAIN = 8
 
 def length_scale(table, length_um):
     """Current density factor from the table's L to a longer one (long-channel 1/L)."""
@@ -106,26 +112,20 @@ def main():
     devices.append(("XM1 XM2", pair_width, PAIR_LENGTH,
                     f"gm/ID {PAIR_GM_ID:.0f} at slow lowers the tail node for the floor, long L for gain"))
 
-    # Place the load diode at the VCTRL level
-    print("load mirror, diode level against VCTRL", flush=True)
-    aspect = []
-    for corner in CORNERS:
-        table = tables["pmos", corner]
-        target = VDD[corner] - vctrl(corner)
-        density = math.exp(brentq(lambda log_density: table.at_density(math.exp(log_density))["vgs"] - target,
-                                  math.log(1e-9), math.log(5e-6)))
-        aspect.append(pair_current[corner] / density / table.length)
-    load_aspect = float(np.exp(np.mean(np.log(aspect))))
-    load_width = round(load_aspect * LOAD_LENGTH, 1)
+    # Place the load diode at MC's current density on VOUT
+    print("load mirror on VOUT, diode at MC's density", flush=True)
+    load_width = round(MC_WIDTH / MC_LENGTH * LOAD_LENGTH * 1.5 / CONTROL_RATIO, 1)
     load_gm = {}
     for corner in CORNERS:
+        control = CONTROL_RATIO * BIAS[corner]
+        mc = gmid.table("pmos", corner, "1u").at_density(control / MC_WIDTH)
         table = tables["pmos", corner]
         point = table.at_density(pair_current[corner] / load_width / length_scale(table, LOAD_LENGTH))
         load_gm[corner] = point["gm_id"] * pair_current[corner]
-        print(f"  {corner:4} VSG {point['vgs']:.3f} V  diode {VDD[corner] - point['vgs']:.3f} V  "
-              f"VCTRL {vctrl(corner):.3f} V  gm/ID {point['gm_id']:4.1f} /V", flush=True)
+        print(f"  {corner:4} I_C0 {control*1e6:4.2f} uA  VCTRL {VOUT - mc['vgs']:.3f} V  "
+              f"diode {VOUT - point['vgs']:.3f} V  gm/ID {point['gm_id']:4.1f} /V", flush=True)
     devices.append(("XM3 XM4", load_width, LOAD_LENGTH,
-                    "strong inversion, diode level near VCTRL at every corner"))
+                    "MC's W/L times the pair's share of the control current, wells on VOUT"))
 
     # Estimate the input offset
     sigma_pair = math.sqrt(2) * AVT_NMOS / math.sqrt(pair_area)
@@ -160,6 +160,26 @@ def main():
     devices.append(("XPR XPD", 1.0, 2.0, "start-up mirror diodes"))
     devices.append(("XPB", START_MIRROR_RATIO, 2.0, f"{START_MIRROR_RATIO}x XPR, holds XPD off above the crossover"))
     devices.append(("XPO", float(output_ratio), 2.0, f"{output_ratio}x XPD into OUT"))
+
+    # Set the overvoltage threshold and pull-down
+    print("overvoltage pull-down", flush=True)
+    for corner in CORNERS:
+        table = gmid.table("nmos", corner, START_LENGTH)
+        point = table.at_density(BIAS[corner] / 2 / 2.0)
+        threshold = math.log(OV_RETURN) / point["gm_id"]
+        pull = OV_GAIN * BIAS[corner] - BIAS[corner]
+        print(f"  {corner:4} acts {threshold*1e3:4.1f} mV above INP (INN/INP {1 + threshold/VREF:.3f})  "
+              f"pull-down up to {pull*1e6:.2f} uA, {pull/(cc_drawn*CAP_SPREAD[corner] + GATE_LOAD)/1e6:.2f} V/us", flush=True)
+    devices.append(("XMTO", UNIT_WIDTH, UNIT_LENGTH, "one tail unit, the only static current of the pull-down"))
+    devices.append(("XMO1 XMO2", 2.0, 2.0, "weak inversion, threshold n Ut ln 2"))
+    devices.append(("XPOR XPOD", 1.0, 0.5, "short, small gate load on osense"))
+    devices.append(("XPOB", float(OV_RETURN), 0.5, f"{OV_RETURN}x XPOR, holds XPOD off below the threshold"))
+    devices.append(("XPOO", float(OV_GAIN), 0.5, f"{OV_GAIN}x XPOD"))
+    devices.append(("XNOD XNOO", 0.5, 4.0, "narrow and long, under 2 nA of leakage at fast"))
+    devices.append(("XNVS", 8.0, 1.0, "discharges VOUT while the pull-down acts"))
+    devices.append(("XNOL", UNIT_WIDTH, UNIT_LENGTH, "one IB floor under XPOO's leakage"))
+    devices.append(("XPF", 1.0, 4.0, "MC's density at 1/64"))
+    devices.append(("XNFD XNFS", 1.0, 4.0, "XNFS 2x, stops the pull-down once MC draws many times I_C0"))
 
     # List the devices
     print("devices", flush=True)
