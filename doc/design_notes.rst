@@ -118,6 +118,10 @@ Overload recovery
         - 5.6 / 24.2 / 3.6 us, 5.6 / 22.3 / 3.7 us, 6.2 / 15.5 / 3.8 us, 7.6 / 15.3 / 4.7 us
       * - Limit at two times with a VOUT discharge of 8/1 um (present design)
         - 5.6 / 13.9 / 3.6 us
+      * - VOUT discharge on its own mirror, outside the limit, 8/1 and 32/1 um
+        - 5.2 / 14.3 / 3.5 us and 2.5 / 15.6 / 1.7 us
+
+   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. What remains at slow is the core's own return of VG from VIN, so the next step belongs to the VG sink and is not in the amplifier.
 
 Bias
 ----
