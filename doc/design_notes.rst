@@ -64,10 +64,13 @@ Amplifier bench, gate leakage and false points
    Holding INN through 1 Gohm dropped it by up to 60 mV at fast through gate leakage. A 1 Mohm hold, a tanh limit on the servo and a continuous DC sweep for the floor replaced it.
 
 Load mirror on VIN
-   The load diode (0.9/24 um) sat on VIN in strong inversion, so the mirror node followed the supply while VCTRL followed VOUT. At fs, 1.08 V, 70 C the node fell to 0.33 V, the diode-side input device had 0.17 V across it, and VOUT read 0.868 V (32.6 mV, load bench, schematic). The load pair now has its sources and wells on VOUT, and the diode runs at MC's current density (MC's W/L times the pair's tenth of the control current). The mirror node then sits 6 mV to 8 mV above VCTRL at typ, slow and fast (ea bench), and vout_error_mv is at most 1.6 mV at the three corners and every crossing (load bench, schematic), 0.82 mV at fs, 1.08 V, 70 C.
+   The load diode (0.9/24 um) sat on VIN in strong inversion, so the mirror node followed the supply while VCTRL followed VOUT. At fs, 1.08 V, 70 C the node fell to 0.33 V, the diode-side input device had 0.17 V across it, and VOUT read 0.868 V (32.6 mV, load bench, schematic). The load pair now has its sources and wells on VOUT, and the diode runs at MC's current density (MC's W/L times the pair's tenth of the control current). The mirror node then sits 8 mV to 12 mV above VCTRL at every corner and crossing (ea bench), and vout_error_mv is at most 1.5 mV at the three corners and every crossing (load bench, schematic), 0.72 mV at fs, 1.08 V, 70 C.
 
 Load length
    At MC's own length (1.6/1 um) the load costs about 3 dB of gain. Diodes of one W/L at L = 1 um to 10 um sit within 7 mV of MC's VSG at every corner, and 24 um sits 25 mV lower. L = 10 um (16/10 um) is within 0.5 dB of the 24 um load at a third of its area.
+
+Wide single fingers
+   A single sg13_lv_pmos finger wider than about 16 um carries far too little current in the kit's models. At slow and VSG 0.42 V, a 48/1 um device with one finger gave 19 nA where the same width in twelve fingers gave 4.7 uA. A first clamp built that way did nothing. Keep fingers at 4 um to 8 um. The load pair uses four 4 um fingers like MC, which moved the mirror node 3 mV against one 16 um finger.
 
 Amplifier bench level
    The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying five times the core's bias current, and reads 0.546 V, 0.498 V and 0.598 V at typ, slow and fast against the load bench's vctrl_0_v of 0.547 V, 0.499 V and 0.597 V. If the core's control current changes, the bench's ``ic_ratio`` follows the load bench's ic_0_ua.
@@ -120,8 +123,12 @@ Overload recovery
         - 5.6 / 13.9 / 3.6 us
       * - VOUT discharge on its own mirror, outside the limit, 8/1 and 32/1 um
         - 5.2 / 14.3 / 3.5 us and 2.5 / 15.6 / 1.7 us
+      * - A 200 fF feed-forward from VOUT to the detector input, 2 Mohm to INN, to skip the FB filter's delay
+        - 5.5 / 13.7 / 3.6 us
+      * - Clamp of VCTRL to the mirror node plus one VSG (PMOS from OUT to VSS, gate on the mirror node), 16/1 and 48/1 um in 4 um fingers
+        - 5.6 / 13.0 / 3.6 us and 5.6 / 12.5 / 3.6 us, with VOUT 1.5 mV off at fast from its leakage
 
-   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. What remains at slow is the core's own return of VG from VIN, so the next step belongs to the VG sink and is not in the amplifier.
+   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. The clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and the 5.6 us is the same unload transient with no windup, so the next step belongs to the VG sink and is not in the amplifier.
 
 Bias
 ----

@@ -17,8 +17,8 @@ XM2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=30u
 * load mirror on VOUT
 * The diode runs at MC's current density with its well on VOUT, so the mirror node sits at VCTRL
 * at every supply, process and temperature.
-XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u $ MC's W/L times a tenth of its current, 10 um for gain
-XM4 OUT mirror VOUT VOUT sg13_lv_pmos w=16u l=10u
+XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u ng=4 $ MC's W/L times a tenth of its current, 10 um for gain
+XM4 OUT mirror VOUT VOUT sg13_lv_pmos w=16u l=10u ng=4
 
 * compensation
 XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow

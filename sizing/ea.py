@@ -125,7 +125,7 @@ def main():
         print(f"  {corner:4} I_C0 {control*1e6:4.2f} uA  VCTRL {VOUT - mc['vgs']:.3f} V  "
               f"diode {VOUT - point['vgs']:.3f} V  gm/ID {point['gm_id']:4.1f} /V", flush=True)
     devices.append(("XM3 XM4", load_width, LOAD_LENGTH,
-                    "MC's W/L times the pair's share of the control current, wells on VOUT"))
+                    "MC's W/L times the pair's share of the control current, four 4 um fingers like MC, wells on VOUT"))
 
     # Estimate the input offset
     sigma_pair = math.sqrt(2) * AVT_NMOS / math.sqrt(pair_area)
