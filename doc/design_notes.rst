@@ -126,9 +126,11 @@ Overload recovery
       * - A 200 fF feed-forward from VOUT to the detector input, 2 Mohm to INN, to skip the FB filter's delay
         - 5.5 / 13.7 / 3.6 us
       * - Clamp of VCTRL to the mirror node plus one VSG (PMOS from OUT to VSS, gate on the mirror node), 16/1 and 48/1 um in 4 um fingers
-        - 5.6 / 13.0 / 3.6 us and 5.6 / 12.5 / 3.6 us, with VOUT 1.5 mV off at fast from its leakage
+        - 5.6 / 13.0 / 3.6 us and 5.6 / 12.5 / 3.6 us
+      * - The 48/1 um clamp with the start-up current passed through an NMOS whose gate is on VOUT, so the start-up branch cannot lift OUT past VOUT less one VGS
+        - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
 
-   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. The clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and the 5.6 us is the same unload transient with no windup, so the next step belongs to the VG sink and is not in the amplifier.
+   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and the 5.6 us is the same unload transient with no windup, so the next step belongs to the VG sink and is not in the amplifier.
 
 Bias
 ----
