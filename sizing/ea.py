@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Error amplifier sizing"""
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,6 +41,7 @@ LOAD_LENGTH = 10.0
 
 # Pair gm/gds grows slowly past 30 um (40 um added 0.6 dB in the ea bench at slow, schematic)
 PAIR_LENGTH = 30.0
+PAIR_WIDTH = 0.8
 UNIT_WIDTH, UNIT_LENGTH = 1.0, 8.0
 START_WIDTH_RATIO = 16
 START_MIRROR_RATIO = 2
@@ -77,6 +79,42 @@ def start_crossover(table, tail):
     return brentq(narrow_share, VREF - 0.4, VREF)
 
 
+GAIN_LENGTHS = (30, 60, 100)
+GAIN_DRAINS = (0.3, 0.4)
+GAIN_CORNERS = {"typ": ("mos_tt", 27), "slow": ("mos_ss", 0), "fast": ("mos_ff", 70)}
+
+
+def pair_gain(corner, current):
+    """gm/gds of the output-side pair device at its current, from ngspice operating points."""
+    process, temp = GAIN_CORNERS[corner]
+    work = gmid.ROOT / "build" / "ea_gain" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    lines = ["* pair gain", f".lib {gmid.KIT / 'models'}/cornerMOSlv.lib {process}", f".temp {temp}"]
+    names = []
+    for length in GAIN_LENGTHS:
+        lines += [f"I{length} 0 g{length} {current}",
+                  f"XD{length} g{length} g{length} 0 0 sg13_lv_nmos w={PAIR_WIDTH}u l={length}u"]
+        for drain in GAIN_DRAINS:
+            name = f"n{length}_{int(drain * 10)}"
+            names.append((name, length, drain))
+            lines += [f"V{name} d{name} 0 {drain}",
+                      f"X{name} d{name} g{length} 0 0 sg13_lv_nmos w={PAIR_WIDTH}u l={length}u"]
+    lines += [".control", "op"]
+    for name, _, _ in names:
+        lines.append(f"let a_{name} = @n.x{name}.nsg13_lv_nmos[gm]/@n.x{name}.nsg13_lv_nmos[gds]")
+        lines.append(f"echo a_{name} = $&a_{name}")
+    lines += [".endc", ".end"]
+    (work / "gain.sp").write_text("\n".join(lines) + "\n")
+    (work / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset num_threads=1\n"
+        f"osdi '{gmid.KIT}/osdi/psp103.osdi'\nosdi '{gmid.KIT}/osdi/psp103_nqs.osdi'\n")
+    run = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=work, capture_output=True, text=True)
+    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
+        sys.exit(f"ngspice pair gain run failed at {corner}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    values = dict(line.split(" = ") for line in run.stdout.splitlines() if line.startswith("a_"))
+    return {(length, drain): float(values[f"a_{name}"]) for name, length, drain in names}
+
+
 def report(name, width, length, reason):
     print(f"  {name:10} W = {width:5.2f} um  L = {length:5.1f} um  {reason}", flush=True)
 
@@ -109,6 +147,13 @@ def main():
         print(f"  {corner:4} ID {pair_current[corner]*1e9:5.0f} nA  gm/ID {point['gm_id']:5.1f} /V  "
               f"gm {pair_gm[corner]*1e6:5.2f} uS  VGS {point['vgs']:.3f} V (source at VSS)  "
               f"gm/gds {point['gain']:.0f} at L = {TABLE_LENGTH}", flush=True)
+    # Bound the gain by the pair's own gm/gds
+    print("pair gm/gds, the bound on a five-transistor amplifier's gain", flush=True)
+    for corner in CORNERS:
+        gains = pair_gain(corner, pair_current[corner])
+        text = "  ".join(f"L {length:3d} um VDS {drain:.1f} V {value:4.0f}" for (length, drain), value in gains.items())
+        best = max(gains.values())
+        print(f"  {corner:4} {text}  best {20 * math.log10(best * BETA):.1f} dB of outer gain", flush=True)
     devices.append(("XM1 XM2", pair_width, PAIR_LENGTH,
                     f"gm/ID {PAIR_GM_ID:.0f} at slow lowers the tail node for the floor, long L for gain"))
 
