@@ -119,8 +119,10 @@ Overload recovery
         - 9.3 / 16.1 / 6.4 us
       * - MC-copy limit at four, two, one and half times
         - 5.6 / 24.2 / 3.6 us, 5.6 / 22.3 / 3.7 us, 6.2 / 15.5 / 3.8 us, 7.6 / 15.3 / 4.7 us
-      * - Limit at two times with a VOUT discharge of 8/1 um (present design)
+      * - Limit at two times with a VOUT discharge of 8/1 um
         - 5.6 / 13.9 / 3.6 us
+      * - Limit at one time with a VOUT discharge of 16/1 um and 32/1 um in 8 um fingers (present design, 32/1 um)
+        - 4.7 / 14.0 / 3.4 us and 3.1 / 14.2 / 1.7 us
       * - VOUT discharge on its own mirror, outside the limit, 8/1 and 32/1 um
         - 5.2 / 14.3 / 3.5 us and 2.5 / 15.6 / 1.7 us
       * - A 200 fF feed-forward from VOUT to the detector input, 2 Mohm to INN, to skip the FB filter's delay
@@ -130,7 +132,7 @@ Overload recovery
       * - The 48/1 um clamp with the start-up current passed through an NMOS whose gate is on VOUT, so the start-up branch cannot lift OUT past VOUT less one VGS
         - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
 
-   At the crossings the present design reads 4.7 us to 10.9 us (fs, 1.08 V, 0 C worst), and the row is met only at fast, at fs with 1.32 V and 70 C, and at ff with wcs passives. On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and the 5.6 us is the same unload transient with no windup, so the next step belongs to the VG sink and is not in the amplifier.
+   The present design meets the row at typ and fast, and at the crossings it reads 2.3 us to 11.5 us. It is met at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and missed at the other eight, fs with 1.08 V and 0 C worst. At typ VOUT re-enters the band 1 mV to 2 mV inside its lower edge and then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load, so that margin is thin. On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and what is left there is the unload transient with no windup, so the next step belongs to the VG sink and the inner shift and is not in the amplifier.
 
 Bias
 ----

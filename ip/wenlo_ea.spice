@@ -49,18 +49,18 @@ XPOD osense osense VIN VIN sg13_lv_pmos w=1u l=0.5u
 XPOO odown osense VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 $ 8x XPOD
 XNOD odown odown VSS VSS sg13_lv_nmos w=0.5u l=4u
 XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=4u $ narrow and long, leaks under 2 nA at fast
-XNVS VOUT odown VSS VSS sg13_lv_nmos w=8u l=1u $ discharges VOUT while MP is off, about 20 uA at slow
+XNVS VOUT odown VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ discharges VOUT while MP is off, up to 100 uA at slow
 
 * leakage floor
 * XNOL takes up to one IB from odown, so the leakage of XPOO at fast never reaches XNOO.
 XNOL odown IB VSS VSS sg13_lv_nmos w=1u l=8u
 
 * pull-down limit
-* XPF copies MC's current at 1/64, and XNFS subtracts twice that from odown, so the
-* pull-down eases once MC draws many times its zero-load current and VCTRL is not driven far below its level.
+* XPF copies MC's current at 1/64, and XNFS subtracts it from odown, so the pull-down
+* eases once MC draws many times its zero-load current and VCTRL is not driven far below its level.
 XPF ofb OUT VOUT VOUT sg13_lv_pmos w=1u l=4u $ MC's W/L over 64
 XNFD ofb ofb VSS VSS sg13_lv_nmos w=1u l=4u
-XNFS odown ofb VSS VSS sg13_lv_nmos w=2u l=4u
+XNFS odown ofb VSS VSS sg13_lv_nmos w=1u l=4u
 
 * wire load estimates
 CW1 mirror VSS 2f

@@ -221,10 +221,10 @@ def main():
     devices.append(("XPOB", float(OV_RETURN), 0.5, f"{OV_RETURN}x XPOR, holds XPOD off below the threshold"))
     devices.append(("XPOO", float(OV_GAIN), 0.5, f"{OV_GAIN}x XPOD"))
     devices.append(("XNOD XNOO", 0.5, 4.0, "narrow and long, under 2 nA of leakage at fast"))
-    devices.append(("XNVS", 8.0, 1.0, "discharges VOUT while MP is off, about 20 uA at slow"))
+    devices.append(("XNVS", 32.0, 1.0, "four 8 um fingers, discharges VOUT while MP is off, up to 100 uA at slow"))
     devices.append(("XNOL", UNIT_WIDTH, UNIT_LENGTH, "one IB floor under XPOO's leakage"))
     devices.append(("XPF", 1.0, 4.0, "MC's W/L over 64"))
-    devices.append(("XNFD XNFS", 1.0, 4.0, "XNFS 2x, stops the pull-down once MC draws many times I_C0"))
+    devices.append(("XNFD XNFS", 1.0, 4.0, "XNFS 1:1, eases the pull-down once MC draws many times I_C0"))
 
     # List the devices
     print("devices", flush=True)
