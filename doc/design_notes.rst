@@ -55,7 +55,7 @@ Pair in weak inversion
    The first pair (2.5/8 um) left the tail node at 0.30 V to 0.37 V, so the output floor was 0.41 V at slow and 0.52 V at fast. A long pair in moderate inversion (0.8/30 um) lowered the slow floor to 0.389 V and raised the gain by 4.6 dB.
 
 Floor at fast
-   The floor follows INP less the pair's threshold, which is low at ff and 70 C. Pair sizes from 2.5/8 um to 0.5/40 um all gave 0.48 V to 0.52 V at fast. The floor row is judged at slow, where VCTRL is lowest, and VCTRL sits 115 mV above the floor at fast.
+   The floor follows INP less the pair's threshold, which is low at ff and 70 C. Pair sizes from 2.5/8 um to 0.5/40 um all gave 0.48 V to 0.52 V at fast. The floor row is judged at slow, where VCTRL is lowest. With the load on VOUT, VCTRL sits 113 mV above the floor at slow, 130 mV at fast and at least 79 mV at every crossing (fs, 1.32 V, 70 C), all on the ea bench.
 
 Start-up leak when settled
    A plain 16:1 start-up pair left 1/17 of its tail flowing at INN = INP, 35 nA to 60 nA into OUT. A return current of twice the narrow side brought it to 0.13 nA at fast.
@@ -70,7 +70,7 @@ Load length
    At MC's own length (1.6/1 um) the load costs about 3 dB of gain. Diodes of one W/L at L = 1 um to 10 um sit within 7 mV of MC's VSG at every corner, and 24 um sits 25 mV lower. L = 10 um (16/10 um) is within 0.5 dB of the 24 um load at a third of its area.
 
 Wide single fingers
-   A single sg13_lv_pmos finger wider than about 16 um carries far too little current in the kit's models. At slow and VSG 0.42 V, a 48/1 um device with one finger gave 19 nA where the same width in twelve fingers gave 4.7 uA. A first clamp built that way did nothing. Keep fingers at 4 um to 8 um. The load pair uses four 4 um fingers like MC, which moved the mirror node 3 mV against one 16 um finger.
+   A single sg13_lv_pmos finger wider than about 16 um carries far too little current in the kit's models. At slow and VSG 0.42 V, a 48/1 um device with one finger gave 19 nA where the same width in twelve fingers gave 4.7 uA. A first clamp built that way did nothing. A 32 um NMOS in one finger also read differently from four 8 um fingers. Keep fingers at 4 um to 8 um. The load pair uses four 4 um fingers like MC, which moved the mirror node 3 mV against one 16 um finger, and the VOUT discharge uses four 8 um fingers.
 
 Amplifier bench level
    The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying five times the core's bias current, and reads 0.546 V, 0.498 V and 0.598 V at typ, slow and fast against the load bench's vctrl_0_v of 0.547 V, 0.499 V and 0.597 V. If the core's control current changes, the bench's ``ic_ratio`` follows the load bench's ic_0_ua.
@@ -104,7 +104,7 @@ Outer gain
         - none
 
 Overload recovery
-   The amplifier's output is pulled down when FB passes INP by n Ut ln 2 (INN/INP 1.053 to 1.058, ea bench, ov_ratio), and the pull-down takes no current below that. The recovery row is still missed. At slow the release leaves VG at VIN while VOUT falls, the VG sink needs several microseconds to bring it back, and VOUT dips to about 0.81 V before it settles. These attempts were made on the recover bench (schematic).
+   The amplifier's output is pulled down, and VOUT is discharged, when FB passes INP by n Ut ln 2 (INN/INP 1.050 to 1.063 over the corners and crossings, ea bench, ov_ratio). Below that the pull-down takes no current beyond its one tail unit. The recovery row reads 3.1 us, 14.2 us and 1.7 us at typ, slow and fast (recover bench, schematic), so it is missed at slow. These attempts were made on the recover bench (schematic).
 
    .. list-table::
       :header-rows: 1
@@ -132,7 +132,9 @@ Overload recovery
       * - The 48/1 um clamp with the start-up current passed through an NMOS whose gate is on VOUT, so the start-up branch cannot lift OUT past VOUT less one VGS
         - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
 
-   The present design meets the row at typ and fast, and at the crossings it reads 2.3 us to 11.5 us. It is met at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and missed at the other eight, fs with 1.08 V and 0 C worst. At typ VOUT re-enters the band 1 mV to 2 mV inside its lower edge and then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load, so that margin is thin. On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring it down, so VOUT dips to about 0.83 V and returns at the outer loop's pace. At typical the 5 mA is no overload, and what is left there is the unload transient with no windup, so the next step belongs to the VG sink and the inner shift and is not in the amplifier.
+   At the crossings the present design reads 2.3 us to 11.5 us. It meets the row at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and misses it at the other eight, fs with 1.08 V and 0 C worst. At typ the 5 mA is no overload, and VOUT re-enters the band only 1 mV to 2 mV inside its lower edge, then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load. That margin is thin.
+
+   On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring VG down, so VOUT dips to about 0.82 V and returns at the outer loop's pace. The next step belongs to the VG sink and the inner shift, not to the amplifier.
 
 Bias
 ----
