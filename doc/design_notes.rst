@@ -82,7 +82,7 @@ Pull-down overshoot
    A bang-bang pull-down of about 1.4 uA drove VCTRL to 0.10 V at slow, because the FB filter and a 0.5 pF gate on the detector node delayed its release by about 2 us, and VOUT fell to 0.62 V (recover bench, schematic). The detector mirrors are now short, a copy of MC's current at 1/64 (XPF) eases the pull-down once MC draws many times its zero-load current, and a VOUT discharge device (XNVS) on the same gate line takes the overshoot off VOUT directly.
 
 Outer gain
-   The amplifier's gain is at most the gm/gds of the output-side input device, even with an ideal load. At the pair's own current the kit's NMOS reaches 43 to 66 at 0.8/30 um and VDS 0.3 V, and no more than 94 at 0.8/100 um and VDS 0.4 V (slow), so a plain five-transistor amplifier on sg13_lv stops near 35.9 dB of outer gain, while the row needs an amplifier gain of 189 (``make sizing`` prints these operating points). The outer gain reads 31.4 dB, 31.7 dB and 30.5 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.8 mV (ea bench, sys_offset_mv, fast). Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
+   The amplifier's gain is at most the gm/gds of the output-side input device, even with an ideal load. At the pair's own current the kit's NMOS reaches 43 to 66 at 0.8/30 um and VDS 0.3 V, and no more than 94 at 0.8/100 um and VDS 0.4 V (slow), so a plain five-transistor amplifier on sg13_lv stops near 35.9 dB of outer gain, while the row needs an amplifier gain of 189 (``make sizing`` prints these operating points). The outer gain reads 31.4 dB, 31.7 dB and 30.5 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.68 mV at the three corners and 1.0 mV at ff with wcs passives (ea bench, sys_offset_mv), most of it the pull-down's leakage. Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
 
    .. list-table::
       :header-rows: 1
@@ -104,7 +104,7 @@ Outer gain
         - none
 
 Overload recovery
-   The amplifier's output is pulled down, and VOUT is discharged, when FB passes INP by n Ut ln 2 (INN/INP 1.050 to 1.063 over the corners and crossings, ea bench, ov_ratio). Below that the pull-down takes no current beyond its one tail unit. The recovery row reads 3.1 us, 14.2 us and 1.7 us at typ, slow and fast (recover bench, schematic), so it is missed at slow. These attempts were made on the recover bench (schematic).
+   The amplifier's output is pulled down, and VOUT is discharged, when FB passes INP by n Ut ln 2 (INN/INP 1.045 to 1.056 over the corners and crossings, ea bench, ov_ratio). Below that the pull-down takes no current beyond its one tail unit. The recovery row reads 3.1 us, 14.2 us and 1.7 us at typ, slow and fast (recover bench, schematic), so it is missed at slow. These attempts were made on the recover bench (schematic).
 
    .. list-table::
       :header-rows: 1
