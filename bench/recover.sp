@@ -27,7 +27,10 @@ let error = abs(v(vout) - 0.9)
 meas tran recover_at when error=0.027 cross=last
 let recover_us = 1e6*(recover_at - 40u)
 
-* count an unsettled end as the whole run
+* count a VOUT that never left the band as zero and an unsettled end as the whole run
+if recover_us < 0
+  let recover_us = 0
+end
 if abs(vout_end_v - 0.9) > 0.027
   let recover_us = 1e6*(100u - 40u)
 end
