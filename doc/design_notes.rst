@@ -131,6 +131,8 @@ Overload recovery
         - 5.6 / 13.0 / 3.6 us and 5.6 / 12.5 / 3.6 us
       * - The 48/1 um clamp with the start-up current passed through an NMOS whose gate is on VOUT, so the start-up branch cannot lift OUT past VOUT less one VGS
         - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
+      * - A 96/1 um clamp whose path to VSS runs through an NMOS enabled by a copy of the start-up current, with the present pull-down
+        - 2.8 / 14.0 / 1.7 us, and the enable device's leakage drops the outer gain to 25.1 dB at fast, so it is not kept
 
    At the crossings the present design reads 2.3 us to 11.5 us. It meets the row at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and misses it at the other eight, fs with 1.08 V and 0 C worst. At typ the 5 mA is no overload, and VOUT re-enters the band only 1 mV to 2 mV inside its lower edge, then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load. That margin is thin.
 
