@@ -14,9 +14,10 @@ XDUT vin vout vref 0 wenlo
 .control
 save v(vout) v(xdut.vctrl)
 
+* run 60 us past the release
 tran 10n 100u 0 20n
 
-* overload level and the peak after the release
+* measure the overload level and the peak after the release
 meas tran vout_overload_v min v(vout) from=21u to=40u
 meas tran peak_v max v(vout) from=40u to=100u
 meas tran vout_end_v avg v(vout) from=95u to=100u
