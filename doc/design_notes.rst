@@ -55,7 +55,7 @@ Pair in weak inversion
    The first pair (2.5/8 um) left the tail node at 0.30 V to 0.37 V, so the output floor was 0.41 V at slow and 0.52 V at fast. A long pair in moderate inversion (0.8/30 um) lowered the slow floor to 0.389 V and raised the gain by 4.6 dB.
 
 Floor at fast
-   The floor follows INP less the pair's threshold, which is low at ff and 70 C. Pair sizes from 2.5/8 um to 0.5/40 um all gave 0.48 V to 0.52 V at fast. The floor row is judged at slow, where VCTRL is lowest, and VCTRL sits 115 mV above the floor at fast.
+   The floor follows INP less the pair's threshold, which is low at ff and 70 C. Pair sizes from 2.5/8 um to 0.5/40 um all gave 0.48 V to 0.52 V at fast. The floor row is judged at slow, where VCTRL is lowest. With the load on VOUT, VCTRL sits 113 mV above the floor at slow, 130 mV at fast and at least 79 mV at every crossing (fs, 1.32 V, 70 C), all on the ea bench.
 
 Start-up leak when settled
    A plain 16:1 start-up pair left 1/17 of its tail flowing at INN = INP, 35 nA to 60 nA into OUT. A return current of twice the narrow side brought it to 0.13 nA at fast.
@@ -63,8 +63,80 @@ Start-up leak when settled
 Amplifier bench, gate leakage and false points
    Holding INN through 1 Gohm dropped it by up to 60 mV at fast through gate leakage. A 1 Mohm hold, a tanh limit on the servo and a continuous DC sweep for the floor replaced it.
 
+Load mirror on VIN
+   The load diode (0.9/24 um) sat on VIN in strong inversion, so the mirror node followed the supply while VCTRL followed VOUT. At fs, 1.08 V, 70 C the node fell to 0.33 V, the diode-side input device had 0.17 V across it, and VOUT read 0.868 V (32.6 mV, load bench, schematic). The load pair now has its sources and wells on VOUT, and the diode runs at MC's current density (MC's W/L times the pair's tenth of the control current). The mirror node then sits 8 mV to 12 mV above VCTRL at every corner and crossing (ea bench), and vout_error_mv is at most 1.5 mV at the three corners and every crossing (load bench, schematic), 0.72 mV at fs, 1.08 V, 70 C.
+
+Load length
+   At MC's own length (1.6/1 um) the load costs about 3 dB of gain. Diodes of one W/L at L = 1 um to 10 um sit within 7 mV of MC's VSG at every corner, and 24 um sits 25 mV lower. L = 10 um (16/10 um) is within 0.5 dB of the 24 um load at a third of its area.
+
+Wide single fingers
+   A single sg13_lv_pmos finger wider than about 16 um carries far too little current in the kit's models. At slow and VSG 0.42 V, a 48/1 um device with one finger gave 19 nA where the same width in twelve fingers gave 4.7 uA. A first clamp built that way did nothing. A 32 um NMOS in one finger also read differently from four 8 um fingers. Keep fingers at 4 um to 8 um. The load pair uses four 4 um fingers like MC, which moved the mirror node 3 mV against one 16 um finger, and the VOUT discharge uses four 8 um fingers.
+
+Amplifier bench level
+   The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying five times the core's bias current, and reads 0.546 V, 0.498 V and 0.598 V at typ, slow and fast against the load bench's vctrl_0_v of 0.547 V, 0.499 V and 0.597 V. If the core's control current changes, the bench's ``ic_ratio`` follows the load bench's ic_0_ua.
+
+Pull-down leakage
+   The first overvoltage pull-down (8/1 um at OUT) leaked 68 nA at fast with its gate at 0 V, and VOUT settled 62 mV low (load bench, schematic). The output device is now 0.5/4 um with its own 0.5/4 um diode, and a one-unit sink under the diode absorbs the PMOS mirror's leakage. The pull-down now leaks 1.6 nA at fast (ea bench, ov_off_na), a 1.2 mV shift.
+
+Pull-down overshoot
+   A bang-bang pull-down of about 1.4 uA drove VCTRL to 0.10 V at slow, because the FB filter and a 0.5 pF gate on the detector node delayed its release by about 2 us, and VOUT fell to 0.62 V (recover bench, schematic). The detector mirrors are now short, a copy of MC's current at 1/64 (XPF) eases the pull-down once MC draws many times its zero-load current, and a VOUT discharge device (XNVS) on the same gate line takes the overshoot off VOUT directly.
+
 Outer gain
-   A five-transistor amplifier's gain is bounded by the NMOS gm/gds, about 55 at L = 30 um and VDS 0.2 V, so the outer gain is 31.5 dB to 32.9 dB against the 42 dB row. A cascode would break the floor. The systematic error that the row guards is held instead by placing the load diode at the control-gate level, so the systematic input offset is at most 0.32 mV.
+   The amplifier's gain is at most the gm/gds of the output-side input device, even with an ideal load. At the pair's own current the kit's NMOS reaches 43 to 66 at 0.8/30 um and VDS 0.3 V, and no more than 94 at 0.8/100 um and VDS 0.4 V (slow), so a plain five-transistor amplifier on sg13_lv stops near 35.9 dB of outer gain, while the row needs an amplifier gain of 189 (``make sizing`` prints these operating points). The outer gain reads 31.4 dB, 31.7 dB and 30.5 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.68 mV at the three corners and 1.0 mV at ff with wcs passives (ea bench, sys_offset_mv), most of it the pull-down's leakage. Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Outer gain, typ / slow / fast
+        - Cost
+      * - Longer load on VOUT at MC's density: 1.6/1, 6.4/4, 16/10, 38.4/24 and 76.8/48 um
+        - 28.5 / 29.6 / 26.5 dB at 1 um, 31.4 / 31.7 / 30.7 dB at 10 um, 32.1 / 32.2 / 31.8 dB at 48 um
+        - area, and the 24 um and 48 um diodes sit 25 mV to 60 mV below VCTRL
+      * - Pair inversion level and length: 0.4/30, 2/30 and 0.8/60 um
+        - 32.0 / 32.6 / 30.5 dB, 30.7 / 30.9 / 30.2 dB and 32.6 / 33.0 / 31.2 dB
+        - the weaker pair raises the tail node and the floor (0.41 V at slow); 0.8/60 um drops the pair gm by a quarter and the outer unity gain with it
+      * - Positive feedback in the load: a 0.5/60 um PMOS from VOUT into the mirror node, gate on OUT
+        - 63.1 / 56.5 / 52.8 dB (0.5/30 um: 30.7 / 32.5 / 29.0 dB; 0.5/120 um: 37.3 / 37.0 dB and no start-up at fast)
+        - the gain peaks sharply at one output level, so the floor reads 0.485 V at slow against 0.40 V, and the cancellation rests on matching a 30 um2 device to the load's conductance
+      * - Present design, 16/10 um load, 0.8/30 um pair
+        - 31.4 / 31.7 / 30.5 dB
+        - none
+
+Overload recovery
+   The amplifier's output is pulled down, and VOUT is discharged, when FB passes INP by n Ut ln 2 (INN/INP 1.045 to 1.056 over the corners and crossings, ea bench, ov_ratio). Below that the pull-down takes no current beyond its one tail unit. The recovery row reads 3.1 us, 14.2 us and 1.7 us at typ, slow and fast (recover bench, schematic), so it is missed at slow. These attempts were made on the recover bench (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - recover_us, typ / slow / fast
+      * - VOUT load mirror, no pull-down
+        - 5.6 / 25.8 / 3.6 us
+      * - Bang-bang pull-down at OUT, 8x and 32x mirrors
+        - 13.1 / 19.5 / 9.8 us
+      * - Short detector mirrors
+        - 9.3 / 16.1 / 6.4 us
+      * - MC-copy limit at four, two, one and half times
+        - 5.6 / 24.2 / 3.6 us, 5.6 / 22.3 / 3.7 us, 6.2 / 15.5 / 3.8 us, 7.6 / 15.3 / 4.7 us
+      * - Limit at two times with a VOUT discharge of 8/1 um
+        - 5.6 / 13.9 / 3.6 us
+      * - Limit at one time with a VOUT discharge of 16/1 um and 32/1 um in 8 um fingers (present design, 32/1 um)
+        - 4.7 / 14.0 / 3.4 us and 3.1 / 14.2 / 1.7 us
+      * - VOUT discharge on its own mirror, outside the limit, 8/1 and 32/1 um
+        - 5.2 / 14.3 / 3.5 us and 2.5 / 15.6 / 1.7 us
+      * - A 200 fF feed-forward from VOUT to the detector input, 2 Mohm to INN, to skip the FB filter's delay
+        - 5.5 / 13.7 / 3.6 us
+      * - Clamp of VCTRL to the mirror node plus one VSG (PMOS from OUT to VSS, gate on the mirror node), 16/1 and 48/1 um in 4 um fingers
+        - 5.6 / 13.0 / 3.6 us and 5.6 / 12.5 / 3.6 us
+      * - The 48/1 um clamp with the start-up current passed through an NMOS whose gate is on VOUT, so the start-up branch cannot lift OUT past VOUT less one VGS
+        - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
+      * - A 96/1 um clamp whose path to VSS runs through an NMOS enabled by a copy of the start-up current, with the present pull-down
+        - 2.8 / 14.0 / 1.7 us, and the enable device's leakage drops the outer gain to 25.1 dB at fast, so it is not kept
+
+   At the crossings the present design reads 2.3 us to 11.5 us. It meets the row at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and misses it at the other eight, fs with 1.08 V and 0 C worst. At typ the 5 mA is no overload, and VOUT re-enters the band only 1 mV to 2 mV inside its lower edge, then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load. That margin is thin.
+
+   On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring VG down, so VOUT dips to about 0.82 V and returns at the outer loop's pace. The next step belongs to the VG sink and the inner shift, not to the amplifier.
 
 Bias
 ----

@@ -8,14 +8,17 @@ XMT1 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMT2 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMT3 tail IB VSS VSS sg13_lv_nmos w=1u l=8u
 XMTS stail IB VSS VSS sg13_lv_nmos w=1u l=8u
+XMTO otail IB VSS VSS sg13_lv_nmos w=1u l=8u
 
 * input pair
 XM1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=30u $ gm/ID 12 at slow lowers the tail node for the floor, long L for gain
 XM2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=30u
 
-* load mirror
-XM3 mirror mirror VIN VIN sg13_lv_pmos w=0.9u l=24u $ strong inversion, diode level near VCTRL at every corner
-XM4 OUT mirror VIN VIN sg13_lv_pmos w=0.9u l=24u
+* load mirror on VOUT
+* The diode runs at MC's current density with its well on VOUT, so the mirror node sits at VCTRL
+* at every supply, process and temperature.
+XM3 mirror mirror VOUT VOUT sg13_lv_pmos w=16u l=10u ng=4 $ MC's W/L times a tenth of its current, 10 um for gain
+XM4 OUT mirror VOUT VOUT sg13_lv_pmos w=16u l=10u ng=4
 
 * compensation
 XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slow
@@ -32,11 +35,43 @@ XPB sdiode sreturn VIN VIN sg13_lv_pmos w=2u l=2u $ 2x XPR, holds XPD off above 
 XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
 
+* overvoltage pair
+* XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN passes
+* about 1.05 INP, and nothing flows in the pull-down below that.
+XMO1 oref INP otail VSS sg13_lv_nmos w=2u l=2u $ weak inversion, threshold n Ut ln 2
+XMO2 osense INN otail VSS sg13_lv_nmos w=2u l=2u
+
+* overvoltage mirrors
+* Short PMOS keep the gate load on osense small, because the pull-down must let go soon after FB.
+XPOR oref oref VIN VIN sg13_lv_pmos w=1u l=0.5u
+XPOB osense oref VIN VIN sg13_lv_pmos w=2u l=0.5u $ 2x XPOR sets the threshold
+XPOD osense osense VIN VIN sg13_lv_pmos w=1u l=0.5u
+XPOO odown osense VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 $ 8x XPOD
+XNOD odown odown VSS VSS sg13_lv_nmos w=0.5u l=4u
+XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=4u $ narrow and long, leaks under 2 nA at fast
+XNVS VOUT odown VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ discharges VOUT while MP is off, up to 100 uA at slow
+
+* leakage floor
+* XNOL takes up to one IB from odown, so the leakage of XPOO at fast never reaches XNOO.
+XNOL odown IB VSS VSS sg13_lv_nmos w=1u l=8u
+
+* pull-down limit
+* XPF copies MC's current at 1/64, and XNFS subtracts it from odown, so the pull-down
+* eases once MC draws many times its zero-load current and VCTRL is not driven far below its level.
+XPF ofb OUT VOUT VOUT sg13_lv_pmos w=1u l=4u $ MC's W/L over 64
+XNFD ofb ofb VSS VSS sg13_lv_nmos w=1u l=4u
+XNFS odown ofb VSS VSS sg13_lv_nmos w=1u l=4u
+
 * wire load estimates
 CW1 mirror VSS 2f
 CW2 tail VSS 2f
 CW3 sdiode VSS 1f
 CW4 sreturn VSS 1f
 CW5 stail VSS 1f
+CW6 otail VSS 1f
+CW7 oref VSS 1f
+CW8 osense VSS 1f
+CW9 odown VSS 1f
+CW10 ofb VSS 1f
 
 .ends wenlo_ea
