@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/wenlo.toml
-BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp
+BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp recover
 TABLES := build/gmid/typ/nmos.npz
 
 .PHONY: all tables sizing layout typ crossings test signoff clean
