@@ -11,9 +11,17 @@ ILOAD vout 0 0
 CLOAD vout 0 100p
 XDUT vin vout vref 0 wenlo
 
+* replica of the level shift's diode, four units at the NC level, reads MC's current
+* It reads a core net by its name and no device, so it works on the extracted core too.
+ENC ncr 0 xdut.xcore.nc 0 1
+VMC ncr ncm 0
+XRN1 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XRN2 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XRN3 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XRN4 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
 .control
-save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP)
-save @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
+save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP) i(VMC)
 
 * sweep the load
 dc ILOAD 0 1m 10u
@@ -30,10 +38,10 @@ let nc_0_v = v(xdut.xcore.nc)[0]
 let nc_1m_v = v(xdut.xcore.nc)[last]
 let vrep_0_v = v(xdut.xcore.vrep)[0]
 let vrep_1m_v = v(xdut.xcore.vrep)[last]
-let mc = @n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
-let ic_0_ua = 1e6*mc[0]
-let ic_1m_ua = 1e6*mc[last]
+let ic_0_ua = 1e6*i(VMC)[0]
+let ic_1m_ua = 1e6*i(VMC)[last]
+let boost = ic_1m_ua/ic_0_ua
 let iq_dc_ua = -1e6*i(VSUP)[0]
-print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v vrep_0_v vrep_1m_v ic_0_ua ic_1m_ua iq_dc_ua
+print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v vrep_0_v vrep_1m_v ic_0_ua ic_1m_ua boost iq_dc_ua
 .endc
 .end

@@ -22,25 +22,29 @@ def _subckt(text, name):
     return found.group(0)
 
 
-def split_top(text):
+def split_top(text, sense=False):
     """Copy the top cell with the VG and VCTRL probe points brought out.
 
     The core's level-shift output (VGD) stays on VG and its pass gate moves to VGP,
     so the probe needs no edit inside the core and works on an extracted core too.
+    With sense set, the sensed current's output moves to VGS as well.
     """
     body = _subckt(text, "wenlo")
     lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
     header = lines[0].split()
-    lines[0] = " ".join([header[0], "wenlo_probe"] + header[2:] + ["VG", "VGP", "VCTRL", "VCTRLP"])
+    pins = ["VG", "VGP", "VGS"] if sense else ["VG", "VGP"]
+    lines[0] = " ".join([header[0], "wenlo_probe"] + header[2:] + pins + ["VCTRL", "VCTRLP"])
     found = False
     for index, line in enumerate(lines):
         tokens = line.split()
         if tokens and tokens[-1].lower() == "wenlo_core":
             ports = tokens[1:-1]
-            if len(ports) != 7 or ports[3].upper() != "VCTRL" or ports[5:] != ["VG", "VG"]:
-                raise ValueError("the core instance does not have VCTRL as its fourth port and VG on its last two")
+            if len(ports) != 8 or ports[3].upper() != "VCTRL" or ports[5:] != ["VG", "VG", "VG"]:
+                raise ValueError("the core instance does not have VCTRL as its fourth port and VG on its last three")
             ports[3] = "VCTRLP"
             ports[6] = "VGP"
+            if sense:
+                ports[7] = "VGS"
             lines[index] = " ".join([tokens[0]] + ports + [tokens[-1]])
             found = True
     if not found:

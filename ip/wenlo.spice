@@ -3,8 +3,8 @@
 .subckt wenlo VIN VOUT VREF VSS
 XBIAS VIN VSS IBEA IBCORE wenlo_bias
 XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea
-* the level shift's output and the pass gate meet here, so a probe can sit between them
-XCORE VIN VSS VOUT VCTRL IBCORE VG VG wenlo_core
+* the level shift's output, the pass gate and the sensed current meet here, so probes can sit between them
+XCORE VIN VSS VOUT VCTRL IBCORE VG VG VG wenlo_core
 XDIV VOUT FB VSS wenlo_div
 
 * wire load estimates

@@ -1,54 +1,115 @@
 * Wenlo regulator core
 
-.subckt wenlo_core VIN VSS VOUT VCTRL IB VGD VG
+.subckt wenlo_core VIN VSS VOUT VCTRL IB VGD VG SENSE
 
-* pass device
-XMP VOUT VG VIN VIN sg13_lv_pmos w=56u l=0.13u ng=14 $ 1.39 mA at VSG 0.83 V, VSD 0.18 V, slow; 70 nA leakage at fast
+* pass device, 56 fingers of 1 um
+* Fourteen units of four fingers, placed seven on each side of the sense finger.
+XMP1 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4 $ 1.39 mA in all at VSG 0.83 V, VSD 0.18 V, slow
+XMP2 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP3 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP4 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP5 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP6 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP7 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP8 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP9 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP10 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP11 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP12 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP13 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+XMP14 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
+
+* sense finger at the array's centre
+* XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD.
+XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ 1/56 of the pass current
+XMSC SD VCTRL XS XS sg13_lv_pmos w=8u l=1u ng=2 $ two of MC's fingers
+
+* sense scaling, 24 units to 1
+XMSD1 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD2 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD3 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD4 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD5 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD6 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD7 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD8 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD9 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD10 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD11 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD12 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD13 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD14 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD15 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD16 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD17 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD18 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD19 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD20 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD21 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO SENSE SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ joins the VG sink
 
 * control transistor
 * MC has its own n-well at VOUT, so its VSG carries no body effect
 XMC NC VCTRL VOUT VOUT sg13_lv_pmos w=16u l=1u ng=4 $ VSG 0.43 V at 2.4 uA, slow
 
-* level shift, NMOS mirror 1:4
-XMN1 NC NC VSS VSS sg13_lv_nmos w=4u l=4u ng=1 $ VGS 0.38 V at 2.4 uA, slow
-XMN2 NL NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* level shift, NMOS mirror 4:1
+XMN1 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ VGS 0.38 V at 2.4 uA, slow
+XMN2 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMN3 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMN4 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ a quarter of the control current
 
-* level shift, PMOS mirror 4:1 into VG
-* The middle branch runs at a quarter of the control current to save quiescent current.
-* XMP2 is kept wide so that its pull-up beats the sense path's sink with VG near VSS.
-XMP1 NL NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMP2 VGD NL VIN VIN sg13_lv_pmos w=8u l=2u ng=2
+* level shift, PMOS mirror 1:4 into VG
+* XMU2 to XMU5 are wide so that their pull-up beats the sense path's sink with VG near VSS.
+XMU1 NL NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
+XMU2 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
+XMU3 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
+XMU4 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
+XMU5 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
 
-* VG sink
-XMNS IB IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ sums IB, sense and dynamic currents
-XMSK VGD IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 $ 2.5 times the sum
-
-* adaptive sense
-* XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD at every corner
-XMS XS VG VIN VIN sg13_lv_pmos w=0.15u l=8u ng=1 $ control current within 1.5x from 0 to 1 mA
-XMSC IB VCTRL XS XS sg13_lv_pmos w=8u l=1u ng=2
+* VG sink, three times the summing diode
+XMNS1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ sums IB and the dynamic current
+XMNS2 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK1 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK2 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK3 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK4 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK5 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSK6 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * dynamic sink
 * ND has its own bias line, because biasing it from VREP closed a positive loop through XMG
-XMDB NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
-XMDBS NDB IB VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
-XMD IB ND VIN VIN sg13_lv_pmos w=2u l=0.5u ng=1 $ 0.09 uA static, adds current while VOUT falls
+XMDBS NDB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ half of IB
+XMDB1 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
+XMDB2 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
+XMDB3 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
+XMD IB ND VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ a quarter of IB static, adds current while VOUT falls
 XC1 VOUT ND cap_cmim w=37u l=37u $ 2 pF
 XRB NDB ND VSS rhigh w=0.5u l=1600u b=0 $ 4.4 Mohm, 9 us with XC1
 
 * VG conductance
 * XMG ends on VREP, a replica of MP's gate at its zero-load density, so it carries almost no current at zero load.
 * Its gate sits one weak-inversion VSG below VREP, so its current saturates near 0.1 uA as VG falls with load.
-XMR VREP VREP VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1
-XMRS VREP IB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
-XMR2 VRB VRB VREP VIN sg13_lv_pmos w=0.3u l=2u ng=1
-XMRBS VRB IB VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1
-XMG VGD VRB VREP VIN sg13_lv_pmos w=0.6u l=2u ng=1 $ about 4 uS at zero load
+XMR VREP VREP VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4 $ one pass unit
+XMRS1 VREP IB MRS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two in series, a quarter of IB
+XMRS2 MRS IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMR2 VRB VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
+XMRB1 VRB IB MRB1 VSS sg13_lv_nmos w=1u l=4u ng=1 $ four in series, an eighth of IB
+XMRB2 MRB1 IB MRB2 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMRB3 MRB2 IB MRB3 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMRB4 MRB3 IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMG1 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1 $ about 4 uS at zero load
+XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 
 * pole splitting
 XCM VG VOUT cap_cmim w=34u l=34u $ 1.7 pF
 XCZ VG VZ cap_cmim w=73u l=73u $ 8 pF
-XRZ VZ VOUT VSS rhigh w=0.5u l=18u b=0 $ 50 kohm
+XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
+XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
+XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0
 
 * wire load estimates
 CWVOUT VOUT VSS 20f
@@ -58,6 +119,7 @@ CWIB IB VSS 2f
 CWND ND VSS 2f
 CWNDB NDB VSS 2f
 CWXS XS VSS 1f
+CWSD SD VSS 2f
 CWVRB VRB VSS 1f
 CWVREP VREP VSS 2f
 

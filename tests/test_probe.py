@@ -15,7 +15,7 @@ import probe  # noqa: E402
 TOP = """* top
 .subckt wenlo VIN VOUT VREF VSS
 XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea
-XCORE VIN VSS VOUT VCTRL IBCORE VG VG wenlo_core
+XCORE VIN VSS VOUT VCTRL IBCORE VG VG VG wenlo_core
 .ends wenlo
 """
 
@@ -24,7 +24,7 @@ def test_split_top_breaks_the_control_gate():
     lines = probe.split_top(TOP).splitlines()
     assert lines[0] == ".subckt wenlo_probe VIN VOUT VREF VSS VG VGP VCTRL VCTRLP"
     assert "XEA VIN VSS VOUT VREF FB VCTRL IBEA wenlo_ea" in lines
-    assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP wenlo_core" in lines
+    assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP VG wenlo_core" in lines
 
 
 def test_split_top_fails_without_a_core():
@@ -38,8 +38,8 @@ def test_split_top_fails_on_a_changed_port_order():
 
 
 def test_split_top_fails_on_a_joined_gate_missing():
-    with pytest.raises(ValueError, match="last two"):
-        probe.split_top(TOP.replace("IBCORE VG VG", "IBCORE VGD VG"))
+    with pytest.raises(ValueError, match="last three"):
+        probe.split_top(TOP.replace("IBCORE VG VG VG", "IBCORE VGD VG VG"))
 
 
 def test_read_values_takes_print_and_meas_lines():
