@@ -49,7 +49,20 @@ XMSD21 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMSO SENSE SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ joins the VG sink
+XMSO1 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0
+XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
+XRO3 RO2 RO3 VSS rhigh w=0.5u l=100u b=0
+XRO4 RO3 SDO VSS rhigh w=0.5u l=100u b=0
+XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XRL SD SDL VSS rhigh w=0.5u l=1600u b=0
+XCL SDL VSS cap_cmim w=14u l=14u
 
 * control transistor
 * MC has its own n-well at VOUT, so its VSG carries no body effect
