@@ -22,7 +22,7 @@ XMP14 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
 * sense finger at the array's centre
 * XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD.
 XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ 1/56 of the pass current
-XMSC SD VCTRL XS XS sg13_lv_pmos w=8u l=1u ng=2 $ two of MC's fingers
+XMSC SD VCTRL XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA
 
 * sense scaling, 24 units to 1
 XMSD1 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
