@@ -21,11 +21,11 @@ XMP14 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
 
 * sense finger at the array's centre
 * XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD.
-XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ 1/56 of the pass current
-XMSC SD VCTRL XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA
+XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ one pass finger, 1/56 of the pass current
+XMSC SD VCTRL XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA and low supply
 
-* sense scaling, 24 units to 1
-XMSD1 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* sense diode
+XMSD1 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 24 units take the whole sensed current
 XMSD2 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD3 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD4 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -49,20 +49,30 @@ XMSD21 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* fast share into the VG sink, 5.5 units
+* XRO and the units' gates put a pole near 1 MHz in the positive sense loop, which keeps pm_inner at 100 uA.
+XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments
+XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
+XRO3 RO2 RO3 VSS rhigh w=0.5u l=100u b=0
+XRO4 RO3 SDO VSS rhigh w=0.5u l=100u b=0
 XMSO1 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1 $ half a unit, the share that MC keeps
 XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0
-XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
-XRO3 RO2 RO3 VSS rhigh w=0.5u l=100u b=0
-XRO4 RO3 SDO VSS rhigh w=0.5u l=100u b=0
+
+* slow share into the pull-up, one unit times the level shift's 4
+* The low pass lets the sink take the whole share during the step's dip, while at DC
+* four of the 5.5 units return through the pull-up, so MC's current rises only 1.1x to 1.8x.
+XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
+XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
+XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0
+XRL4 RL3 SDL VSS rhigh w=0.5u l=400u b=0
+XCL SDL VSS cap_cmim w=8u l=8u $ 0.1 pF, about 0.5 us with XRL
 XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XRL SD SDL VSS rhigh w=0.5u l=1600u b=0
-XCL SDL VSS cap_cmim w=14u l=14u
 
 * control transistor
 * MC has its own n-well at VOUT, so its VSG carries no body effect
@@ -76,7 +86,7 @@ XMN4 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ a quarter of the control current
 
 * level shift, PMOS mirror 1:4 into VG
-* XMU2 to XMU5 are wide so that their pull-up beats the sense path's sink with VG near VSS.
+* NL also takes the sense path's slow share, so the pull-up returns four times that share.
 XMU1 NL NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
 XMU2 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
 XMU3 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
@@ -95,18 +105,21 @@ XMSK6 VGD IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * dynamic sink
 * ND has its own bias line, because biasing it from VREP closed a positive loop through XMG
-XMDBS NDB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ half of IB
+XMDBS NDB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one summing unit, half of IB
 XMDB1 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMDB2 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMDB3 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
-XMD IB ND VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ a quarter of IB static, adds current while VOUT falls
+XMD IB ND VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ a sixth of IB static, adds current while VOUT falls
 XC1 VOUT ND cap_cmim w=37u l=37u $ 2 pF
-XRB NDB ND VSS rhigh w=0.5u l=1600u b=0 $ 4.4 Mohm, 9 us with XC1
+XRB1 NDB RB1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments, 9 us with XC1
+XRB2 RB1 RB2 VSS rhigh w=0.5u l=400u b=0
+XRB3 RB2 RB3 VSS rhigh w=0.5u l=400u b=0
+XRB4 RB3 ND VSS rhigh w=0.5u l=400u b=0
 
 * VG conductance
 * XMG ends on VREP, a replica of MP's gate at its zero-load density, so it carries almost no current at zero load.
 * Its gate sits one weak-inversion VSG below VREP, so its current saturates near 0.1 uA as VG falls with load.
-XMR VREP VREP VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4 $ one pass unit
+XMR VREP VREP VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4 $ one pass unit, so VREP tracks MP's threshold
 XMRS1 VREP IB MRS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two in series, a quarter of IB
 XMRS2 MRS IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMR2 VRB VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
@@ -133,6 +146,8 @@ CWND ND VSS 2f
 CWNDB NDB VSS 2f
 CWXS XS VSS 1f
 CWSD SD VSS 2f
+CWSDO SDO VSS 1f
+CWSDL SDL VSS 1f
 CWVRB VRB VSS 1f
 CWVREP VREP VSS 2f
 
