@@ -61,12 +61,12 @@ XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1 $ half a unit, the share that MC keeps
+XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1 $ two in series, half a unit
 XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * slow share into the pull-up, one unit times the level shift's 4
-* The low pass lets the sink take the whole share during the step's dip, while at DC
-* four of the 5.5 units return through the pull-up, so MC's current rises only 1.1x to 1.8x.
+* The low pass lets the sink take the whole fast share during the step's dip. At DC four of
+* the 5.5 units return through the pull-up, so MC's current rises only 1.1x to 1.8x from 0 to 1 mA.
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0

@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from scipy.optimize import brentq
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
 
@@ -20,11 +18,15 @@ INTERNAL_LOAD = 1.3e-6     # control current plus divider
 CONTROL_MAX = 2.4e-6       # largest control current
 VSG_CONTROL_MAX = 0.45     # keeps VCTRL above the amplifier floor at slow
 VGS_DIODE_MAX = 0.40       # keeps MC's drain 0.35 V or more below VOUT
-FINGER = 4.0
+FINGER = 1.0              # pass and sense unit
+UNIT_FINGERS = 4           # fingers in one pass-device instance
 PASS_LENGTH = 0.13
-MIRROR_RATIO = 4           # level shift, NMOS 1:4 and PMOS 4:1
-SINK_RATIO = 2.5
-DYNAMIC_RATIO = 2
+MIRROR_RATIO = 4           # level shift, NMOS 4:1 and PMOS 1:4
+SINK_RATIO = 3
+SENSE_DIODE_UNITS = 24
+FAST_SHARE_UNITS = 5.5     # into the VG sink
+SLOW_SHARE_UNITS = 1       # into the level shift's PMOS diode, times MIRROR_RATIO
+DYNAMIC_RATIO = 1 / 3
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 WORK = gmid.TABLES / "pass"
@@ -66,19 +68,22 @@ def pass_density(corner, vin, vg, vd):
 
 def main():
     # Size the pass device for the dropout at slow
-    print("pass device MP", flush=True)
+    print("pass device MP, units of four 1 um fingers", flush=True)
     density = pass_density("slow", 1.08, VG_FLOOR, 1.08 - DROPOUT)
-    fingers = math.ceil(LOAD_MAX / density / FINGER)
+    units = math.ceil(LOAD_MAX / (density * FINGER * UNIT_FINGERS))
+    fingers = units * UNIT_FINGERS
     width = fingers * FINGER
     leak = pass_density("fast", 1.32, 1.32, 0.90) * width
     print(f"  {density * 1e6:.1f} uA/um at VSG {1.08 - VG_FLOOR:.2f} V, VSD {DROPOUT:.2f} V, slow; "
-          f"{fingers} fingers give {density * width * 1e3:.2f} mA", flush=True)
+          f"{units} units of {UNIT_FINGERS} fingers give {density * width * 1e3:.2f} mA", flush=True)
     print(f"  leakage at fast with VG at VIN {leak * 1e9:.0f} nA, "
           f"limit {LEAK_SHARE * INTERNAL_LOAD * 1e9:.0f} nA", flush=True)
     if leak > LEAK_SHARE * INTERNAL_LOAD:
         sys.exit("pass device leaks too much at fast")
-    pass_width = width
-    report("XMP", width, PASS_LENGTH, f"{fingers} fingers of {FINGER:g} um, dropout at slow")
+    report("XMP1-" + str(units), FINGER * UNIT_FINGERS, PASS_LENGTH,
+           f"{units} units, {fingers} fingers in all, dropout at slow")
+    report("XMS", FINGER, PASS_LENGTH, f"one finger at the array's centre, 1/{fingers} of the pass current")
+    report("XMR", FINGER * UNIT_FINGERS, PASS_LENGTH, "one pass unit as the VG conductance's replica")
 
     # Size the control transistor for its VSG at slow
     print("control transistor MC, L = 1 um", flush=True)
@@ -91,17 +96,16 @@ def main():
     report("XMC", width, 1.0, "VSG within 0.45 V at the largest control current")
 
     # Size the level-shift diode
-    print("level shift, L = 4 um", flush=True)
+    print("level shift, NMOS units of 1/4 um", flush=True)
     diode = gmid.table("nmos", "slow", "4u")
-    for width in (2.0, 4.0, 8.0):
-        vgs = diode.at_density(CONTROL_MAX / width)["vgs"]
-        if vgs <= VGS_DIODE_MAX:
-            break
-    print(f"  VGS {vgs:.3f} V at {CONTROL_MAX * 1e6:.1f} uA, slow", flush=True)
-    report("XMN1", width, 4.0, "diode, VGS under 0.40 V")
-    report("XMN2", width / MIRROR_RATIO, 4.0, f"1:{MIRROR_RATIO}, saves quiescent current")
-    report("XMP1", 2.0, 2.0, "diode of the PMOS mirror")
-    report("XMP2", 2.0 * MIRROR_RATIO, 2.0, f"{MIRROR_RATIO}:1, pull-up at VG")
+    vgs = diode.at_density(CONTROL_MAX / MIRROR_RATIO)["vgs"]
+    print(f"  VGS {vgs:.3f} V at {CONTROL_MAX * 1e6:.1f} uA in {MIRROR_RATIO} units, slow", flush=True)
+    if vgs > VGS_DIODE_MAX:
+        sys.exit("level-shift diode needs more units")
+    report("XMN1-4", 1.0, 4.0, "diode, VGS under 0.40 V")
+    report("XMN5", 1.0, 4.0, f"one unit, 1/{MIRROR_RATIO} of the control current, saves quiescent current")
+    report("XMU1", 2.0, 2.0, "diode of the PMOS mirror")
+    report("XMU2-5", 2.0, 2.0, f"{MIRROR_RATIO} units, pull-up at VG")
 
     # Check the VG sink ratio, with IB from the bias bench
     print("VG sink, IB from the bias bench (schematic)", flush=True)
@@ -109,31 +113,40 @@ def main():
         sink = gmid.table("nmos", corner, "4u").at_density(ib / 2.0)
         print(f"  {corner:4} IB {ib * 1e9:4.0f} nA  diode VGS {sink['vgs']:.3f} V  "
               f"sink from IB alone {SINK_RATIO * ib * 1e6:.2f} uA", flush=True)
-    report("XMNS", 2.0, 4.0, "summing diode")
-    report("XMSK", 2.0 * SINK_RATIO, 4.0, f"{SINK_RATIO} times the summing diode")
+    report("XMNS1-2", 1.0, 4.0, "summing diode, two units")
+    report(f"XMSK1-{2 * SINK_RATIO}", 1.0, 4.0, f"{SINK_RATIO} times the summing diode")
+    report("XMDBS", 1.0, 4.0, "one summing unit, half the summing current into the dynamic sink's diode")
+    report("XMDB1-3", 1.0, 0.5, "dynamic sink diode, three units")
+    report("XMD", 1.0, 0.5, f"one unit, {DYNAMIC_RATIO:.2f} of the diode, under 0.1 uA static at typical")
 
-    # Place the replica for the VG conductance
-    print("replica of MP's zero-load gate", flush=True)
-    replica_current = 0.15e-6
-    pass_current = 2.0e-6
-    replica_width = pass_width * replica_current / pass_current
-    print(f"  {replica_current * 1e9:.0f} nA at MP's zero-load density ({pass_current * 1e6:.1f} uA, "
-          f"load bench at typ) needs W = {replica_width:.1f} um", flush=True)
-    report("XMR", round(replica_width), PASS_LENGTH, "replica diode at MP's zero-load density")
+    # Set the VG conductance taps
+    print("VG conductance, taps as series stacks of summing units", flush=True)
+    report("XMRS1-2", 1.0, 4.0, "two in series, a quarter of the summing current into the replica")
+    report("XMRB1-4", 1.0, 4.0, "four in series, an eighth of it into XMR2")
+    report("XMR2", 0.5, 2.0, "diode, sets XMG's gate one weak-inversion VSG below VREP")
+    report("XMG1-2", 0.5, 2.0, "two units of XMR2, about 4 uS at zero load and 0.1 uA saturated")
 
-    # Estimate the sense ratio
-    print("sense device MS", flush=True)
-    sense = gmid.table("pmos", "typ", "8u")
-    vsg_full = 1.2 - 0.537
-    ratio = brentq(lambda r: sense.at_density(1e-3 / r / 0.15)["vgs"] - vsg_full, 10, 1e6)
-    print(f"  at 1 mA, typ, VSG {vsg_full:.3f} V: one 0.15/8 um device carries 1/{ratio:.0f} of the pass "
-          f"current, {1e-3 / ratio * 1e9:.0f} nA", flush=True)
-    report("XMS", 0.15, 8.0, "sense share set on the load bench, control current at 1 mA within 1.5x")
+    # Check the sense cascode against MC at the largest sense current
+    print("sense path at 1.3 mA, slow", flush=True)
+    sense_current = LOAD_MAX / fingers
+    cascode = gmid.table("pmos", "slow", "0.5u").at_density(sense_current / 16.0)["vgs"]
+    control_vsg = gmid.table("pmos", "slow", "1u").at_density(1e-6 / 16.0)["vgs"]
+    print(f"  sense current {sense_current * 1e6:.1f} uA; XMSC VSG {cascode:.3f} V against MC's "
+          f"{control_vsg:.3f} V at 1 uA, so XMS loses {1000 * (cascode - control_vsg):.0f} mV of VSD", flush=True)
+    report("XMSC", 16.0, 0.5, "short and wide cascode, holds XS near VOUT")
+    unit = sense_current / SENSE_DIODE_UNITS
+    fast = FAST_SHARE_UNITS * unit
+    slow = SLOW_SHARE_UNITS * MIRROR_RATIO * unit
+    print(f"  {unit * 1e6:.2f} uA a unit; {fast * 1e6:.2f} uA into the sink during the dip, "
+          f"{slow * 1e6:.2f} uA back through the pull-up at DC, {(fast - slow) * 1e6:.2f} uA left to MC", flush=True)
+    report(f"XMSD1-{SENSE_DIODE_UNITS}", 1.0, 4.0, "sense diode")
+    report("XMSO1-7", 1.0, 4.0, "fast share, five units and a series pair")
+    report("XMSL", 1.0, 4.0, "slow share into NL, low-passed by 4.4 Mohm and 0.1 pF")
 
     # List what the loop and step benches set
     print("set on the loop and step benches (schematic)", flush=True)
-    print("  XCM 1.7 pF VG to VOUT; XCZ 8 pF with XRZ 50 kohm; XC1 2 pF with XRB 4.4 Mohm; "
-          f"XMD {DYNAMIC_RATIO} times XMDB", flush=True)
+    print("  XCM 1.7 pF VG to VOUT; XCZ 8 pF with XRZ 75 kohm; XC1 2 pF with XRB 4.4 Mohm; "
+          "XRO 1.1 Mohm before the fast share; XRL 4.4 Mohm with XCL 0.1 pF before the slow share", flush=True)
 
 
 if __name__ == "__main__":
