@@ -36,6 +36,33 @@ Inner and outer loops too close
 Quiescent current over the limit
    With a 1:1 level shift and a sink of three times the summing diode, the typical quiescent current was 6.04 uA (iq bench). The middle branch of the level shift now runs at a quarter of MC's current, and the sink ratio is 2.5, giving 5.04 uA.
 
+Zero-load margin after the unit rebuild
+   Building the taps from summing units lowered MC's zero-load current from 1.51 uA to 1.22 uA at typical and doubled XMG, and pm_inner at zero load fell to 44.2 deg (loop bench, typical). XRZ went from 50 kohm to 75 kohm, which moves the zero of the 8 pF branch down, and the sink went from 2.5 to 3 summing units. The margin is now 53.5 deg at typical and 50.7 deg at ss_bcs, and 51.0 deg worst over 40 mismatch samples at typical. With 100 kohm, pm_inner at fast and 100 uA fell to 44.5 deg.
+
+Tap current raised by its drain voltage
+   XMDBS, one summing unit with its drain at NDB, carried 24% more than a summing unit in the diode, because its VDS is about 0.35 V higher. With two diode units the dynamic sink drew 0.15 uA static at typical. The diode now has three units, so XMD draws 0.09 uA at typical and 0.15 uA at fast.
+
+Recovery held by the series capacitor
+   After the dip, VOUT rose at only 0.04 V/us at slow (step bench) with MC nearly off. VG moves about 0.38 V from 0 to 1 mA while VOUT returns to its level, so the 8 pF branch and Cm must take about 3.6 pC from the VG sink, which gave only 0.6 uA. The fast sense share below now adds about 4 uA to the sink during the dip.
+
+Boost below one with balanced shares
+   With five fast units into the sink and one slow unit into NL (four units through the pull-up), MC's current fell to 0.90 times its zero-load value at slow (load bench). XMSL's drain sits at NL, about 0.35 V above the sink's drain, and XMG's saturated current also moves onto the pull-up with load. The fast share has half a unit more (XMSO6 and XMSO7 in series).
+
+Sense finger in triode at low supply
+   XMSC at 8/1 um carries the whole sense current (18 uA at 1 mA), so at slow and 1 mA it put XS 138 mV above VOUT and left XMS 42 mV of VSD against MP's 180 mV. The sense share then fell at low supply, and the boost read 0.98 at ff, 1.08 V, 70 C and 1.68 at ss, 1.32 V, 0 C (load bench). XMSC at 16/0.5 um, with the same gate area on VCTRL, puts XS 89 mV above VOUT at slow, and the boost is 1.15 to 1.80 over the corners and crossings.
+
+Positive sense loop at 100 uA
+   Taken straight from SD, the fast share lowered pm_inner at fast and 100 uA to 39.2 deg (loop bench), since the sense loop keeps its gain above the follower's output pole. XRO (1.1 Mohm) and the units' gates add a pole near 1 MHz, and the margin there is 51.2 deg.
+
+MOS capacitor in the low pass
+   A PMOS gate capacitor from SDL to VIN leaked enough at 70 C to lift SDL, and the boost fell to 1.09 at ff, 1.08 V, 70 C (load bench). The low pass keeps its 0.1 pF cap_cmim.
+
+MC's current on the extracted core
+   The load bench read MC's current as the drain current of the level shift's diode, which an extracted netlist renames. It now drives four bench-side units of the diode from v(xdut.xcore.nc) and reads their current, so the boost figure needs only a net name.
+
+Sense loop against the follower
+   The sense path and the follower both close through the pass gate, so the ratio of their loop gains equals the ratio of the currents that each returns into that node. The adaptive bench holds VG and VCTRL at their closed-loop levels, drives the gate side 1 V AC at 1 Hz, and reads the two currents at the VGD and SENSE ports, which the top netlist joins. The ratio is at most 0.114 (slow, 1 mA).
+
 Measurement
 -----------
 
@@ -78,7 +105,7 @@ Held-state bench with ``uic``
 Settling at slow
 ----------------
 
-The settling row is still missed at slow, where it reads 12.4 us against 10 us (step bench). The output dips for about 3 us, the amplifier integrates the dip and lifts VCTRL by about 20 mV, and the 26 kHz outer loop takes about 8 us to bring that back under 10 mV. These attempts were made, each on the step and loop benches at every corner.
+The settling tail came from the amplifier. The output dipped for about 3 us, the amplifier integrated the dip and lifted VCTRL by about 20 mV, and the 26 kHz outer loop took about 8 us to bring that back under 10 mV. The row is now met at 7.1 us at slow and at most 6.3 us at the crossings (ss_hi), because the fast sense share shortens the dip and the slow share keeps MC's current nearly flat. The first five attempts were made on the first cut, the others on the unit pass device, each on the step and loop benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +125,30 @@ The settling row is still missed at slow, where it reads 12.4 us against 10 us (
    * - Sense device at L = 16 um, for a smaller inner shift (1.7 mV at slow)
      - 12.7 us
      - none
-   * - Present design, 2 pF filter, dynamic sink at twice its diode
+   * - First cut, 2 pF filter, dynamic sink at twice its diode
      - 12.4 us
      - none
+   * - Unit pass device and sense scaling, one unit of 24 straight into the sink
+     - 12.0 us
+     - none
+   * - XCZ 4 pF with 150 kohm
+     - 8.0 us
+     - pm_inner 29.0 deg at fast and 100 uA, 36.5 deg at typical and 10 uA
+   * - XCZ 4 pF with 75 kohm, Cm 3.4 pF
+     - 9.6 us
+     - pm_inner 34.6 deg at typical and zero load
+   * - XCZ 6 pF with 75 kohm, or with 100 kohm
+     - 7.6 us
+     - pm_inner 47.1 deg at typical and zero load, or 42.0 deg at fast and 100 uA
+   * - Fast share of five units into the sink, slow share of one unit into NL through 4.4 Mohm and 0.3 pF
+     - 7.5 us
+     - boost 0.90 at slow, pm_inner 40.4 deg at fast and 100 uA
+   * - As above with half a unit more, 1.1 Mohm before the fast share and XMSC at 16/0.5 um
+     - 8.1 us
+     - inner shift 21.3 mV at ss_hi
+   * - As above without the low-pass capacitor
+     - 10.3 us
+     - none
+   * - Present design, low-pass capacitor 0.1 pF
+     - 7.1 us (6.3 us at ss_hi)
+     - inner shift 21.3 mV at ss_hi, 64 um2 of cap_cmim
