@@ -27,6 +27,12 @@ def test_split_top_breaks_the_control_gate():
     assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP VG wenlo_core" in lines
 
 
+def test_split_top_brings_out_the_sense_port():
+    lines = probe.split_top(TOP, sense=True).splitlines()
+    assert lines[0] == ".subckt wenlo_probe VIN VOUT VREF VSS VG VGP VGS VCTRL VCTRLP"
+    assert "XCORE VIN VSS VOUT VCTRLP IBCORE VG VGP VGS wenlo_core" in lines
+
+
 def test_split_top_fails_without_a_core():
     with pytest.raises(ValueError, match="no wenlo_core instance"):
         probe.split_top(TOP.replace("wenlo_core", "wenlo_spare"))
