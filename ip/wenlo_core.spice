@@ -137,18 +137,5 @@ XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0
 
-* wire load estimates
-CWVOUT VOUT VSS 20f
-CWNC NC VSS 2f
-CWNL NL VSS 2f
-CWIB IB VSS 2f
-CWND ND VSS 2f
-CWNDB NDB VSS 2f
-CWXS XS VSS 1f
-CWSD SD VSS 2f
-CWSDO SDO VSS 1f
-CWSDL SDL VSS 1f
-CWVRB VRB VSS 1f
-CWVREP VREP VSS 2f
 
 .ends wenlo_core

@@ -406,12 +406,17 @@ def build(path, groups, banks, capacitors, ports):
         right = max(right, bank.right)
         top = bank.bottom - 2.0
 
-    # trunks, then the capacitors in a column right of them
+    # trunks, then the capacitors over the rows on Metal5 and TopMetal1
     nets = list(dict.fromkeys([net for net, _, _ in connections] + [net for cap in capacitors for net in cap[2:]]))
+    # a net met once, and not a port, needs no trunk
+    counts = {net: sum(1 for item in connections if item[0] == net) for net in nets}
+    counts.update({net: 2 for cap in capacitors for net in cap[2:]})
+    nets = [net for net in nets if counts[net] > 1 or net in ports]
     channel = Channel(cell, right + 1.5, nets)
     for net, level, start in connections:
-        channel.join(net, level, start)
-    x = max(channel.x.values()) + 5.0
+        if net in channel.x:
+            channel.join(net, level, start)
+    x = 3.0
     y = 0.0
     for side, _, top_net, bottom_net in capacitors:
         y -= side + 0.6
@@ -428,3 +433,70 @@ def build(path, groups, banks, capacitors, ports):
     library.write_gds(path)
     print(f"layout: wenlo_core written to {path}", flush=True)
     return cell
+
+
+def repeat(fingers, count):
+    """A pattern of fingers laid count times, mirrored each time so neighbours share diffusion."""
+    laid = []
+    for index in range(count):
+        laid += fingers if index % 2 == 0 else [(right, gate, left) for left, gate, right in reversed(fingers)]
+    return laid
+
+
+# pass array: replica halves and dummies at the ends, the sense finger at the centre
+DUMMY = ("VIN", "VIN", "VIN")
+PASS = repeat([("VIN", "VG", "VOUT")], 28)
+REPLICA = [("VIN", "VREP", "VREP"), ("VREP", "VREP", "VIN")]
+PASS_ROW = [DUMMY] + REPLICA + PASS + [("VIN", "VG", "XS")] + PASS + REPLICA + [DUMMY]
+
+# level-shift pull-up, 1:4 around its diode
+PULL_UP = [("VGD", "NL", "VIN"), ("VIN", "NL", "VGD"), ("VIN", "NL", "NL"), ("VGD", "NL", "VIN"), ("VIN", "NL", "VGD")]
+
+# dynamic sink diodes and source
+DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "ND", "IB")]
+
+# VG conductance and its bias diode
+CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "VGD")]
+
+# sense diode units around the output and low-pass units
+SENSE_DIODES = repeat([("VSS", "SD", "SD")], 6)
+SENSE_ROW = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 4) + SENSE_DIODES
+SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE"), ("SENSE", "SDO", "SO6"), ("SO6", "SDO", "VSS"),
+                              ("VSS", "SDL", "NL")] + SENSE_DIODES
+
+# level-shift mirror 4:1 around its output, then the VG sink around its summing diodes
+SHIFT_ROW = [("NC", "NC", "VSS"), ("VSS", "NC", "NC"), ("VSS", "NC", "NL"), ("NC", "NC", "VSS"), ("VSS", "NC", "NC")]
+SINK = repeat([("VGD", "IB", "VSS")], 3)
+SINK_ROW = SINK + [("VSS", "IB", "IB"), ("IB", "IB", "VSS"), ("VSS", "IB", "NDB")] + SINK
+
+# quarter and eighth bias stacks
+STACKS = [("VREP", "IB", "MRS"), ("MRS", "IB", "VSS"), ("VSS", "IB", "MRB3"), ("MRB3", "IB", "MRB2"),
+          ("MRB2", "IB", "MRB1"), ("MRB1", "IB", "VRB")]
+
+GROUPS = [
+    ("p", "VIN", [(1.0, 0.13, PASS_ROW), (2.0, 2.0, PULL_UP), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE)]),
+    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4))]),
+    ("p", "XS", [(4.0, 0.5, repeat([("SD", "VCTRL", "XS")], 4))]),
+    ("n", "VSS", [(1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (1.0, 4.0, SHIFT_ROW + STACKS),
+                  (1.0, 4.0, SINK_ROW)]),
+]
+
+# rhigh, 0.5 um wide: 100 um bars, then the short series branch
+BANKS = [
+    (0.5, 100.0, [("SD", "SDO", 4), ("SD", "SDL", 16), ("NDB", "ND", 16)]),
+    (0.5, 9.0, [("VZ", "VOUT", 3)]),
+]
+
+# cap_cmim: side, name, top plate, bottom plate
+CAPACITORS = [
+    (73.0, "XCZ", "VG", "VZ"),
+    (37.0, "XC1", "VOUT", "ND"),
+    (34.0, "XCM", "VG", "VOUT"),
+    (8.0, "XCL", "SDL", "VSS"),
+]
+
+PORTS = ["VIN", "VSS", "VOUT", "VCTRL", "IB", "VGD", "VG", "SENSE"]
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_core.gds", GROUPS, BANKS, CAPACITORS, PORTS)
