@@ -1,5 +1,10 @@
 * Wenlo DC load regulation
 
+* blocks and top; a configuration supplies its own netlist for each cell it lists
+.include ip/wenlo_bias.spice
+.include ip/wenlo_ea.spice
+.include ip/wenlo_core.spice
+.include ip/wenlo_div.spice
 .include ip/wenlo.spice
 
 * supply, reference and load
