@@ -24,46 +24,57 @@ BENCHES = [
 ]
 
 
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S+) \(")
+
+
 def corners():
     text = (ROOT / CONFIG).read_text()
     return [entry["name"] for entry in tomllib.loads(text)["corner"]]
 
 
+def own_corners():
+    """Rows that name their own corners, which a crossing does not judge."""
+    rows = {}
+    for name in ("signoff/wenlo.limits.toml", "signoff/wenlo.toml"):
+        for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            if "corners" in spec:
+                rows[spec["name"]] = spec["corners"]
+    return rows
+
+
 def run(bench, corner, at):
-    """One bench at one corner; the rows of its table.md as (row, worst, unit, status)."""
+    """One bench at one corner; its rows as (name, figure, status) from the printed verdicts."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
-    if result.returncode != 0 or not table.exists():
-        return [(bench, "", "", "did not run: " + (result.stdout + result.stderr).strip().splitlines()[-1])]
-    rows = []
-    for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
-        if len(cells) != 8:
-            sys.exit(f"unreadable line in {table}: {line}")
-        about, limit, worst, unit, where, least, greatest, status = cells
-        rows.append((about.replace("\\|", "|"), f"{worst} {unit}", limit, status))
-    if not rows:
-        sys.exit(f"no rows in {table}")
-    return rows
+    found = {}
+    for line in result.stdout.splitlines():
+        match = ROW.match(line)
+        if match:
+            name, status, value, unit = match.groups()
+            if status == "missed" or name not in found:
+                found[name] = (f"{float(value):.4g} {unit}", status)
+    if not found:
+        lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
+        return [("", "", "did not run: " + lines[-1])]
+    return [(name, figure, status) for name, (figure, status) in found.items()]
 
 
 def main():
-    names = corners()
+    names = [name for name in corners() if name not in ("typ", "slow", "fast")]
+    restricted = own_corners()
     lines = [START, "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Bench", "     - Corner", "     - Row", "     - Figure", "     - Limit", "     - Status"]
+             "   * - Bench", "     - Corner", "     - Rows"]
     for bench, at in BENCHES:
         for corner in names:
-            if corner in ("typ", "slow", "fast"):
-                continue
             print(f"crossings: {bench} at {corner}", flush=True)
-            table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
-            table.unlink(missing_ok=True)
-            for about, figure, limit, status in run(bench, corner, at):
-                lines += [f"   * - {bench}", f"     - {corner}", f"     - {about}", f"     - {figure}",
-                          f"     - {limit}", f"     - {status}"]
+            cells = []
+            for name, figure, status in run(bench, corner, at):
+                if name in restricted:
+                    status = "not judged, the row holds at " + " and ".join(restricted[name])
+                cells.append(f"{name} {figure}, {status}".strip())
+            lines += [f"   * - {bench}", f"     - {corner}", "     - " + "; ".join(cells)]
     lines += ["", END]
 
     # replace the old table in the design notes
