@@ -186,6 +186,32 @@ Slow release with an eight-unit stack
 Bias currents after the rebuild
    The old sense device drew 1.6 nA at typical and 7.4 nA at fast through RB, which lowered MN2's current. MSL draws 0.22 nA and 3.0 nA, so IB_CORE rose from 302.3 nA to 306.6 nA at typical, from 196.0 nA to 196.8 nA at slow and from 532.0 nA to 545.8 nA at fast (bias bench, schematic). RB is unchanged.
 
+Layout
+------
+
+The core is drawn by ``layout/wenlo_core.py`` (``make layout``). Each note below is a DRC or LVS failure met on the first trial cells, found by ``signoff run`` with ``--only drc,lvs``.
+
+Gate contact beside the drain strip
+   The gate's contact sat 0.14 um below the diffusion, and its Metal1 came within 0.15 um (diagonally) of the first drain strip (M1.b). The gate head now starts 0.17 um below the diffusion, with its contact at 0.24 um.
+
+Resistor head contact
+   The head contacts of the rhigh bars sat 0.07 um from the salicide block instead of exactly 0.20 um (Rhi.d, Sal.e). The contact bar now sits 0.20 um from the body at both ends, as in the kit's own cell.
+
+Notches in the tie rings
+   Each side of a ring was drawn inset by 0.02 um from its neighbours, which left 0.04 um notches in Metal1 at every corner (M1.b), and the side contacts came too close to the corner ones (Cnt.b). The sides now overlap in full, and the side contacts stop 0.2 um short of the corners.
+
+Via stacks below the minimum area
+   A stack from Metal2 to Metal5 left 0.29 um pads on Metal3 and Metal4, under the 0.144 um2 minimum (M3.d, M4.d). Inner pads are now 0.40 um, and a trunk that reaches a single track is drawn at least 0.6 um long.
+
+Track crossing a tie ring
+   In the first trial the lowest gate track's via pad overlapped the n-well ring's Metal1, which shorted VIN to the gate (LVS). The ring now keeps 0.9 um clear of the rows' tracks.
+
+Resistor chain strapped at the wrong end
+   The first serpentine strapped the lower heads of the first two bars, which shorted the chain's first end to its second (LVS). Bar pairs are now strapped at the top after an even bar and at the bottom after an odd one.
+
+Well spacing not flagged
+   A trial with 1.2 um between the transistor groups, which leaves 0.72 um between the n-wells of VIN, VOUT and XS against the 1.8 um of NW.b1, passed the kit's KLayout deck as run by signoff. The script keeps 2.4 um between groups (1.92 um between wells) by construction, and the planted layout fault is an LVS slip instead.
+
 Settling at slow
 ----------------
 
