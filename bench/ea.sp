@@ -1,7 +1,7 @@
 * Wenlo error amplifier bench
 
 * control current over the core's bias current at zero load (load bench, ic_0_ua)
-.param ic_ratio = 5
+.param ic_ratio = 4.2
 
 * supply with a 10 us ramp
 VSUP sup 0 dc {vdd} pwl(0 0 10u {vdd})
