@@ -89,15 +89,21 @@ let gains = db(abs(deriv(v(out))/deriv(v(inn)))*2/3)
 let points = length(levels)
 print levels gains
 
-* Find the peak
+* Find the peak where the servo holds OUT
+* The starved-MC clamp stops OUT near VOUT less one weak-inversion VSG, and above that
+* the slope of a held OUT against INN is noise, so those levels are left out.
+let held = abs(v(out) - v(level)) lt 0.005
 let peak_index = 0
 let index = 0
 repeat $&points
-  if gains[index] > gains[peak_index]
-    let peak_index = index
+  if held[index] > 0
+    if gains[index] > gains[peak_index]
+      let peak_index = index
+    end
   end
   let index = index + 1
 end
+let top_v = vecmax(levels)
 let limit = gains[peak_index] - 6
 
 * Walk down to the 6 dB point
@@ -121,7 +127,7 @@ repeat $&points
 end
 let peak_gain_db = gains[peak_index]
 let peak_level_v = levels[peak_index]
-print peak_gain_db peak_level_v floor_v
+print peak_gain_db peak_level_v floor_v top_v
 
 * Sweep INN with OUT held
 echo "ea: start-up current against INN"

@@ -50,7 +50,7 @@ XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* fast share into the VG sink, 5.5 units
+* fast share into the VG sink, 5.25 units
 * XRO and the units' gates put a pole near 1 MHz in the positive sense loop, which keeps pm_inner at 100 uA.
 XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments
 XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
@@ -61,12 +61,12 @@ XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=1u l=4u ng=1 $ two in series, half a unit
-XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ two half-width units in series, a quarter of a unit
+XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * slow share into the pull-up, one unit times the level shift's 4
 * The low pass lets the sink take the whole fast share during the step's dip. At DC four of
-* the 5.5 units return through the pull-up, so MC's current rises only 1.1x to 1.8x from 0 to 1 mA.
+* the 5.25 units return through the pull-up, so MC's current rises only 1.09x to 1.60x from 0 to 1 mA.
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0

@@ -48,7 +48,7 @@ XPOB osense oref VIN VIN sg13_lv_pmos w=2u l=0.5u $ 2x XPOR sets the threshold
 XPOD osense osense VIN VIN sg13_lv_pmos w=1u l=0.5u
 XPOO odown osense VIN VIN sg13_lv_pmos w=8u l=0.5u ng=2 $ 8x XPOD
 XNOD odown odown VSS VSS sg13_lv_nmos w=0.5u l=4u
-XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=4u $ narrow and long, leaks under 2 nA at fast
+XNOO OUT odown VSS VSS sg13_lv_nmos w=0.5u l=16u $ a quarter of XNOD, so a release overshoot cannot drag VCTRL far below its level
 XNVS VOUT odown VSS VSS sg13_lv_nmos w=32u l=1u ng=4 $ discharges VOUT while MP is off, up to 100 uA at slow
 
 * leakage floor
@@ -62,6 +62,14 @@ XPF ofb OUT VOUT VOUT sg13_lv_pmos w=1u l=4u $ MC's W/L over 64
 XNFD ofb ofb VSS VSS sg13_lv_nmos w=1u l=4u
 XNFS odown ofb VSS VSS sg13_lv_nmos w=1u l=4u
 
+* starved-MC clamp
+* XPK is a copy of MC, so K falls only while MC draws less than an eighth of IB, as in an overload
+* that holds VOUT low. XPKC then pulls OUT down until MC conducts again, so MC is already on at the
+* release and turns the pass gate off before VOUT reaches VIN. A load step's dip does not trip it.
+XPK K OUT VOUT VOUT sg13_lv_pmos w=16u l=1u ng=4 $ MC's size
+XNK K IB VSS VSS sg13_lv_nmos w=1u l=64u $ an eighth of IB
+XPKC VSS K OUT OUT sg13_lv_pmos w=16u l=1u ng=4 $ outruns the start-up branch and the load mirror together
+
 * wire load estimates
 CW1 mirror VSS 2f
 CW2 tail VSS 2f
@@ -73,5 +81,6 @@ CW7 oref VSS 1f
 CW8 osense VSS 1f
 CW9 odown VSS 1f
 CW10 ofb VSS 1f
+CW11 K VSS 1f
 
 .ends wenlo_ea
