@@ -100,16 +100,16 @@ Wide single fingers
    A single sg13_lv_pmos finger wider than about 16 um carries far too little current in the kit's models. At slow and VSG 0.42 V, a 48/1 um device with one finger gave 19 nA where the same width in twelve fingers gave 4.7 uA. A first clamp built that way did nothing. A 32 um NMOS in one finger also read differently from four 8 um fingers. Keep fingers at 4 um to 8 um. The load pair uses four 4 um fingers like MC, which moved the mirror node 3 mV against one 16 um finger, and the VOUT discharge uses four 8 um fingers.
 
 Amplifier bench level
-   The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying five times the core's bias current, and reads 0.546 V, 0.498 V and 0.598 V at typ, slow and fast against the load bench's vctrl_0_v of 0.547 V, 0.499 V and 0.597 V. If the core's control current changes, the bench's ``ic_ratio`` follows the load bench's ic_0_ua.
+   The bench's OUT level used to follow the supply alone (0.45 V to 0.65 V), which is 50 mV off the regulator's VCTRL at slow and fast. The level now comes from a replica of MC on the bench's 0.9 V VOUT, carrying ``ic_ratio`` times the core's bias current. The core with the split sense share draws 1.28 uA, 0.78 uA and 2.38 uA of control current at zero load at typ, slow and fast, which is 4.19, 3.95 and 4.37 times IB_CORE (load and bias benches), so ``ic_ratio`` is 4.2. The bench's vctrl_v then reads 0.552 V, 0.504 V and 0.606 V against the load bench's vctrl_0_v of 0.553 V, 0.507 V and 0.604 V. If the core's control current changes, ``ic_ratio`` follows the load bench's ic_0_ua.
 
 Pull-down leakage
-   The first overvoltage pull-down (8/1 um at OUT) leaked 68 nA at fast with its gate at 0 V, and VOUT settled 62 mV low (load bench, schematic). The output device is now 0.5/4 um with its own 0.5/4 um diode, and a one-unit sink under the diode absorbs the PMOS mirror's leakage. The pull-down now leaks 1.6 nA at fast (ea bench, ov_off_na), a 1.2 mV shift.
+   The first overvoltage pull-down (8/1 um at OUT) leaked 68 nA at fast with its gate at 0 V, and VOUT settled 62 mV low (load bench, schematic). The output device became 0.5/4 um with its own 0.5/4 um diode, and a one-unit sink under the diode absorbs the PMOS mirror's leakage. The pull-down then leaked 1.6 nA at fast (ea bench, ov_off_na), a 1.2 mV shift, and at 0.5/16 um it leaks 0.63 nA.
 
 Pull-down overshoot
    A bang-bang pull-down of about 1.4 uA drove VCTRL to 0.10 V at slow, because the FB filter and a 0.5 pF gate on the detector node delayed its release by about 2 us, and VOUT fell to 0.62 V (recover bench, schematic). The detector mirrors are now short, a copy of MC's current at 1/64 (XPF) eases the pull-down once MC draws many times its zero-load current, and a VOUT discharge device (XNVS) on the same gate line takes the overshoot off VOUT directly.
 
 Outer gain
-   The amplifier's gain is at most the gm/gds of the output-side input device, even with an ideal load. At the pair's own current the kit's NMOS reaches 43 to 66 at 0.8/30 um and VDS 0.3 V, and no more than 94 at 0.8/100 um and VDS 0.4 V (slow), so a plain five-transistor amplifier on sg13_lv stops near 35.9 dB of outer gain, while the row needs an amplifier gain of 189 (``make sizing`` prints these operating points). The outer gain reads 31.4 dB, 31.7 dB and 30.5 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.68 mV at the three corners and 1.0 mV at ff with wcs passives (ea bench, sys_offset_mv), most of it the pull-down's leakage. Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
+   The amplifier's gain is at most the gm/gds of the output-side input device, even with an ideal load. At the pair's own current the kit's NMOS reaches 43 to 66 at 0.8/30 um and VDS 0.3 V, and no more than 94 at 0.8/100 um and VDS 0.4 V (slow), so a plain five-transistor amplifier on sg13_lv stops near 35.9 dB of outer gain, while the row needs an amplifier gain of 189 (``make sizing`` prints these operating points). The outer gain reads 31.5 dB, 31.8 dB and 30.6 dB at typ, slow and fast against the 42 dB row (ea bench, schematic). The row is missed. The systematic error that it guards is small anyway, because the mirror node sits at VCTRL, so the systematic input offset is at most 0.68 mV at the three corners and 1.0 mV at ff with wcs passives (ea bench, sys_offset_mv), most of it the pull-down's leakage. Three attempts were made, each on the ea bench at typ, slow and fast (schematic).
 
    .. list-table::
       :header-rows: 1
@@ -131,7 +131,9 @@ Outer gain
         - none
 
 Overload recovery
-   The amplifier's output is pulled down, and VOUT is discharged, when FB passes INP by n Ut ln 2 (INN/INP 1.045 to 1.056 over the corners and crossings, ea bench, ov_ratio). Below that the pull-down takes no current beyond its one tail unit. The recovery row reads 3.1 us, 14.2 us and 1.7 us at typ, slow and fast (recover bench, schematic), so it is missed at slow. These attempts were made on the recover bench (schematic).
+   Three parts of the amplifier act on an overload. A copy of MC (XPK) on VOUT, loaded by an eighth of IB, lets its drain K fall once MC draws less than that, which happens only while an overload holds VOUT low. XPKC then pulls OUT down until MC conducts again, so VCTRL stays one starved VSG below VOUT (0.36 V at slow with VOUT at 0.52 V) and MC is already on at the release. The pass gate is then turned off before VOUT reaches VIN, and the slow peak falls from 1.08 V to 0.93 V. K takes about 2 us to fall at slow, and a 1 mA step's dip does not trip it (step bench). Above the clamp, the overvoltage pull-down still acts when FB passes INP by n Ut ln 2 (INN/INP 1.048 to 1.060 over the corners and crossings, ea bench, ov_ratio), and its output device on OUT carries a quarter of its diode's current, so a release overshoot at typ no longer drags VCTRL 30 mV below its level. The VOUT discharge (XNVS) is unchanged.
+
+   The recovery row reads 2.76 us, 8.67 us and 4.60 us at typ, slow and fast (recover bench, schematic), so it is still missed at slow. At the crossings it reads 2.8 us to 8.5 us and is met at sf with 1.08 V (70 C and 0 C) and ss with bcs passives only. These attempts were made on the recover bench (schematic). The first ten were made on the earlier core.
 
    .. list-table::
       :header-rows: 1
@@ -148,7 +150,7 @@ Overload recovery
         - 5.6 / 24.2 / 3.6 us, 5.6 / 22.3 / 3.7 us, 6.2 / 15.5 / 3.8 us, 7.6 / 15.3 / 4.7 us
       * - Limit at two times with a VOUT discharge of 8/1 um
         - 5.6 / 13.9 / 3.6 us
-      * - Limit at one time with a VOUT discharge of 16/1 um and 32/1 um in 8 um fingers (present design, 32/1 um)
+      * - Limit at one time with a VOUT discharge of 16/1 um and 32/1 um in 8 um fingers
         - 4.7 / 14.0 / 3.4 us and 3.1 / 14.2 / 1.7 us
       * - VOUT discharge on its own mirror, outside the limit, 8/1 and 32/1 um
         - 5.2 / 14.3 / 3.5 us and 2.5 / 15.6 / 1.7 us
@@ -160,10 +162,19 @@ Overload recovery
         - 5.7 / 12.0 / 3.7 us (9.9 us worst crossing), but the clamp's subthreshold conductance at OUT drops the outer gain to 27.4 dB at fast and 26.1 dB at ff with wcs passives, so it is not kept
       * - A 96/1 um clamp whose path to VSS runs through an NMOS enabled by a copy of the start-up current, with the present pull-down
         - 2.8 / 14.0 / 1.7 us, and the enable device's leakage drops the outer gain to 25.1 dB at fast, so it is not kept
+      * - The previous design on the core with the split sense share
+        - 6.53 / 14.21 / 4.93 us, 6.5 us to 11.4 us at the crossings
+      * - Detector input compensated for the FB filter: 0.66 pF from VOUT and 0.3 pF to VSS, or 1.35 pF and 0.6 pF, with 4.4 Mohm from INN
+        - 6.29 / 15.62 / 4.92 us and 6.12 / 14.82 / 4.91 us. The pull-down now starts at the release, but VG then overshoots to 1.0 V at slow and the sink brings it back at about 0.06 V/us, so VOUT dips to 0.85 V. Other rows are unchanged, and it costs about 2 pF of cap_cmim and 4.4 Mohm, so it is not kept
+      * - Starved-MC clamp (XPK, XNK, XPKC) alone, with XNK at an eighth, a 32nd and a half of IB
+        - 6.21 / 9.66 / 5.10 us, 6.21 / 9.91 / 5.11 us and 6.20 / 9.58 / 5.09 us. At typ and fast there is no overload, and VOUT dips after the release because VCTRL sits 15 mV (typ) and 45 mV (fast) lower at 5 mA than at zero load. pm_outer falls from 70.7 deg to 69.6 deg worst, and the other rows hold
+      * - The clamp, the pull-down on OUT at a quarter (0.5/16 um) and the core's extra fast share cut from half a unit to a quarter (XMSO6 and XMSO7 at 0.5/4 um), present design
+        - 2.76 / 8.67 / 4.60 us, 2.8 us to 8.5 us at the crossings (ss, 1.32 V, 0 C worst). The smaller extra share lowers the 5 mA shift of VCTRL to 5 mV at typ. The boost falls to 1.09 at ff, 1.08 V, 70 C (load bench, 1.19 at fast), pm_outer falls to 68.8 deg worst and the stretch supply rejection at slow from 5.4 dB to 4.6 dB, while settling improves from 7.2 us to 6.5 us at slow and the inner shift from 16.1 mV to 12.3 mV at typ
 
-   At the crossings the present design reads 2.3 us to 11.5 us. It meets the row at fs with 1.32 V (70 C and 0 C), sf with 1.32 V and 70 C, and ff with wcs passives, and misses it at the other eight, fs with 1.08 V and 0 C worst. At typ the 5 mA is no overload, and VOUT re-enters the band only 1 mV to 2 mV inside its lower edge, then climbs at the outer loop's pace, because the inner loop leaves VCTRL 15 mV lower at 5 mA than at zero load. That margin is thin.
+   With a smaller XPKC (4/1 um or 8/1 um) and XNK at an eighth or a 32nd of IB, the clamp is weaker, VOUT peaks at up to 0.97 V, and the slow figure is 9.3 us to 10.5 us. With XNK at one IB and XPKC at 32/1 um it is 8.35 us. What remains at slow is the core's return of VG. MC comes on at the release with VCTRL still 0.15 V below its level, so VOUT first overshoots to 0.93 V and VG rises to 1.0 V, which turns MP off. VCTRL then climbs at the amplifier's slew, about 0.04 V/us, and the VG sink of about 0.6 uA brings VG back to 0.68 V at about 0.05 V/us, so VOUT dips to 0.86 V 7 us after the release. At ss, 1.32 V, 0 C there is no overload at all, and VOUT dips to 0.83 V because VCTRL still sits 44 mV lower at 5 mA than at zero load. Both causes belong to the core, a stronger VG sink or a smaller 5 mA inner shift, and neither can be reached from the amplifier.
 
-   On its own the clamp loses to the start-up branch, which feeds about 0.5 uA into OUT while FB sits below 3/4 of INP during the overload. With both, VCTRL still steps up by about 60 mV at the release through the load pair's channel capacitance. What remains at slow is the core's own return of VG from VIN. VOUT comes back to 0.9 V with VG near VIN, and the VG sink needs several microseconds to bring VG down, so VOUT dips to about 0.82 V and returns at the outer loop's pace. The next step belongs to the VG sink and the inner shift, not to the amplifier.
+Floor sweep past the clamp
+   With the starved-MC clamp in place, the bench's servo could no longer raise OUT above VOUT less a starved VSG (0.616 V at slow), and the gain computed on the held points was noise, so a false peak of 53.8 dB set ea_floor to 0.616 V at slow (ea bench, schematic). The peak search now takes only the levels at which OUT follows the servo within 5 mV, and the bench prints the highest level reached as top_v. The floor reads 0.384 V at slow, and top_v lies at least 0.12 V above vctrl_v at every corner and crossing.
 
 Bias
 ----
