@@ -461,8 +461,10 @@ CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "
 # sense diode units around the output and low-pass units
 SENSE_DIODES = repeat([("VSS", "SD", "SD")], 6)
 SENSE_ROW = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 4) + SENSE_DIODES
-SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE"), ("SENSE", "SDO", "SO6"), ("SO6", "SDO", "VSS"),
-                              ("VSS", "SDL", "NL")] + SENSE_DIODES
+SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE"), ("VSS", "SDL", "NL")] + SENSE_DIODES
+
+# quarter-unit sense share, two half-width units in series
+SENSE_QUARTER = [("SENSE", "SDO", "SO6"), ("SO6", "SDO", "VSS")]
 
 # level-shift mirror 4:1 around its output, then the VG sink around its summing diodes
 SHIFT_ROW = [("NC", "NC", "VSS"), ("VSS", "NC", "NC"), ("VSS", "NC", "NL"), ("NC", "NC", "VSS"), ("VSS", "NC", "NC")]
@@ -477,8 +479,8 @@ GROUPS = [
     ("p", "VIN", [(1.0, 0.13, PASS_ROW), (2.0, 2.0, PULL_UP), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE)]),
     ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4))]),
     ("p", "XS", [(4.0, 0.5, repeat([("SD", "VCTRL", "XS")], 4))]),
-    ("n", "VSS", [(1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (1.0, 4.0, SHIFT_ROW + STACKS),
-                  (1.0, 4.0, SINK_ROW)]),
+    ("n", "VSS", [(1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, SENSE_QUARTER),
+                  (1.0, 4.0, SHIFT_ROW + STACKS), (1.0, 4.0, SINK_ROW)]),
 ]
 
 # rhigh, 0.5 um wide: 100 um bars, then the short series branch
