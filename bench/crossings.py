@@ -2,12 +2,11 @@
 """Wenlo crossings table"""
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "bench/crossings.toml"
+CONFIG = "signoff/wenlo.toml"
 NOTES = ROOT / "doc" / "design_notes.rst"
 START = ".. crossings table, written by bench/crossings.py"
 END = ".. end of crossings table"
@@ -22,7 +21,6 @@ BENCHES = [
     ("step", None),
     ("start", "iload=0,1e-3"),
 ]
-
 
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S+) \(")
 
@@ -42,23 +40,32 @@ def own_corners():
     return rows
 
 
+def verdicts(output):
+    """Each row's figure and status from signoff's printed verdicts, a missed one first."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise ValueError(f"unreadable verdict: {line}")
+        name, status, value, unit = match.groups()
+        if status == "missed" or name not in found:
+            found[name] = (f"{float(value):.4g} {unit}", status)
+    return [(name, figure, status) for name, (figure, status) in found.items()]
+
+
 def run(bench, corner, at):
-    """One bench at one corner; its rows as (name, figure, status) from the printed verdicts."""
+    """One bench at one corner, as (name, figure, status) rows."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    found = {}
-    for line in result.stdout.splitlines():
-        match = ROW.match(line)
-        if match:
-            name, status, value, unit = match.groups()
-            if status == "missed" or name not in found:
-                found[name] = (f"{float(value):.4g} {unit}", status)
-    if not found:
+    rows = verdicts(result.stdout)
+    if not rows:
         lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
         return [("", "", "did not run: " + lines[-1])]
-    return [(name, figure, status) for name, (figure, status) in found.items()]
+    return rows
 
 
 def main():

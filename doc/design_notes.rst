@@ -273,3 +273,266 @@ The settling tail came from the amplifier. The output dipped for about 3 us, the
    * - Present design, low-pass capacitor 0.1 pF
      - 7.1 us (6.3 us at ss_hi)
      - inner shift 21.3 mV at ss_hi, 64 um2 of cap_cmim
+
+.. crossings table, written by bench/crossings.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Rows
+   * - bias
+     - ss_hi
+     - bias_startup 0.7542 us, met; bias_startup_off 0.01655 nA, met
+   * - bias
+     - ff_lo
+     - bias_startup 0 us, met; bias_startup_off 3.148 nA, met
+   * - bias
+     - fs_lo_hot
+     - bias_startup 0 us, met; bias_startup_off 2.107 nA, met
+   * - bias
+     - fs_lo_cold
+     - bias_startup 0 us, met; bias_startup_off 0.1193 nA, met
+   * - bias
+     - fs_hi_hot
+     - bias_startup 0 us, met; bias_startup_off 1.99 nA, met
+   * - bias
+     - fs_hi_cold
+     - bias_startup 0 us, met; bias_startup_off 0.1125 nA, met
+   * - bias
+     - sf_lo_hot
+     - bias_startup 0 us, met; bias_startup_off 0.7357 nA, met
+   * - bias
+     - sf_lo_cold
+     - bias_startup 0 us, met; bias_startup_off 0.03204 nA, met
+   * - bias
+     - sf_hi_hot
+     - bias_startup 0 us, met; bias_startup_off 0.6963 nA, met
+   * - bias
+     - sf_hi_cold
+     - bias_startup 0 us, met; bias_startup_off 0.03029 nA, met
+   * - bias
+     - ss_bcs
+     - bias_startup 0.4987 us, met; bias_startup_off 0.01664 nA, met
+   * - bias
+     - ff_wcs
+     - bias_startup 0 us, met; bias_startup_off 3.281 nA, met
+   * - bias_held
+     - ss_hi
+     - bias_startup_held 3.034 us, met
+   * - bias_held
+     - ff_lo
+     - bias_startup_held 1.415 us, met
+   * - bias_held
+     - fs_lo_hot
+     - bias_startup_held 1.794 us, met
+   * - bias_held
+     - fs_lo_cold
+     - bias_startup_held 2.405 us, met
+   * - bias_held
+     - fs_hi_hot
+     - bias_startup_held 1.929 us, met
+   * - bias_held
+     - fs_hi_cold
+     - bias_startup_held 2.474 us, met
+   * - bias_held
+     - sf_lo_hot
+     - bias_startup_held 1.916 us, met
+   * - bias_held
+     - sf_lo_cold
+     - bias_startup_held 2.507 us, met
+   * - bias_held
+     - sf_hi_hot
+     - bias_startup_held 2.043 us, met
+   * - bias_held
+     - sf_hi_cold
+     - bias_startup_held 2.589 us, met
+   * - bias_held
+     - ss_bcs
+     - bias_startup_held 2.038 us, met
+   * - bias_held
+     - ff_wcs
+     - bias_startup_held 2.422 us, met
+   * - ea
+     - ss_hi
+     - outer_gain 31.73 dB, missed; ea_floor 0.3827 V, not judged, the row holds at slow; vctrl_startup_slew 0.07812 V/us, met; vctrl_startup_release 0.7534 1, met; vctrl_startup_off 0.0001119 nA, met; vctrl_pulldown_threshold 1.049 1, met; vctrl_pulldown_off 0.002396 nA, met
+   * - ea
+     - ff_lo
+     - outer_gain 30.66 dB, missed; ea_floor 0.47 V, not judged, the row holds at slow; vctrl_startup_slew 0.1532 V/us, met; vctrl_startup_release 0.7524 1, met; vctrl_startup_off 0.1298 nA, met; vctrl_pulldown_threshold 1.058 1, met; vctrl_pulldown_off 0.6277 nA, met
+   * - ea
+     - fs_lo_hot
+     - outer_gain 30.65 dB, missed; ea_floor 0.4636 V, not judged, the row holds at slow; vctrl_startup_slew 0.126 V/us, met; vctrl_startup_release 0.7422 1, met; vctrl_startup_off 0.01713 nA, met; vctrl_pulldown_threshold 1.06 1, met; vctrl_pulldown_off 0.3521 nA, met
+   * - ea
+     - fs_lo_cold
+     - outer_gain 31.4 dB, missed; ea_floor 0.42 V, not judged, the row holds at slow; vctrl_startup_slew 0.09909 V/us, met; vctrl_startup_release 0.787 1, met; vctrl_startup_off 0.0002591 nA, met; vctrl_pulldown_threshold 1.049 1, met; vctrl_pulldown_off 0.01979 nA, met
+   * - ea
+     - fs_hi_hot
+     - outer_gain 30.6 dB, missed; ea_floor 0.4623 V, not judged, the row holds at slow; vctrl_startup_slew 0.131 V/us, met; vctrl_startup_release 0.7403 1, met; vctrl_startup_off 0.0171 nA, met; vctrl_pulldown_threshold 1.059 1, met; vctrl_pulldown_off 0.3518 nA, met
+   * - ea
+     - fs_hi_cold
+     - outer_gain 31.36 dB, missed; ea_floor 0.4191 V, not judged, the row holds at slow; vctrl_startup_slew 0.1043 V/us, met; vctrl_startup_release 0.786 1, met; vctrl_startup_off 0.0002588 nA, met; vctrl_pulldown_threshold 1.049 1, met; vctrl_pulldown_off 0.01978 nA, met
+   * - ea
+     - sf_lo_hot
+     - outer_gain 31.29 dB, missed; ea_floor 0.4378 V, not judged, the row holds at slow; vctrl_startup_slew 0.1224 V/us, met; vctrl_startup_release 0.7215 1, met; vctrl_startup_off 0.06434 nA, met; vctrl_pulldown_threshold 1.059 1, met; vctrl_pulldown_off 0.1188 nA, met
+   * - ea
+     - sf_lo_cold
+     - outer_gain 32.06 dB, missed; ea_floor 0.3947 V, not judged, the row holds at slow; vctrl_startup_slew 0.09474 V/us, met; vctrl_startup_release 0.7665 1, met; vctrl_startup_off 0.001377 nA, met; vctrl_pulldown_threshold 1.048 1, met; vctrl_pulldown_off 0.004955 nA, met
+   * - ea
+     - sf_hi_hot
+     - outer_gain 31.26 dB, missed; ea_floor 0.4366 V, not judged, the row holds at slow; vctrl_startup_slew 0.1272 V/us, met; vctrl_startup_release 0.7202 1, met; vctrl_startup_off 0.06435 nA, met; vctrl_pulldown_threshold 1.058 1, met; vctrl_pulldown_off 0.1187 nA, met
+   * - ea
+     - sf_hi_cold
+     - outer_gain 32.03 dB, missed; ea_floor 0.3936 V, not judged, the row holds at slow; vctrl_startup_slew 0.09931 V/us, met; vctrl_startup_release 0.7659 1, met; vctrl_startup_off 0.001378 nA, met; vctrl_pulldown_threshold 1.048 1, met; vctrl_pulldown_off 0.004952 nA, met
+   * - ea
+     - ss_bcs
+     - outer_gain 31.45 dB, missed; ea_floor 0.3735 V, not judged, the row holds at slow; vctrl_startup_slew 0.1254 V/us, met; vctrl_startup_release 0.7522 1, met; vctrl_startup_off 0.0001122 nA, met; vctrl_pulldown_threshold 1.049 1, met; vctrl_pulldown_off 0.002382 nA, met
+   * - ea
+     - ff_wcs
+     - outer_gain 31.02 dB, missed; ea_floor 0.4825 V, not judged, the row holds at slow; vctrl_startup_slew 0.1028 V/us, met; vctrl_startup_release 0.7573 1, met; vctrl_startup_off 0.1288 nA, met; vctrl_pulldown_threshold 1.058 1, met; vctrl_pulldown_off 0.6357 nA, met
+   * - load
+     - ss_hi
+     - function_typ 0.5327 mV, not judged, the row holds at typ; function 0.5327 mV, met; mc_boost 1.6 1, met
+   * - load
+     - ff_lo
+     - function_typ 0.5613 mV, not judged, the row holds at typ; function 0.5613 mV, met; mc_boost 1.09 1, met
+   * - load
+     - fs_lo_hot
+     - function_typ 0.481 mV, not judged, the row holds at typ; function 0.481 mV, met; mc_boost 1.118 1, met
+   * - load
+     - fs_lo_cold
+     - function_typ 0.2104 mV, not judged, the row holds at typ; function 0.2104 mV, met; mc_boost 1.227 1, met
+   * - load
+     - fs_hi_hot
+     - function_typ 0.4217 mV, not judged, the row holds at typ; function 0.4217 mV, met; mc_boost 1.3 1, met
+   * - load
+     - fs_hi_cold
+     - function_typ 0.4577 mV, not judged, the row holds at typ; function 0.4577 mV, met; mc_boost 1.478 1, met
+   * - load
+     - sf_lo_hot
+     - function_typ 0.1769 mV, not judged, the row holds at typ; function 0.1769 mV, met; mc_boost 1.122 1, met
+   * - load
+     - sf_lo_cold
+     - function_typ 0.2626 mV, not judged, the row holds at typ; function 0.2626 mV, met; mc_boost 1.242 1, met
+   * - load
+     - sf_hi_hot
+     - function_typ 0.3394 mV, not judged, the row holds at typ; function 0.3394 mV, met; mc_boost 1.283 1, met
+   * - load
+     - sf_hi_cold
+     - function_typ 0.4733 mV, not judged, the row holds at typ; function 0.4733 mV, met; mc_boost 1.469 1, met
+   * - load
+     - ss_bcs
+     - function_typ 0.1491 mV, not judged, the row holds at typ; function 0.1491 mV, met; mc_boost 1.118 1, met
+   * - load
+     - ff_wcs
+     - function_typ 0.6326 mV, not judged, the row holds at typ; function 0.6326 mV, met; mc_boost 1.401 1, met
+   * - loop
+     - ss_hi
+     - pm_inner 56.8 deg, met; pm_outer 69.98 deg, met
+   * - loop
+     - ff_lo
+     - pm_inner 53.41 deg, met; pm_outer 70.29 deg, met
+   * - loop
+     - fs_lo_hot
+     - pm_inner 54.94 deg, met; pm_outer 70.62 deg, met
+   * - loop
+     - fs_lo_cold
+     - pm_inner 53.44 deg, met; pm_outer 69.27 deg, met
+   * - loop
+     - fs_hi_hot
+     - pm_inner 55.72 deg, met; pm_outer 70.78 deg, met
+   * - loop
+     - fs_hi_cold
+     - pm_inner 54.65 deg, met; pm_outer 69.55 deg, met
+   * - loop
+     - sf_lo_hot
+     - pm_inner 54.34 deg, met; pm_outer 70.63 deg, met
+   * - loop
+     - sf_lo_cold
+     - pm_inner 52.75 deg, met; pm_outer 69.45 deg, met
+   * - loop
+     - sf_hi_hot
+     - pm_inner 55.37 deg, met; pm_outer 70.78 deg, met
+   * - loop
+     - sf_hi_cold
+     - pm_inner 53.98 deg, met; pm_outer 69.7 deg, met
+   * - loop
+     - ss_bcs
+     - pm_inner 50.89 deg, met; pm_outer 69.83 deg, met
+   * - loop
+     - ff_wcs
+     - pm_inner 59.64 deg, met; pm_outer 70.4 deg, met
+   * - step
+     - ss_hi
+     - undershoot 142.8 mV, met; settling 6.682 us, met
+   * - step
+     - ff_lo
+     - undershoot 133 mV, met; settling 4.264 us, met
+   * - step
+     - fs_lo_hot
+     - undershoot 151.8 mV, met; settling 5.694 us, met
+   * - step
+     - fs_lo_cold
+     - undershoot 140.9 mV, met; settling 5.823 us, met
+   * - step
+     - fs_hi_hot
+     - undershoot 141.4 mV, met; settling 5.079 us, met
+   * - step
+     - fs_hi_cold
+     - undershoot 130.1 mV, met; settling 5.262 us, met
+   * - step
+     - sf_lo_hot
+     - undershoot 156.7 mV, met; settling 5.655 us, met
+   * - step
+     - sf_lo_cold
+     - undershoot 145.6 mV, met; settling 5.873 us, met
+   * - step
+     - sf_hi_hot
+     - undershoot 146.7 mV, met; settling 5.081 us, met
+   * - step
+     - sf_hi_cold
+     - undershoot 134.9 mV, met; settling 5.322 us, met
+   * - step
+     - ss_bcs
+     - undershoot 124.8 mV, met; settling 4.568 us, met
+   * - step
+     - ff_wcs
+     - undershoot 160.3 mV, met; settling 6.22 us, met
+   * - start
+     - ss_hi
+     - startup 13.62 us, met
+   * - start
+     - ff_lo
+     - startup 0 us, met
+   * - start
+     - fs_lo_hot
+     - startup 4.689 us, met
+   * - start
+     - fs_lo_cold
+     - startup 5.447 us, met
+   * - start
+     - fs_hi_hot
+     - startup 2.325 us, met
+   * - start
+     - fs_hi_cold
+     - startup 6.353 us, met
+   * - start
+     - sf_lo_hot
+     - startup 5.715 us, met
+   * - start
+     - sf_lo_cold
+     - startup 6.784 us, met
+   * - start
+     - sf_hi_hot
+     - startup 4.369 us, met
+   * - start
+     - sf_hi_cold
+     - startup 8.456 us, met
+   * - start
+     - ss_bcs
+     - startup 4.749 us, met
+   * - start
+     - ff_wcs
+     - startup 1.009 us, met
+
+.. end of crossings table
