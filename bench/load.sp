@@ -20,10 +20,10 @@ XDUT vin vout vref 0 wenlo
 * It reads a core net by its name and no device, so it works on the extracted core too.
 ENC ncr 0 xdut.xcore.nc 0 1
 VMC ncr ncm 0
-XRN1 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
-XRN2 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
-XRN3 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
-XRN4 ncm ncm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XRN1 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XRN2 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XRN3 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
+XRN4 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
 .control
 save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP) i(VMC)

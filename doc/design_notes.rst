@@ -223,6 +223,9 @@ Resistor chain strapped at the wrong end
 Well spacing not flagged
    A trial with 1.2 um between the transistor groups, which leaves 0.72 um between the n-wells of VIN, VOUT and XS against the 1.8 um of NW.b1, passed the kit's KLayout deck as run by signoff. The script keeps 2.4 um between groups (1.92 um between wells) by construction, and the planted layout fault is an LVS slip instead.
 
+Inner margin on the extracted core
+   The first extracted core read 39.1 deg of inner margin at fast and 100 uA, against 53.0 deg on the schematic (loop bench). Deleting the extracted capacitance net by net showed that the level shift's two mirror nodes (NL and NC) cost 5 deg and 2 deg, and the coupling from SD to SDO across the sense filter 2 deg. Tracks now run only from a net's first finger to the trunks, every group and bank sits against the trunks, the trunks are 1.2 um apart in an order that puts supplies between those nodes, and the MIM plates with a high-impedance net face up. The level shift's mirrors were shrunk as well (NMOS units from 1/4 um to 1/2 um, PMOS units from 2/2 um to 1/1 um), which raises both mirror poles, and the worst inner margin on the extracted core is now 55.2 deg (typ, zero load).
+
 Settling at slow
 ----------------
 

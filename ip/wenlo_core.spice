@@ -79,19 +79,19 @@ XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMC NC VCTRL VOUT VOUT sg13_lv_pmos w=16u l=1u ng=4 $ VSG 0.43 V at 2.4 uA, slow
 
 * level shift, NMOS mirror 4:1
-XMN1 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ VGS 0.38 V at 2.4 uA, slow
-XMN2 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMN3 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMN4 NC NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ a quarter of the control current
+XMN1 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ small gates keep the NC pole above the inner loop on the extracted core
+XMN2 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMN3 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMN4 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ a quarter of the control current
 
 * level shift, PMOS mirror 1:4 into VG
 * NL also takes the sense path's slow share, so the pull-up returns four times that share.
-XMU1 NL NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMU2 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMU3 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMU4 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
-XMU5 VGD NL VIN VIN sg13_lv_pmos w=2u l=2u ng=1
+XMU1 NL NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
+XMU2 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
+XMU3 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
+XMU4 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
+XMU5 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
 
 * VG sink, three times the summing diode
 XMNS1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ sums IB and the dynamic current
@@ -110,7 +110,7 @@ XMDB1 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMDB2 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMDB3 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMD IB ND VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ a sixth of IB static, adds current while VOUT falls
-XC1 VOUT ND cap_cmim w=37u l=37u $ 2 pF
+XC1 ND VOUT cap_cmim w=37u l=37u $ 2 pF
 XRB1 NDB RB1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments, 9 us with XC1
 XRB2 RB1 RB2 VSS rhigh w=0.5u l=400u b=0
 XRB3 RB2 RB3 VSS rhigh w=0.5u l=400u b=0
@@ -132,7 +132,7 @@ XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 
 * pole splitting
 XCM VG VOUT cap_cmim w=34u l=34u $ 1.7 pF
-XCZ VG VZ cap_cmim w=73u l=73u $ 8 pF
+XCZ VZ VG cap_cmim w=73u l=73u $ 8 pF
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0

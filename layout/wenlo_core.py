@@ -45,6 +45,7 @@ VIA_SIZE = 0.19
 VIA_PITCH = 0.48
 TRACK = 0.24
 TRACK_PITCH = 0.50
+TRUNK_PITCH = 1.2
 NWELL_OVER_ACTIV = 0.31
 PSD_OVER_ACTIV = 0.18
 PSD_OVER_GATE = 0.30
@@ -172,10 +173,12 @@ class Row:
         # tracks across the strip
         for net in self.sd_nets:
             self.track[net] = self.sd_track(net)
-            self.extend(net, self.x, self.right)
+            start = min(xc for name, xc in zip(self.sd, self.sd_x) if name == net)
+            self.extend(net, start - 0.145, self.right)
         for net in self.gate_nets:
             self.track.setdefault(net, self.gate_track(net))
-            self.extend(net, self.x, self.right, self.gate_track(net))
+            start = min(xc for name, xc in zip(self.gates, self.gate_x) if name == net)
+            self.extend(net, start - 0.145, self.right, self.gate_track(net))
 
         # implant for PMOS
         if self.kind == "p":
@@ -262,6 +265,7 @@ class Bank:
         self.track = {net: y - 1.2 - TRACK_PITCH * index for index, net in enumerate(self.nets)}
         self.bottom = min(self.track.values()) - TRACK / 2
         self.top = y + length + 0.61
+        self.starts = {}
         position = x
         for first, last, bars in chains:
             ends = []
@@ -280,11 +284,13 @@ class Bank:
             position += self.pitch
         self.right = position - self.pitch
         for net in self.nets:
-            box(cell, METAL2, x, self.track[net] - TRACK / 2, self.right, self.track[net] + TRACK / 2)
+            box(cell, METAL2, self.starts[net] - 0.145, self.track[net] - TRACK / 2, self.right,
+                self.track[net] + TRACK / 2)
 
     def tie(self, net, centre, top):
         """Bring one head down to its net's track on Metal1 beside the bank's ends."""
         level = self.track[net]
+        self.starts[net] = min(self.starts.get(net, centre), centre)
         if top:
             # run up and over the bar's end, then down the outside of the bank
             outside = centre + self.width / 2 + 0.45
@@ -346,7 +352,7 @@ class Channel:
 
     def __init__(self, cell, x, nets):
         self.cell = cell
-        self.x = {net: x + 0.6 * index for index, net in enumerate(nets)}
+        self.x = {net: x + TRUNK_PITCH * index for index, net in enumerate(nets)}
         self.span = {net: [] for net in nets}
 
     def join(self, net, level, start):
@@ -386,24 +392,29 @@ def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net):
     channel.drop(top_net, y - 3.0, x + 2.145)
 
 
-def build(path, groups, banks, capacitors, ports):
+def build(path, groups, banks, capacitors, ports, order):
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell("wenlo_core")
 
     # transistor groups, stacked downwards
+    # measure every group and bank on a scratch cell, so each can sit against the trunks
+    scratch = gdstk.Cell("scratch")
+    widths = [Group(scratch, kind, net, 0.0, 0.0, rows).x1 for kind, net, rows in groups]
+    widths += [Bank(scratch, 0.0, 0.0, width, length, chains).right for width, length, chains in banks]
+    right = max(widths)
+
+    # transistor groups, stacked downwards
     placed, top = [], 0.0
-    for kind, net, rows in groups:
-        group = Group(cell, kind, net, 0.0, top, rows)
+    for (kind, net, rows), width in zip(groups, widths):
+        group = Group(cell, kind, net, right - width, top, rows)
         placed.append(group)
         top = group.y0 - 2.4
     connections = [item for group in placed for item in group.connections()]
-    right = max(group.x1 for group in placed)
 
     # resistor banks below them
-    for width, length, chains in banks:
-        bank = Bank(cell, 0.0, top - length - 2.0, width, length, chains)
+    for (width, length, chains), span in zip(banks, widths[len(groups):]):
+        bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)
         connections += [(net, bank.track[net], bank.right) for net in bank.nets]
-        right = max(right, bank.right)
         top = bank.bottom - 2.0
 
     # trunks, then the capacitors over the rows on Metal5 and TopMetal1
@@ -412,6 +423,7 @@ def build(path, groups, banks, capacitors, ports):
     counts = {net: sum(1 for item in connections if item[0] == net) for net in nets}
     counts.update({net: 2 for cap in capacitors for net in cap[2:]})
     nets = [net for net in nets if counts[net] > 1 or net in ports]
+    nets.sort(key=lambda net: order.index(net) if net in order else len(order))
     channel = Channel(cell, right + 1.5, nets)
     for net, level, start in connections:
         if net in channel.x:
@@ -461,7 +473,7 @@ CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "
 # sense diode units around the output and low-pass units
 SENSE_DIODES = repeat([("VSS", "SD", "SD")], 6)
 SENSE_ROW = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 4) + SENSE_DIODES
-SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE"), ("VSS", "SDL", "NL")] + SENSE_DIODES
+SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE")] + SENSE_DIODES
 
 # quarter-unit sense share, two half-width units in series
 SENSE_QUARTER = [("SENSE", "SDO", "SO6"), ("SO6", "SDO", "VSS")]
@@ -476,29 +488,34 @@ STACKS = [("VREP", "IB", "MRS"), ("MRS", "IB", "VSS"), ("VSS", "IB", "MRB3"), ("
           ("MRB2", "IB", "MRB1"), ("MRB1", "IB", "VRB")]
 
 GROUPS = [
-    ("p", "VIN", [(1.0, 0.13, PASS_ROW), (2.0, 2.0, PULL_UP), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE)]),
-    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4))]),
+    ("p", "VIN", [(1.0, 0.13, PASS_ROW), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE), (1.0, 1.0, PULL_UP)]),
     ("p", "XS", [(4.0, 0.5, repeat([("SD", "VCTRL", "XS")], 4))]),
-    ("n", "VSS", [(1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, SENSE_QUARTER),
-                  (1.0, 4.0, SHIFT_ROW + STACKS), (1.0, 4.0, SINK_ROW)]),
+    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4))]),
+    ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, STACKS + [("VSS", "SDL", "NL")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, SENSE_QUARTER),
+                  (1.0, 4.0, SINK_ROW)]),
 ]
 
 # rhigh, 0.5 um wide: 100 um bars, then the short series branch
 BANKS = [
-    (0.5, 100.0, [("SD", "SDO", 4), ("SD", "SDL", 16), ("NDB", "ND", 16)]),
+    (0.5, 100.0, [("SD", "SDO", 4), ("NDB", "ND", 16), ("SD", "SDL", 16)]),
     (0.5, 9.0, [("VZ", "VOUT", 3)]),
 ]
 
 # cap_cmim: side, name, top plate, bottom plate
 CAPACITORS = [
-    (73.0, "XCZ", "VG", "VZ"),
-    (37.0, "XC1", "VOUT", "ND"),
+    (73.0, "XCZ", "VZ", "VG"),
+    (37.0, "XC1", "ND", "VOUT"),
     (34.0, "XCM", "VG", "VOUT"),
     (8.0, "XCL", "SDL", "VSS"),
 ]
 
 PORTS = ["VIN", "VSS", "VOUT", "VCTRL", "IB", "VGD", "VG", "SENSE"]
 
+# trunk order, quiet nets between the level shift's and the sense path's nodes to keep their coupling low
+TRUNKS = ["NL", "VIN", "NC", "VSS", "SD", "VOUT", "SDO", "VREP", "SDL", "VRB", "SENSE", "NDB", "VG", "VGD",
+          "VCTRL", "IB", "ND", "VZ", "XS"]
+
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_core.gds", GROUPS, BANKS, CAPACITORS, PORTS)
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_core.gds", GROUPS, BANKS, CAPACITORS, PORTS,
+          TRUNKS)

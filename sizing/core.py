@@ -96,16 +96,16 @@ def main():
     report("XMC", width, 1.0, "VSG within 0.45 V at the largest control current")
 
     # Size the level-shift diode
-    print("level shift, NMOS units of 1/4 um", flush=True)
-    diode = gmid.table("nmos", "slow", "4u")
+    print("level shift, NMOS units of 1/2 um", flush=True)
+    diode = gmid.table("nmos", "slow", "2u")
     vgs = diode.at_density(CONTROL_MAX / MIRROR_RATIO)["vgs"]
     print(f"  VGS {vgs:.3f} V at {CONTROL_MAX * 1e6:.1f} uA in {MIRROR_RATIO} units, slow", flush=True)
     if vgs > VGS_DIODE_MAX:
         sys.exit("level-shift diode needs more units")
-    report("XMN1-4", 1.0, 4.0, "diode, VGS under 0.40 V")
-    report("XMN5", 1.0, 4.0, f"one unit, 1/{MIRROR_RATIO} of the control current, saves quiescent current")
-    report("XMU1", 2.0, 2.0, "diode of the PMOS mirror")
-    report("XMU2-5", 2.0, 2.0, f"{MIRROR_RATIO} units, pull-up at VG")
+    report("XMN1-4", 1.0, 2.0, "diode, VGS under 0.40 V, small gates for the NC pole")
+    report("XMN5", 1.0, 2.0, f"one unit, 1/{MIRROR_RATIO} of the control current, saves quiescent current")
+    report("XMU1", 1.0, 1.0, "diode of the PMOS mirror, small gates for the NL pole")
+    report("XMU2-5", 1.0, 1.0, f"{MIRROR_RATIO} units, pull-up at VG")
 
     # Check the VG sink ratio, with IB from the bias bench
     print("VG sink, IB from the bias bench (schematic)", flush=True)
