@@ -5,7 +5,7 @@ CONFIG := signoff/wenlo.toml
 BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp recover
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout typ crossings test signoff clean
+.PHONY: all tables sizing layout layout-png typ crossings test signoff clean
 
 all: sizing layout
 
@@ -25,6 +25,11 @@ layout: build/gds/wenlo_core.gds
 
 build/gds/wenlo_core.gds: layout/wenlo_core.py
 	$(PYTHON) layout/wenlo_core.py $@
+
+# a picture of the drawn core for the docs; needs KLayout, outside CI
+layout-png: build/gds/wenlo_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/gds/wenlo_core.gds -rd png=doc/layout.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # run every bench at the typical corner and print one table; a missed row still prints
 typ: $(TABLES)

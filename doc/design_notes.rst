@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while building the first cut, with its cause and fix. Figures come from the schematic, on the bench and corner named.
+Each note below is a failure met while building the design, with its cause and fix. Figures come from ``signoff sim`` on the schematic, on the bench and corner named, unless the extracted core is named. The runs S (schematic), E (extracted core) and X (crossings) are those of the README's results table.
 
 Core
 ----
@@ -133,7 +133,7 @@ Outer gain
 Overload recovery
    Three parts of the amplifier act on an overload. A copy of MC (XPK) on VOUT, loaded by an eighth of IB, lets its drain K fall once MC draws less than that, which happens only while an overload holds VOUT low. XPKC then pulls OUT down until MC conducts again, so VCTRL stays one starved VSG below VOUT (0.36 V at slow with VOUT at 0.52 V) and MC is already on at the release. The pass gate is then turned off before VOUT reaches VIN, and the slow peak falls from 1.08 V to 0.93 V. K takes about 2 us to fall at slow, and a 1 mA step's dip does not trip it (step bench). Above the clamp, the overvoltage pull-down still acts when FB passes INP by n Ut ln 2 (INN/INP 1.048 to 1.060 over the corners and crossings, ea bench, ov_ratio), and its output device on OUT carries a quarter of its diode's current, so a release overshoot at typ no longer drags VCTRL 30 mV below its level. The VOUT discharge (XNVS) is unchanged.
 
-   The recovery row reads 2.76 us, 8.67 us and 4.60 us at typ, slow and fast (recover bench, schematic), so it is still missed at slow. At the crossings it reads 2.8 us to 8.5 us and is met at sf with 1.08 V (70 C and 0 C) and ss with bcs passives only. These attempts were made on the recover bench (schematic). The first ten were made on the earlier core.
+   With the present design, after the level shift's mirrors were shrunk for the extracted inner margin, the recovery row reads 2.54 us, 8.47 us and 4.69 us at typ, slow and fast on the schematic (run S) and 2.54 us, 10.05 us and 4.71 us on the extracted core (run E), so it is still missed at slow. Before that shrink it read 2.76 us, 8.67 us and 4.60 us on the schematic. At the crossings it reads 2.8 us to 8.5 us and is met at sf with 1.08 V (70 C and 0 C) and ss with bcs passives only. These attempts were made on the recover bench (schematic). The first ten were made on the earlier core.
 
    .. list-table::
       :header-rows: 1
@@ -168,7 +168,7 @@ Overload recovery
         - 6.29 / 15.62 / 4.92 us and 6.12 / 14.82 / 4.91 us. The pull-down now starts at the release, but VG then overshoots to 1.0 V at slow and the sink brings it back at about 0.06 V/us, so VOUT dips to 0.85 V. Other rows are unchanged, and it costs about 2 pF of cap_cmim and 4.4 Mohm, so it is not kept
       * - Starved-MC clamp (XPK, XNK, XPKC) alone, with XNK at an eighth, a 32nd and a half of IB
         - 6.21 / 9.66 / 5.10 us, 6.21 / 9.91 / 5.11 us and 6.20 / 9.58 / 5.09 us. At typ and fast there is no overload, and VOUT dips after the release because VCTRL sits 15 mV (typ) and 45 mV (fast) lower at 5 mA than at zero load. pm_outer falls from 70.7 deg to 69.6 deg worst, and the other rows hold
-      * - The clamp, the pull-down on OUT at a quarter (0.5/16 um) and the core's extra fast share cut from half a unit to a quarter (XMSO6 and XMSO7 at 0.5/4 um), present design
+      * - The clamp, the pull-down on OUT at a quarter (0.5/16 um) and the core's extra fast share cut from half a unit to a quarter (XMSO6 and XMSO7 at 0.5/4 um)
         - 2.76 / 8.67 / 4.60 us, 2.8 us to 8.5 us at the crossings (ss, 1.32 V, 0 C worst). The smaller extra share lowers the 5 mA shift of VCTRL to 5 mV at typ. The boost falls to 1.09 at ff, 1.08 V, 70 C (load bench, 1.19 at fast), pm_outer falls to 68.8 deg worst and the stretch supply rejection at slow from 5.4 dB to 4.6 dB, while settling improves from 7.2 us to 6.5 us at slow and the inner shift from 16.1 mV to 12.3 mV at typ
 
    With a smaller XPKC (4/1 um or 8/1 um) and XNK at an eighth or a 32nd of IB, the clamp is weaker, VOUT peaks at up to 0.97 V, and the slow figure is 9.3 us to 10.5 us. With XNK at one IB and XPKC at 32/1 um it is 8.35 us. What remains at slow is the core's return of VG. MC comes on at the release with VCTRL still 0.15 V below its level, so VOUT first overshoots to 0.93 V and VG rises to 1.0 V, which turns MP off. VCTRL then climbs at the amplifier's slew, about 0.04 V/us, and the VG sink of about 0.6 uA brings VG back to 0.68 V at about 0.05 V/us, so VOUT dips to 0.86 V 7 us after the release. At ss, 1.32 V, 0 C there is no overload at all, and VOUT dips to 0.83 V because VCTRL still sits 44 mV lower at 5 mA than at zero load. Both causes belong to the core, a stronger VG sink or a smaller 5 mA inner shift, and neither can be reached from the amplifier.
@@ -196,6 +196,12 @@ Slow release with an eight-unit stack
 
 Bias currents after the rebuild
    The old sense device drew 1.6 nA at typical and 7.4 nA at fast through RB, which lowered MN2's current. MSL draws 0.22 nA and 3.0 nA, so IB_CORE rose from 302.3 nA to 306.6 nA at typical, from 196.0 nA to 196.8 nA at slow and from 532.0 nA to 545.8 nA at fast (bias bench, schematic). RB is unchanged.
+
+Supply rejection at 100 kHz
+   The stretch row asks for 20 dB at 100 kHz with 1 mA, and the psrr bench reads 9.7 dB, 4.6 dB and 11.4 dB at typ, slow and fast on the extracted core (run E). The first cut read 8.3 dB at slow, and cutting the extra fast share to a quarter unit took it from 5.4 dB to 4.6 dB. The inner loop's unity gain at 1 mA is 1.3 MHz at slow (loop bench, run E), so its gain at 100 kHz should be near 20 dB. The likely cause of the shortfall, not yet confirmed by a run, is that Cm and the 8 pF branch tie VG to VOUT at 100 kHz, so the supply's ripple appears across MP's gate and source and the loop must cancel MP's full gm times the ripple. The row gates nothing and is listed in ``signoff/pending``.
+
+Outer unity gain under its budget at slow
+   The plan budgets at least 25 kHz of outer unity gain at slow. ``make sizing`` sizes Cc (3.90 pF) for 31 kHz from the amplifier alone, and the ea bench reads 27.9 kHz, but the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), The follower's gain from VCTRL to VOUT accounts for only 0.4 dB of it (dc_outer_db 31.3 dB on the loop bench against outer_gain_db 31.8 dB on the ea bench), and the rest of the difference, most likely the control gate's load in the regulator against the bench's replica, is not yet traced. Settling (6.95 us), start-up (10.3 us) and both margins are met at slow, and a smaller Cc would lower the ratio of the loops (6.4 at slow) on which the zero-load inner margin rests, so Cc is kept and the budget is listed in ``signoff/pending``.
 
 Layout
 ------
@@ -229,7 +235,7 @@ Inner margin on the extracted core
 Settling at slow
 ----------------
 
-The settling tail came from the amplifier. The output dipped for about 3 us, the amplifier integrated the dip and lifted VCTRL by about 20 mV, and the 26 kHz outer loop took about 8 us to bring that back under 10 mV. The row is now met at 7.1 us at slow and at most 6.3 us at the crossings (ss_hi), because the fast sense share shortens the dip and the slow share keeps MC's current nearly flat. The first five attempts were made on the first cut, the others on the unit pass device, each on the step and loop benches at every corner.
+The settling tail came from the amplifier. The output dipped for about 3 us, the amplifier integrated the dip and lifted VCTRL by about 20 mV, and the 26 kHz outer loop took about 8 us to bring that back under 10 mV. The row is now met at 6.43 us at slow on the schematic (run S), 6.95 us on the extracted core (run E) and at most 6.29 us at the crossings (ss_hi, run X), because the fast sense share shortens the dip and the slow share keeps MC's current nearly flat. The first five attempts were made on the first cut, the others on the unit pass device, each on the step and loop benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +279,7 @@ The settling tail came from the amplifier. The output dipped for about 3 us, the
    * - As above without the low-pass capacitor
      - 10.3 us
      - none
-   * - Present design, low-pass capacitor 0.1 pF
+   * - Low-pass capacitor 0.1 pF
      - 7.1 us (6.3 us at ss_hi)
      - inner shift 21.3 mV at ss_hi, 64 um2 of cap_cmim
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who worked concrete cases through it. Each finding below has the case that fails, its severity, the fix that the design carries and the run that covers it. Every figure comes from the schematic in ``signoff run signoff/wenlo.toml``, unless another run is named.
+The plan was reviewed before design work by readers who worked concrete cases through it. Each finding below has the case that fails, its severity, the fix that the design carries and the run that covers it. The figures of R1 to R9 come from the schematic of the first cut in ``signoff run signoff/wenlo.toml``, unless another run is named, and are kept as the record of that run. The second review's table below names its own runs.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +58,69 @@ The plan was reviewed before design work by readers who worked concrete cases th
      - Two benches cover it. One releases the bias at full VIN from its zero-current state, and one ramps the supply over 10 ms, for the bias alone and for the whole regulator.
      - ``bias_held``: 3.76 us worst (slow), and the planted fault ``dead_startup`` (start-up injector removed) makes it fail. In a scratch run with the injector removed, the 10 us ramp bench still started at typical (2.1 us) and fast, so the case held. ``bias_ramp`` and ``start_ramp``: settled before the ramp ends at every corner.
 
+Second review, the first cut as built
+-------------------------------------
+
+The landed first cut was reviewed once more, and each case below was run on its netlists at the locked corners and at crossings of the specification's ranges. The figures of the fix come from three runs on the present design:
+
+- run S: ``signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast --samples 0 --schematic``, every block as a schematic;
+- run E: ``signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast``, with ``wenlo_core`` extracted from ``build/gds/wenlo_core.gds`` and the other blocks as schematics, and 40 mismatch samples where a row sets them;
+- run X: ``make crossings``, the same extracted netlist at the twelve crossing corners of ``signoff/wenlo.toml``, no mismatch, whose table is in the design notes.
+
+The CI's ``signoff run`` judges every row of the same netlists at all fifteen corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - R10
+     - The amplifier's load diode sat on VIN, so its level followed the supply while VCTRL followed VOUT. At fs, 1.08 V, 70 C, VOUT read 0.868 V (32.6 mV) and start-up never entered its band.
+     - Serious
+     - The load pair has its sources and wells on VOUT, and its diode runs at MC's current density, so the mirror node sits at VCTRL at every supply. The start-up branch still drives OUT from VIN.
+     - Run X: function 0.60 mV and start-up 4.8 us at fs_lo_hot, function at most 0.80 mV (ff_wcs) at every crossing. Run E: function 0.25 / 0.17 / 0.67 mV at typ / slow / fast. The crossing is kept as the corner fs_lo_hot.
+   * - R11
+     - In any DC state the bias start-up's sense device carried at least the multiplier's own current, so its node rested at VIN and the injector could not fire from the zero-current state. At slow the bias never started from that state.
+     - Serious
+     - A leaker (a copy of MN2 with its gate at VSS) against a four-unit PMOS stack sets the start-up node by a current ratio that holds only at zero bias current. The held bench takes its starting state from an operating point with NG held, PG at the level its own leakage sets, and every other node free.
+     - Run E: bias_startup_held 2.27 / 3.02 / 1.56 us, bias_startup_off 0.22 / 0.018 / 2.98 nA. Run X: 1.42 us to 3.03 us. The planted fault ``dead_startup`` makes bias_startup_held fail in CI.
+   * - R12
+     - Settling at slow was the amplifier unwinding the area of the dip: 12.4 us at slow, 11.5 us at sf, 1.08 V, 0 C and 10.8 us at ss, 1.32 V, 0 C.
+     - Serious
+     - The sensed current is split. A fast share goes to the VG sink during the dip, and a low-passed share goes into the level shift's pull-up, so MC's current stays nearly flat with load and the dip is shorter.
+     - Run S: settling 4.91 / 6.43 / 3.66 us. Run E: 5.10 / 6.95 / 3.70 us. Run X: at most 6.29 us (ss_hi). The crossings sf_lo_cold and ss_hi are kept as corners.
+   * - R13
+     - MS was one 0.15/8 um gate against fourteen 4/0.13 um fingers of MP, so their ratio followed the process, and the adaptive mirror did not boost at fast.
+     - Serious
+     - MP is 14 units of 4/0.13 um in four 1 um fingers, and MS is one finger of the same unit at the array's centre, drawn common-centroid. The sensed current is scaled down in long NMOS mirrors, and every ratioed pair shares a unit. The load bench prints the boost, and the adaptive bench the sense loop's gain over the follower's.
+     - Run E: boost 1.345 / 1.228 / 1.175, adaptive_loop at most 0.114 (slow, 1 mA) against 0.5. Run X: boost 1.068 (ff_lo) to 1.596 (ss_hi).
+   * - R14
+     - The inner margin at zero load was 44.5 deg at ss, 1.08 V, 0 C with bcs passives, and 47.1 deg to 51.5 deg over 20 mismatch samples at typical.
+     - Serious
+     - The replica VREP is built from MP's own units, the 8 pF branch's resistor is 75 kohm, the sink has three summing units, and the level shift's mirrors were shrunk so that their poles rise on the extracted core. A project row, pm_inner_zero_load_mismatch, takes 40 samples at the three locked corners.
+     - Run E: pm_inner 55.2 / 56.8 / 56.7 deg worst of five loads, pm_inner_zero_load_mismatch 51.97 deg worst of 120 samples (typ). Run S: pm_inner 57.1 deg worst. Run X: at least 52.8 deg (ss_bcs). The crossing is kept as the corner ss_bcs.
+   * - R15
+     - The loop bench split VG by moving device terminals, which an extracted, flattened netlist renames.
+     - Serious once drawn
+     - The core has two ports for VG, VGD (the level shift's output) and VG (the pass gate), and a third, SENSE, for the fast sense share. The top netlist joins them, so the probe sits at the top level on the schematic and on the extracted core alike.
+     - Run E: the loop bench reads both margins on the extracted core at every corner (pm_outer 68.7 deg worst), and the adaptive bench reads its two currents at the same ports.
+   * - R16
+     - After a 5 mA overload at slow, VOUT stayed above 0.927 V for 21 us and peaked at 1.08 V.
+     - Moderate
+     - An overvoltage pull-down on the amplifier's output acts at INN/INP 1.05, with a VOUT discharge on the same line, and a clamp on a starved copy of MC keeps VCTRL one starved VSG below VOUT through the overload, so MC conducts at the release. The recover bench prints the time outside 3%.
+     - Run S: recover 2.54 / 8.47 / 4.69 us, run E: 2.54 / 10.05 / 4.71 us, peak 0.93 V at slow. Missed at slow against the project's 5 us, with twelve attempts in the design notes, and listed in ``signoff/pending``.
+
 Changes since the reviewed plan
 -------------------------------
 
-Three changes depart from the plan. They have not had a review of their own yet, and that review is listed in ``signoff/pending``.
+The second review covered the three changes that the first cut made to the plan: the saturating VG conductance to a replica node, the cascoded sense drain and the 2 pF filter on FB, which it found harmless to both margins. The later changes follow the forms that the second review named for its cases, and have not had a review of their own:
 
-- The VG conductance is a saturating transistor to a replica node rather than a resistor, to keep its current at load near 0.1 uA.
-- The sense device's drain is held near VOUT by a cascode gated by VCTRL, so its ratio to the pass current holds at every corner.
-- The divider carries a 2 pF capacitor on FB, which adds a pole near 200 kHz to the outer loop.
+- the split sense share, a fast share into the VG sink through the SENSE port and a low-passed share into the level shift's pull-up (R12, R13);
+- the amplifier's overvoltage pull-down with its VOUT discharge, and the starved-MC clamp on the control gate (R16);
+- the load mirror on VOUT (R10) and the leaker-and-stack bias start-up (R11).
+
+The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws about 5 uA at zero load. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
-The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS) copies the pass current into the VG sink, so the sink grows with load while the zero-load current stays small. A five-transistor error amplifier compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift.
+The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload.
 
 ```
             VIN ──────────────┬──────────────────────────────┬──────────
@@ -12,7 +12,7 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
      ┌──────►│ 5T+Cc  │          │  MC (gate VCTRL, source VOUT)     │
      │  FB   └───▲────┘          │  level shift  MC ─► NMOS ─► PMOS ─► VG
      │           │ IB_EA         │  MP pass (VIN ─► VOUT), gate VG   │
-     │       ┌───┴────┐ IB_CORE  │  MS sense ─► VG sink              ├──► VOUT
+     │       ┌───┴────┐ IB_CORE  │  MS sense ─► VG sink, pull-up     ├──► VOUT
      │       │ bias   ├─────────►│  VG conductance, Cm, dynamic sink │
      │       │ β-mult │          └───────────────────────────────────┘
      │       └────────┘                                       │
@@ -33,52 +33,75 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) and was made by `signoff run signoff/wenlo.toml`, whose benches are named in the table. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs).
+The figures below come from three runs of the same netlists (the present commit's circuits):
 
-| Row | Bench | Limit | Typical | Slow | Fast | Status |
+- **S**, the schematic: `signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast --samples 0 --schematic`, every block as a hand-written netlist, with no wire loads.
+- **E**, the extracted core: `signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`, with `wenlo_core` extracted from its drawn layout and the other blocks as schematics, and 40 fixed-seed mismatch samples where a row sets them.
+- **X**, the crossings: `make crossings`, the extracted core at the twelve crossing corners of `signoff/wenlo.toml` (slow and cold at 1.32 V, fast and hot at 1.08 V, fs and sf at both supply ends and both temperature ends, ss with bcs passives, ff with wcs passives), no mismatch. Its full table is in `doc/design_notes.rst`.
+
+Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs). Each cell gives typical / slow / fast. `signoff run signoff/wenlo.toml`, which CI runs, judges every row on the extracted core at all fifteen corners.
+
+| Row | Bench | Limit | Schematic (S) | Extracted core (E) | Crossings, worst (X) | Status |
 |---|---|---|---|---|---|---|
-| Output error, 0 to 1 mA | load | at most 30 mV | 0.47 mV | 1.10 mV | 0.78 mV | met |
-| Output error over 40 mismatch samples | load | at most 30 mV | 4.89 mV | 6.32 mV | 4.77 mV | met |
-| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.04 uA | | | met |
-| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 49.2 deg | 49.7 deg | 49.6 deg | met |
-| Outer phase margin, worst of the same loads | loop | at least 45 deg | 72.1 deg | 70.5 deg | 72.7 deg | met |
-| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 113 mV | 135 mV | 91 mV | met |
-| Settling within 10 mV | step | at most 10 us | 7.5 us | 12.4 us | 1.4 us | missed at slow |
-| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 4.4 us | 8.0 us | 1.1 us | met |
-| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 us | 0 us | 0 us | met |
+| Output error, 0 to 1 mA | load | at most 30 mV | 0.25 / 0.17 / 0.67 mV | 0.25 / 0.17 / 0.67 mV | 0.80 mV (ff_wcs) | met |
+| Output error over 40 mismatch samples | load | at most 30 mV | | 5.78 / 5.66 / 5.60 mV | | met |
+| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.31 uA | 5.31 uA | | met |
+| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 57.1 / 58.6 / 58.8 deg | 55.2 / 56.8 / 56.7 deg | 52.8 deg (ss_bcs) | met |
+| Outer phase margin, worst of the same loads | loop | at least 45 deg | 69.7 / 68.8 / 70.1 deg | 69.8 / 68.7 / 70.2 deg | 69.2 deg (fs_lo_cold) | met |
+| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 112 / 124 / 94 mV | 130 / 142 / 110 mV | 146 mV (ff_wcs) | met |
+| Settling within 10 mV | step | at most 10 us | 4.91 / 6.43 / 3.66 us | 5.10 / 6.95 / 3.70 us | 6.29 us (ss_hi) | met |
+| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 6.42 / 10.07 / 1.11 us | 6.55 / 10.31 / 1.21 us | 13.61 us (ss_hi) | met |
+| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.82 / 0 us | 0 / 1.82 / 0 us | 0.75 us (ss_hi) | met |
 | Model against transistors | model | at most 5 mV | | | | not built |
-| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.0 dB | 8.3 dB | 8.5 dB | missed |
-| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 88 uVrms | 97 uVrms | 90 uVrms | met |
+| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.5 / 4.5 / 11.2 dB | 9.7 / 4.6 / 11.4 dB | | missed |
+| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 123 / 118 / 132 uVrms | 123 / 118 / 132 uVrms | | met |
 
-A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The project adds its own rows for the design review's cases. They are run in the same command.
+A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone, so its figures do not depend on the core. The project adds its own rows for the design review's cases, run in the same commands.
 
-| Row | Bench | Limit | Typical | Slow | Fast | Status |
+| Row | Bench | Limit | Schematic (S) | Extracted core (E) | Crossings, worst (X) | Status |
 |---|---|---|---|---|---|---|
-| Inner-loop output shift, control gate held | shift | at most 25 mV | 3.1 mV | 8.9 mV | 5.8 mV | met |
-| Outer DC loop gain | ea | at least 42 dB | 32.4 dB | 31.5 dB | 32.9 dB | missed |
-| Amplifier output floor | ea | at most 0.40 V (slow) | | 0.389 V | | met |
-| Control-gate start-up slew | ea | at least 0.04 V/us | 0.129 V/us | 0.082 V/us | 0.165 V/us | met |
-| Start-up release, FB over VREF | ea | at most 0.95 | 0.759 | 0.754 | 0.751 | met |
-| Start-up current once released | ea | at most 20 nA | 0.003 nA | 0.0001 nA | 0.13 nA | met |
-| Bias start from its zero-current state | bias_held | at most 20 us | 1.18 us | 3.76 us | 0.72 us | met |
-| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 us | 0 us | 0 us | met |
-| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 us | 0 us | 0 us | met |
+| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.2 mV | 11.8 / 6.4 / 8.2 mV | | met |
+| Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.345 / 1.228 / 1.175 | 1.345 / 1.228 / 1.175 | 1.068 (ff_lo) | met |
+| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.045 | 0.068 / 0.114 / 0.045 | | met |
+| Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | | 51.97 / 52.90 / 54.58 deg | | met |
+| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.6 dB | 31.5 / 31.8 / 30.6 dB | 30.6 dB (fs_hi_hot) | missed, out of reach |
+| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | 0.384 V | | met |
+| Control-gate start-up slew | ea | at least 0.04 V/us | 0.111 / 0.073 / 0.160 V/us | same | 0.078 V/us (ss_hi) | met |
+| Start-up release, FB over VREF | ea | at most 0.95 | 0.759 / 0.754 / 0.750 | same | 0.787 (fs_lo_cold) | met |
+| Start-up current once released | ea | at most 20 nA | 0.003 / 0.0001 / 0.13 nA | same | 0.13 nA (ff_lo) | met |
+| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | same | 1.048 to 1.060 | met |
+| Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | same | 0.64 nA (ff_wcs) | met |
+| Recovery from a 5 mA overload | recover | at most 5 us | 2.54 / 8.47 / 4.69 us | 2.54 / 10.05 / 4.71 us | | missed at slow, out of reach |
+| Bias start from its zero-current state | bias_held | at most 20 us | 2.27 / 3.02 / 1.56 us | same | 3.03 us (ss_hi) | met |
+| Bias start-up current once running | bias | at most 20 nA | 0.22 / 0.018 / 2.98 nA | same | 3.28 nA (ff_wcs) | met |
+| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | same | | met |
+| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | | met |
+
+"Same" marks a bench of the amplifier or the bias alone, which has no core in it. The amplifier and bias benches and the crossings table name their corners in the same way as `signoff/wenlo.toml`. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
 
 ## Operating point
 
-These node voltages and currents come from the `load` bench of the same run (schematic), at zero load and at 1 mA. The zero-load quiescent current at slow and fast is the `iq` bench's figure, which has no limit at those corners.
+These node voltages and currents come from the `load` and `loop` benches of run E (extracted core), at zero load and at 1 mA.
 
 | Quantity | Typical | Slow | Fast |
 |---|---|---|---|
-| Quiescent current at zero load | 5.04 uA | 3.0 uA | 9.5 uA |
-| VG, zero load / 1 mA | 0.906 / 0.537 V | 0.684 / 0.307 V | 1.133 / 0.761 V |
-| VCTRL, zero load / 1 mA | 0.547 / 0.544 V | 0.498 / 0.489 V | 0.598 / 0.602 V |
-| MC drain, zero load / 1 mA | 0.281 / 0.286 V | 0.307 / 0.320 V | 0.270 / 0.265 V |
-| MC current, zero load / 1 mA | 1.51 / 1.63 uA | 0.97 / 1.24 uA | 2.76 / 2.59 uA |
-| Amplifier output floor (ea bench) | 0.433 V | 0.389 V | 0.483 V |
-| Inner / outer unity gain at zero load (loop bench) | 200 / 31 kHz | 123 / 26 kHz | 328 / 40 kHz |
+| Quiescent current at zero load | 5.31 uA | 3.31 uA | 9.77 uA |
+| VG, zero load / 1 mA | 0.906 / 0.535 V | 0.683 / 0.306 V | 1.134 / 0.762 V |
+| VCTRL, zero load / 1 mA | 0.557 / 0.545 V | 0.509 / 0.502 V | 0.610 / 0.602 V |
+| MC drain, zero load / 1 mA | 0.260 / 0.274 V | 0.303 / 0.311 V | 0.222 / 0.232 V |
+| MC current, zero load / 1 mA | 1.17 / 1.58 uA | 0.73 / 0.89 uA | 2.16 / 2.54 uA |
+| Amplifier output floor (ea bench) | 0.423 V | 0.384 V | 0.469 V |
+| Inner / outer unity gain at zero load | 207 / 30.5 kHz | 146 / 22.8 kHz | 314 / 41.8 kHz |
 
-VCTRL stays at least 100 mV above the amplifier's floor, and MC's drain stays at least 0.58 V below VOUT, at every corner.
+VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least 0.58 V below VOUT, at the three corners. The outer unity gain at slow is under the plan's 25 kHz budget, which is listed in `signoff/pending`.
+
+## Layout
+
+`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 96.5 um by 200.6 um, 19,347 um2. MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
+
+![wenlo_core layout](doc/layout.png)
+
+Wenlo has no logic, so no logic bench, logic flow or logic fault applies.
 
 ## Using it
 
@@ -89,15 +112,16 @@ make typ     # sweep gm/ID tables if needed, run every bench at typical and prin
 make test    # run the tests of the project's own measurement code
 ```
 
-`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `signoff run signoff/wenlo.toml` judges the whole design at every corner. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
+`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws the core. `signoff run signoff/wenlo.toml` judges the whole design at every corner on the extracted core, and `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and DC function. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes; it is not part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
 
 ## Contents
 
 | Folder | Content |
 |---|---|
 | `ip/` | one subcircuit a block (`wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
-| `bench/` | ngspice decks, one per bench, and the loop and shift benches, which split the netlist for their probes |
+| `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the crossings runner |
+| `layout/` | the gdstk script that draws `wenlo_core`, and the KLayout script for its picture |
 | `sizing/` | gm/ID sweep and the sizing scripts |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |
