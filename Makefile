@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/wenlo.toml
-BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp recover
+BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp recover adaptive model
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout layout-png typ crossings test signoff clean
+.PHONY: all tables sizing layout layout-png plots typ crossings mismatch test signoff clean
 
 all: sizing layout
 
@@ -31,6 +31,10 @@ layout-png: build/gds/wenlo_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=build/gds/wenlo_core.gds -rd png=doc/layout.png \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# the datasheet's curves and the layout picture, outside CI
+plots: $(TABLES) layout layout-png
+	$(PYTHON) bench/plots.py
+
 # run every bench at the typical corner and print one table; a missed row still prints
 typ: $(TABLES)
 	@mkdir -p build
@@ -47,6 +51,10 @@ typ: $(TABLES)
 # run the block benches once at the crossings, outside CI, and write their table into the design notes
 crossings: $(TABLES) layout
 	$(PYTHON) bench/crossings.py
+
+# predict the accuracy distribution from the block spreads and compare it with the transistors, outside CI
+mismatch: $(TABLES) layout
+	$(PYTHON) model/mismatch.py
 
 test:
 	$(PYTHON) -m pytest -v tests

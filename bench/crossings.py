@@ -5,6 +5,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import notes
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wenlo.toml"
 NOTES = ROOT / "doc" / "design_notes.rst"
@@ -85,14 +87,7 @@ def main():
     lines += ["", END]
 
     # replace the old table in the design notes
-    text = NOTES.read_text()
-    if START in text:
-        head, rest = text.split(START, 1)
-        tail = rest.split(END, 1)[1]
-        text = head + "\n".join(lines) + tail
-    else:
-        text = text.rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"
-    NOTES.write_text(text)
+    notes.replace_block(NOTES, START, END, lines)
     print(f"crossings: table written to {NOTES.relative_to(ROOT)}")
 
 

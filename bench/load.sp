@@ -30,6 +30,7 @@ save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut
 
 * sweep the load
 dc ILOAD 0 1m 10u
+wrdata load_sweep.dat v(vout)
 let err = abs(v(vout) - 0.9)
 let vout_error_mv = 1000*vecmax(err)
 let last = length(v(vout)) - 1

@@ -47,6 +47,7 @@ let ix = {{$first}}.ix
 let gain = -1/(1-1/(2*(ix*vy-vx*iy)+vx+iy))
 let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
+wrdata loop_{name}.dat gain_db phase
 meas ac ugf_{name} when gain_db=0 cross=last
 meas ac phase_{name} find phase when gain_db=0 cross=last
 let dc_{name}_db = gain_db[0]

@@ -22,6 +22,11 @@ def _subckt(text, name):
     return found.group(0)
 
 
+def subckt(text, name):
+    """One subcircuit's text, from .subckt to .ends."""
+    return _subckt(text, name)
+
+
 def split_top(text, sense=False):
     """Copy the top cell with the VG and VCTRL probe points brought out.
 

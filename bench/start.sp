@@ -16,6 +16,7 @@ save v(vout)
 
 * every node starts at 0 V
 tran 10n 150u 0 50n uic
+wrdata start_wave.dat v(vout)
 
 * settle time from the ramp's end, last exit from a 3% band
 let error = abs(v(vout) - 0.9)

@@ -16,6 +16,7 @@ save v(vout)
 
 * run 100 us past the step, so the outer loop's tail has settled
 tran 10n 120u 0 20n
+wrdata step_wave.dat v(vout)
 
 * measure before the step, the dip and the final value
 meas tran vout_before avg v(vout) from=15u to=20u

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Wenlo datasheet tables.
+
+Reads the figures that the last `signoff run` of each configuration left in
+build/signoff/NAME/spec/values.csv, with each row's limit from the configuration and its
+locked limits, and writes the datasheet's generated tables into doc/datasheet.rst between
+their comment lines. The prose around them is written by hand. Not part of CI.
+"""
+import csv
+import json
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import notes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SHEET = ROOT / "doc" / "datasheet.rst"
+LOCKED = ("typ", "slow", "fast")
+CONFIGS = ("wenlo", "core")
+
+# where each bench's figure comes from
+BLOCK_BENCHES = {"bias": "bias", "bias_held": "bias", "bias_ramp": "bias", "ea": "amplifier"}
+
+
+def rows_of(name):
+    """The configuration's rows in order, with limits, units and flags, and its corner names."""
+    config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    rows = limits.get("spec", []) + config.get("spec", [])
+    corners = [c["name"] for c in limits.get("corner", []) + config.get("corner", [])]
+    return rows, corners
+
+
+def figures(name):
+    """Each row's (value, unit, where) items by corner, from the run's values.csv."""
+    path = ROOT / f"build/signoff/{name}/spec/values.csv"
+    if not path.is_file():
+        sys.exit(f"datasheet: {path} is missing; run signoff run signoff/{name}.toml first")
+    found = defaultdict(lambda: defaultdict(list))
+    with path.open() as handle:
+        for item in csv.DictReader(handle):
+            found[item["row"]][item["where"].split()[0]].append((float(item["value"]), item["unit"], item["where"]))
+    return found
+
+
+def margin(row, value):
+    """Distance to the nearer bound, in the row's unit; negative where the row is missed."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def worst(row, items):
+    return min(items, key=lambda item: margin(row, item[0]))
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}"
+    return f"at most {row['max']:g} {unit}"
+
+
+def source(config, row):
+    bench = row["figure"].split(".")[0]
+    if config == "core":
+        return "extracted core, other blocks schematic"
+    if bench == "model":
+        return "model against the extracted core"
+    if bench in BLOCK_BENCHES:
+        return f"schematic, {BLOCK_BENCHES[bench]} block alone"
+    return "extracted core, other blocks schematic"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def status(row, figure):
+    if row.get("stretch"):
+        return "stretch, " + ("met" if figure >= 0 else "missed")
+    if figure >= 0:
+        return "met"
+    return "missed, out of reach" if row.get("out_of_reach") else "missed"
+
+
+def tables(config):
+    rows, corners = rows_of(config)
+    found = figures(config)
+    crossings = [name for name in corners if name not in LOCKED]
+    main = [".. list-table::", "   :header-rows: 1", "",
+            "   * - Row", "     - Limit", "     - Typical", "     - Slow", "     - Fast",
+            "     - Worst crossing", "     - Worst margin", "     - Status", "     - Source"]
+    detail = [".. list-table::", "   :header-rows: 1", "", "   * - Row"] + [f"     - {name}" for name in crossings]
+    for row in rows:
+        name = row["name"]
+        by_corner = found.get(name)
+        if not by_corner:
+            sys.exit(f"datasheet: row {name} has no figure in build/signoff/{config}/spec/values.csv")
+        cells = []
+        for corner in LOCKED:
+            cells.append(number(worst(row, by_corner[corner])[0]) if corner in by_corner else "not judged")
+        judged = [worst(row, by_corner[c]) for c in crossings if c in by_corner]
+        if judged:
+            value, _, where = worst(row, judged)
+            crossing = f"{number(value)} ({where.split()[0]})"
+        else:
+            crossing = "not judged"
+        every = [item for items in by_corner.values() for item in items]
+        value = worst(row, every)[0]
+        unit = row.get("unit", "")
+        main += [f"   * - {name}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
+        main += [f"     - {crossing}", f"     - {number(margin(row, value))} {unit}", f"     - {status(row, margin(row, value))}",
+                 f"     - {source(config, row)}"]
+        if judged:
+            detail += [f"   * - {name}"] + [f"     - {number(worst(row, by_corner[c])[0]) if c in by_corner else '-'}"
+                                            for c in crossings]
+    return main, detail if len(detail) > 4 + len(crossings) else []
+
+
+# the estimate for an undrawn block: devices and resistor bodies times a spacing factor, MIM in full
+SPACING = 4.0
+SCALE = {"": 1.0, "u": 1.0, "m": 1e3, "n": 1e-3}
+
+
+def micrometres(text):
+    value, prefix = re.fullmatch(r"([\d.]+)([umn]?)", text).groups()
+    return float(value) * SCALE[prefix]
+
+
+def device_areas(path):
+    """Gate area of the MOS devices, MIM area and rhigh body area of one block's netlist, in um2."""
+    mos = mim = resistor = 0.0
+    for line in path.read_text().splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or not tokens[0].upper().startswith("X"):
+            continue
+        sizes = dict(token.split("=") for token in tokens if "=" in token)
+        model = [token for token in tokens if "=" not in token][-1]
+        area = micrometres(sizes.get("w", "0")) * micrometres(sizes.get("l", "0"))
+        if model.startswith("sg13_lv"):
+            mos += area
+        elif model == "cap_cmim":
+            mim += area
+        elif model == "rhigh":
+            resistor += area * (1 + int(sizes.get("b", "0")))
+    return mos, mim, resistor
+
+
+def area_table():
+    report = ROOT / "build/signoff/core/report.json"
+    if not report.is_file():
+        sys.exit(f"datasheet: {report} is missing; run signoff run signoff/core.toml first")
+    core = json.loads(report.read_text())["figures"]["wenlo_core.area_um2"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Area", "     - Source",
+             "   * - wenlo_core", f"     - {core:,.0f} um2", "     - drawn layout, bounding box"]
+    total = core
+    for block in ("wenlo_ea", "wenlo_bias", "wenlo_div"):
+        mos, mim, resistor = device_areas(ROOT / "ip" / f"{block}.spice")
+        estimate = SPACING * (mos + resistor) + mim
+        total += estimate
+        lines += [f"   * - {block}", f"     - {estimate:,.0f} um2",
+                  f"     - estimate: {SPACING:g} x ({mos:,.0f} um2 of gates + {resistor:,.0f} um2 of rhigh) + {mim:,.0f} um2 of MIM"]
+    lines += ["   * - whole IP", f"     - {total:,.0f} um2", "     - the core's layout and the three estimates, "
+              "before top-level wiring"]
+    return lines
+
+
+def main():
+    start, end = ".. area table, written by bench/datasheet.py", ".. end of area table"
+    notes.replace_block(SHEET, start, end, [start, ""] + area_table() + ["", end])
+    for config in CONFIGS:
+        main_table, detail = tables(config)
+        start, end = f".. {config} table, written by bench/datasheet.py", f".. end of {config} table"
+        notes.replace_block(SHEET, start, end, [start, ""] + main_table + [""] + detail + ["", end])
+        print(f"datasheet: {config} tables written to {SHEET.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
