@@ -5,7 +5,7 @@ CONFIG := signoff/wenlo.toml
 BENCHES := load iq loop step start psrr noise bias ea shift bias_held bias_ramp start_ramp recover adaptive model
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout layout-png plots typ crossings mismatch test signoff clean
+.PHONY: all tables sizing layout layout-png plots datasheet typ crossings mismatch test signoff clean
 
 all: sizing layout
 
@@ -34,6 +34,10 @@ layout-png: build/gds/wenlo_core.gds layout/plot.py
 # the datasheet's curves and the layout picture, outside CI
 plots: $(TABLES) layout layout-png
 	$(PYTHON) bench/plots.py
+
+# the datasheet's tables, from the figures that the last signoff run of each configuration left
+datasheet:
+	$(PYTHON) bench/datasheet.py
 
 # run every bench at the typical corner and print one table; a missed row still prints
 typ: $(TABLES)

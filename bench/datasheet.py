@@ -61,13 +61,19 @@ def worst(row, items):
     return min(items, key=lambda item: margin(row, item[0]))
 
 
-def limit_text(row):
+def unit_of(row):
+    """The row's unit, with a plain ratio's "1" left out."""
     unit = row.get("unit", "")
+    return "" if unit == "1" else unit
+
+
+def limit_text(row):
+    unit = unit_of(row)
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g} {unit}"
+        return f"{row['min']:g} to {row['max']:g} {unit}".rstrip()
     if "min" in row:
-        return f"at least {row['min']:g} {unit}"
-    return f"at most {row['max']:g} {unit}"
+        return f"at least {row['min']:g} {unit}".rstrip()
+    return f"at most {row['max']:g} {unit}".rstrip()
 
 
 def source(config, row):
@@ -114,12 +120,12 @@ def tables(config):
             value, _, where = worst(row, judged)
             crossing = f"{number(value)} ({where.split()[0]})"
         else:
-            crossing = "not judged"
+            crossing = "not judged" if crossings else "no crossing in this configuration"
         every = [item for items in by_corner.values() for item in items]
         value = worst(row, every)[0]
-        unit = row.get("unit", "")
+        unit = unit_of(row)
         main += [f"   * - {name}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
-        main += [f"     - {crossing}", f"     - {number(margin(row, value))} {unit}", f"     - {status(row, margin(row, value))}",
+        main += [f"     - {crossing}", f"     - {number(margin(row, value))} {unit}".rstrip(), f"     - {status(row, margin(row, value))}",
                  f"     - {source(config, row)}"]
         if judged:
             detail += [f"   * - {name}"] + [f"     - {number(worst(row, by_corner[c])[0]) if c in by_corner else '-'}"

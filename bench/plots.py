@@ -104,11 +104,12 @@ def start_up(names):
 def loop_gains():
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 5.0), sharex=True)
     for column, load, label in ((0, "0", "zero load"), (1, "0.001", "1 mA")):
-        for name in LOCKED:
+        for name, colour in zip(LOCKED, ("C0", "C1", "C2")):
             for loop, dash in (("inner", "-"), ("outer", "--")):
                 frequency, (gain, phase) = wave("loop", f"{name}_iload_{load}", f"loop_{loop}.dat", 2)
-                axes[0, column].semilogx(frequency, gain, dash, label=f"{loop}, {name}")
-                axes[1, column].semilogx(frequency, phase, dash)
+                keep = frequency <= 1e8
+                axes[0, column].semilogx(frequency[keep], gain[keep], dash, color=colour, label=f"{loop}, {name}")
+                axes[1, column].semilogx(frequency[keep], phase[keep], dash, color=colour)
         axes[0, column].set(title=f"loop gains at {label}", ylabel="gain (dB)", ylim=(-40, 80))
         axes[1, column].set(xlabel="frequency (Hz)", ylabel="phase (deg)")
         for axis in axes[:, column]:

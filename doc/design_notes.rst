@@ -203,6 +203,14 @@ Supply rejection at 100 kHz
 Outer unity gain under its budget at slow
    The plan budgets at least 25 kHz of outer unity gain at slow. ``make sizing`` sizes Cc (3.90 pF) for 31 kHz from the amplifier alone, and the ea bench reads 27.9 kHz, but the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), The follower's gain from VCTRL to VOUT accounts for only 0.4 dB of it (dc_outer_db 31.3 dB on the loop bench against outer_gain_db 31.8 dB on the ea bench), and the rest of the difference, most likely the control gate's load in the regulator against the bench's replica, is not yet traced. Settling (6.95 us), start-up (10.3 us) and both margins are met at slow, and a smaller Cc would lower the ratio of the loops (6.4 at slow) on which the zero-load inner margin rests, so Cc is kept and the budget is listed in ``signoff/pending``.
 
+Release runs
+------------
+
+``signoff run signoff/core.toml --release`` and ``signoff run signoff/wenlo.toml --release`` were each run once on the sources with the model in place (run D of the README and the datasheet). Their outcome:
+
+- ``core``: SIGNOFF PASS. lock, pex, lvs, spec (function at typ, slow and fast on the extracted core), drc and the planted layout fault all passed; lef, rebuilt and goals did not apply. Its notes say that density rules run only on cells marked for them, that antenna rules are not run, and that mismatch was not simulated.
+- ``wenlo``: SIGNOFF OPEN. lock and faults (dead_startup and pair_width, both caught) passed, and spec passed 25 of 27 rows. The release still refuses two rows, both of the project's own, both listed in ``signoff/pending`` and recorded as out of reach: outer_gain, 30.60 dB at fs_hi_hot against at least 42 dB, and overload_recovery, 10.05 us at slow against at most 5 us (missed at slow and at nine crossings). The stretch row psrr is printed as missed (4.60 dB at slow) and gates nothing. Its notes also say that the ea bench's operating point converged only by ngspice's transient fallback, and that the figures of the project's own commands (loop, model, shift, adaptive) are taken as printed.
+
 Layout
 ------
 

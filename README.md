@@ -33,55 +33,54 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
 
 ## Results
 
-The figures below come from three runs of the same netlists (the present commit's circuits):
+The figures below come from two runs of the same netlists, this revision's circuits:
 
 - **S**, the schematic: `signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast --samples 0 --schematic`, every block as a hand-written netlist, with no wire loads.
-- **E**, the extracted core: `signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`, with `wenlo_core` extracted from its drawn layout and the other blocks as schematics, and 40 fixed-seed mismatch samples where a row sets them.
-- **X**, the crossings: `make crossings`, the extracted core at the twelve crossing corners of `signoff/wenlo.toml` (slow and cold at 1.32 V, fast and hot at 1.08 V, fs and sf at both supply ends and both temperature ends, ss with bcs passives, ff with wcs passives), no mismatch. Its full table is in `doc/design_notes.rst`.
+- **D**, the extracted core: `signoff run signoff/wenlo.toml --release`, with `wenlo_core` extracted from its drawn layout and the other blocks as schematics, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. The CI's `signoff run` repeats it. The datasheet (`doc/datasheet.rst`) gives the same run's figures at every corner.
 
-Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs). Each cell gives typical / slow / fast. `signoff run signoff/wenlo.toml`, which CI runs, judges every row on the extracted core at all fifteen corners.
+Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs), and twelve crossings of the specification's ranges: slow and cold at 1.32 V (ss_hi), fast and hot at 1.08 V (ff_lo), fs and sf at both supply ends and both temperature ends, ss with bcs passives (ss_bcs) and ff with wcs passives (ff_wcs). Each cell gives typical / slow / fast, and the last figure column the worst crossing.
 
-| Row | Bench | Limit | Schematic (S) | Extracted core (E) | Crossings, worst (X) | Status |
+| Row | Bench | Limit | Schematic (S) | Extracted core (D) | Crossings, worst (D) | Status |
 |---|---|---|---|---|---|---|
 | Output error, 0 to 1 mA | load | at most 30 mV | 0.25 / 0.17 / 0.67 mV | 0.25 / 0.17 / 0.67 mV | 0.80 mV (ff_wcs) | met |
 | Output error over 40 mismatch samples | load | at most 30 mV | | 5.78 / 5.66 / 5.60 mV | | met |
 | Zero-load quiescent current | iq | at most 6 uA (typical) | 5.31 uA | 5.31 uA | | met |
 | Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 57.1 / 58.6 / 58.8 deg | 55.2 / 56.8 / 56.7 deg | 52.8 deg (ss_bcs) | met |
-| Outer phase margin, worst of the same loads | loop | at least 45 deg | 69.7 / 68.8 / 70.1 deg | 69.8 / 68.7 / 70.2 deg | 69.2 deg (fs_lo_cold) | met |
+| Outer phase margin, worst of the same loads | loop | at least 45 deg | 69.7 / 68.8 / 70.1 deg | 69.8 / 68.7 / 70.2 deg | 68.9 deg (fs_lo_cold) | met |
 | Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 112 / 124 / 94 mV | 130 / 142 / 110 mV | 146 mV (ff_wcs) | met |
 | Settling within 10 mV | step | at most 10 us | 4.91 / 6.43 / 3.66 us | 5.10 / 6.95 / 3.70 us | 6.29 us (ss_hi) | met |
 | Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 6.42 / 10.07 / 1.11 us | 6.55 / 10.31 / 1.21 us | 13.61 us (ss_hi) | met |
-| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.82 / 0 us | 0 / 1.82 / 0 us | 0.75 us (ss_hi) | met |
-| Model against transistors | model | at most 5 mV | | | | not built |
-| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.5 / 4.5 / 11.2 dB | 9.7 / 4.6 / 11.4 dB | | missed |
-| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 123 / 118 / 132 uVrms | 123 / 118 / 132 uVrms | | met |
+| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.82 / 0 us | same | 0.75 us (ss_hi) | met |
+| Model against transistors | model | at most 5 mV | 0.037 / 0.026 / 0.064 mV | 0.036 / 0.026 / 0.062 mV | 0.065 mV (ff_wcs) | met |
+| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.5 / 4.5 / 11.2 dB | 9.7 / 4.6 / 11.4 dB | 5.8 dB (fs_lo_cold) | missed |
+| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 123 / 118 / 132 uVrms | 123 / 118 / 132 uVrms | 134 uVrms (sf_lo_hot) | met |
 
 A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone, so its figures do not depend on the core. The project adds its own rows for the design review's cases, run in the same commands.
 
-| Row | Bench | Limit | Schematic (S) | Extracted core (E) | Crossings, worst (X) | Status |
+| Row | Bench | Limit | Schematic (S) | Extracted core (D) | Crossings, worst (D) | Status |
 |---|---|---|---|---|---|---|
-| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.2 mV | 11.8 / 6.4 / 8.2 mV | | met |
+| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.2 mV | 11.8 / 6.4 / 8.2 mV | 16.5 mV (ss_hi) | met |
 | Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.345 / 1.228 / 1.175 | 1.345 / 1.228 / 1.175 | 1.068 (ff_lo) | met |
-| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.045 | 0.068 / 0.114 / 0.045 | | met |
+| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.045 | 0.068 / 0.114 / 0.045 | 0.104 (fs_lo_cold) | met |
 | Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | | 51.97 / 52.90 / 54.58 deg | | met |
-| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.6 dB | 31.5 / 31.8 / 30.6 dB | 30.6 dB (fs_hi_hot) | missed, out of reach |
-| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | 0.384 V | | met |
+| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.6 dB | same | 30.6 dB (fs_hi_hot) | missed, out of reach |
+| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | same | | met |
 | Control-gate start-up slew | ea | at least 0.04 V/us | 0.111 / 0.073 / 0.160 V/us | same | 0.078 V/us (ss_hi) | met |
 | Start-up release, FB over VREF | ea | at most 0.95 | 0.759 / 0.754 / 0.750 | same | 0.787 (fs_lo_cold) | met |
 | Start-up current once released | ea | at most 20 nA | 0.003 / 0.0001 / 0.13 nA | same | 0.13 nA (ff_lo) | met |
-| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | same | 1.048 to 1.060 | met |
+| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | same | 1.060 (fs_lo_hot) | met |
 | Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | same | 0.64 nA (ff_wcs) | met |
-| Recovery from a 5 mA overload | recover | at most 5 us | 2.54 / 8.47 / 4.69 us | 2.54 / 10.05 / 4.71 us | | missed at slow, out of reach |
+| Recovery from a 5 mA overload | recover | at most 5 us | 2.54 / 8.47 / 4.69 us | 2.54 / 10.05 / 4.71 us | 8.86 us (ss_hi) | missed at slow and at 9 crossings, out of reach |
 | Bias start from its zero-current state | bias_held | at most 20 us | 2.27 / 3.02 / 1.56 us | same | 3.03 us (ss_hi) | met |
 | Bias start-up current once running | bias | at most 20 nA | 0.22 / 0.018 / 2.98 nA | same | 3.28 nA (ff_wcs) | met |
-| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | same | | met |
-| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | | met |
+| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | same | 0 us | met |
+| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | 0 us | met |
 
-"Same" marks a bench of the amplifier or the bias alone, which has no core in it. The amplifier and bias benches and the crossings table name their corners in the same way as `signoff/wenlo.toml`. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
+"Same" marks a bench of the amplifier or the bias alone, which has no core in it, so both runs simulate the same schematic. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
 
 ## Operating point
 
-These node voltages and currents come from the `load` and `loop` benches of run E (extracted core), at zero load and at 1 mA.
+These node voltages and currents come from the `load`, `iq`, `ea` and `loop` benches at typical, slow and fast with the core extracted (`signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`, the same netlists as run D), at zero load and at 1 mA.
 
 | Quantity | Typical | Slow | Fast |
 |---|---|---|---|
@@ -112,16 +111,17 @@ make typ     # sweep gm/ID tables if needed, run every bench at typical and prin
 make test    # run the tests of the project's own measurement code
 ```
 
-`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws the core. `signoff run signoff/wenlo.toml` judges the whole design at every corner on the extracted core, and `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and DC function. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes; it is not part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
+`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws the core. `signoff run signoff/wenlo.toml` judges the whole design at every corner on the extracted core, and `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and DC function. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
 
 ## Contents
 
 | Folder | Content |
 |---|---|
 | `ip/` | one subcircuit a block (`wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
-| `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the crossings runner |
+| `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, the model bench, and the scripts for the crossings, the curves and the datasheet's tables |
 | `layout/` | the gdstk script that draws `wenlo_core`, and the KLayout script for its picture |
 | `sizing/` | gm/ID sweep and the sizing scripts |
+| `model/` | the DC error-budget model and its mismatch prediction |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the attempts' records of the rows out of reach, curves and the layout picture |
