@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while building the design, with its cause and fix. Figures come from ``signoff sim`` on the schematic, on the bench and corner named, unless the extracted core is named. The runs S (schematic), E (extracted core) and X (crossings) are those of the README's results table.
+Each note below is a failure met while building the design, with its cause and fix. Figures come from ``signoff sim`` on the schematic, on the bench and corner named, unless the extracted core is named. The runs S (schematic), E (extracted core) and X (crossings) are those that the design review names, and run D is the release run behind the README's results and the datasheet.
 
 Core
 ----
@@ -133,7 +133,7 @@ Outer gain
 Overload recovery
    Three parts of the amplifier act on an overload. A copy of MC (XPK) on VOUT, loaded by an eighth of IB, lets its drain K fall once MC draws less than that, which happens only while an overload holds VOUT low. XPKC then pulls OUT down until MC conducts again, so VCTRL stays one starved VSG below VOUT (0.36 V at slow with VOUT at 0.52 V) and MC is already on at the release. The pass gate is then turned off before VOUT reaches VIN, and the slow peak falls from 1.08 V to 0.93 V. K takes about 2 us to fall at slow, and a 1 mA step's dip does not trip it (step bench). Above the clamp, the overvoltage pull-down still acts when FB passes INP by n Ut ln 2 (INN/INP 1.048 to 1.060 over the corners and crossings, ea bench, ov_ratio), and its output device on OUT carries a quarter of its diode's current, so a release overshoot at typ no longer drags VCTRL 30 mV below its level. The VOUT discharge (XNVS) is unchanged.
 
-   With the present design, after the level shift's mirrors were shrunk for the extracted inner margin, the recovery row reads 2.54 us, 8.47 us and 4.69 us at typ, slow and fast on the schematic (run S) and 2.54 us, 10.05 us and 4.71 us on the extracted core (run E), so it is still missed at slow. Before that shrink it read 2.76 us, 8.67 us and 4.60 us on the schematic. At the crossings it reads 2.8 us to 8.5 us and is met at sf with 1.08 V (70 C and 0 C) and ss with bcs passives only. These attempts were made on the recover bench (schematic). The first ten were made on the earlier core.
+   With the present design, after the level shift's mirrors were shrunk for the extracted inner margin, the recovery row reads 2.54 us, 8.47 us and 4.69 us at typ, slow and fast on the schematic (run S) and 2.54 us, 10.05 us and 4.71 us on the extracted core (run E), so it is still missed at slow. Before that shrink it read 2.76 us, 8.67 us and 4.60 us on the schematic. At the crossings it reads 3.07 us to 8.86 us on the extracted core (run D) and is met at sf with 1.08 V (70 C and 0 C) and ss with bcs passives only. These attempts were made on the recover bench (schematic). The first ten were made on the earlier core.
 
    .. list-table::
       :header-rows: 1
@@ -201,7 +201,7 @@ Supply rejection at 100 kHz
    The stretch row asks for 20 dB at 100 kHz with 1 mA, and the psrr bench reads 9.7 dB, 4.6 dB and 11.4 dB at typ, slow and fast on the extracted core (run E). The first cut read 8.3 dB at slow, and cutting the extra fast share to a quarter unit took it from 5.4 dB to 4.6 dB. The inner loop's unity gain at 1 mA is 1.3 MHz at slow (loop bench, run E), so its gain at 100 kHz should be near 20 dB. The likely cause of the shortfall, not yet confirmed by a run, is that Cm and the 8 pF branch tie VG to VOUT at 100 kHz, so the supply's ripple appears across MP's gate and source and the loop must cancel MP's full gm times the ripple. The row gates nothing and is listed in ``signoff/pending``.
 
 Outer unity gain under its budget at slow
-   The plan budgets at least 25 kHz of outer unity gain at slow. ``make sizing`` sizes Cc (3.90 pF) for 31 kHz from the amplifier alone, and the ea bench reads 27.9 kHz, but the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), The follower's gain from VCTRL to VOUT accounts for only 0.4 dB of it (dc_outer_db 31.3 dB on the loop bench against outer_gain_db 31.8 dB on the ea bench), and the rest of the difference, most likely the control gate's load in the regulator against the bench's replica, is not yet traced. Settling (6.95 us), start-up (10.3 us) and both margins are met at slow, and a smaller Cc would lower the ratio of the loops (6.4 at slow) on which the zero-load inner margin rests, so Cc is kept and the budget is listed in ``signoff/pending``.
+   The plan budgets at least 25 kHz of outer unity gain at slow. ``make sizing`` sizes Cc (3.90 pF) for 31 kHz from the amplifier alone, and the ea bench reads 27.9 kHz, but the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E). The follower's gain from VCTRL to VOUT accounts for only 0.4 dB of it (dc_outer_db 31.3 dB on the loop bench against outer_gain_db 31.8 dB on the ea bench), and the rest of the difference, most likely the control gate's load in the regulator against the bench's replica, is not yet traced. Settling (6.95 us), start-up (10.3 us) and both margins are met at slow, and a smaller Cc would lower the ratio of the loops (6.4 at slow) on which the zero-load inner margin rests, so Cc is kept and the budget is listed in ``signoff/pending``.
 
 Release runs
 ------------
