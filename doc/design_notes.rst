@@ -66,6 +66,9 @@ Sense loop against the follower
 Measurement
 -----------
 
+Attempt records given as text
+   The rows out of reach first listed their three attempts as sentences in ``out_of_reach``. signoff reads each entry as the path of a record file, so CI's spec check reported an error for each record (outer_gain and overload_recovery, ``signoff run signoff/wenlo.toml``). Each attempt is now a short record in ``doc/attempts/``, with its change, run, figures and outcome, and the rows name those files.
+
 Phase margin offset by the start phase
    The loop bench first took the margin as 180 deg plus the crossing phase less the phase at 10 Hz. Where a pole sits near 10 Hz that start phase is not zero, and the known-answer test read 71.3 deg against an exact 65.6 deg. The margin is now 180 deg plus the crossing phase, and the start phase only tells a negative loop from a positive one.
 

@@ -123,4 +123,6 @@ The second review covered the three changes that the first cut made to the plan:
 - the amplifier's overvoltage pull-down with its VOUT discharge, and the starved-MC clamp on the control gate (R16);
 - the load mirror on VOUT (R10) and the leaker-and-stack bias start-up (R11).
 
+That review is listed in ``signoff/pending``.
+
 The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.

@@ -1,6 +1,6 @@
 # Wenlo
 
-Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws about 5 uA at zero load. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
+Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.31 uA at zero load at typical (iq bench, extracted core, run D below). Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
 The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload.
 
@@ -51,7 +51,7 @@ Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and cap
 | Settling within 10 mV | step | at most 10 us | 4.91 / 6.43 / 3.66 us | 5.10 / 6.95 / 3.70 us | 6.29 us (ss_hi) | met |
 | Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 6.42 / 10.07 / 1.11 us | 6.55 / 10.31 / 1.21 us | 13.61 us (ss_hi) | met |
 | Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.82 / 0 us | same | 0.75 us (ss_hi) | met |
-| Model against transistors | model | at most 5 mV | 0.037 / 0.026 / 0.064 mV | 0.036 / 0.026 / 0.062 mV | 0.065 mV (ff_wcs) | met |
+| Model against transistors (model against the schematic, and against the extracted core) | model | at most 5 mV | 0.037 / 0.026 / 0.064 mV | 0.036 / 0.026 / 0.062 mV | 0.065 mV (ff_wcs) | met |
 | Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.5 / 4.5 / 11.2 dB | 9.7 / 4.6 / 11.4 dB | 5.8 dB (fs_lo_cold) | missed |
 | Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 123 / 118 / 132 uVrms | 123 / 118 / 132 uVrms | 134 uVrms (sf_lo_hot) | met |
 
@@ -96,7 +96,7 @@ VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least
 
 ## Layout
 
-`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 96.5 um by 200.6 um, 19,347 um2. MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
+`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 96.5 um by 200.6 um, 19,347 um2 (drawn layout, as `signoff run signoff/core.toml` reports it). MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
 
 ![wenlo_core layout](doc/layout.png)
 
