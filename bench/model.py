@@ -167,13 +167,11 @@ def corner_params(work, header, cells, vin, beta, i_div, vos_sigma, beta_sigma, 
     """One supply's full parameter set: the core first, for the level the amplifier must give."""
     target = VREF / beta
     sweeps = core(work, header, cells, vin, target, f"core_{name}")
-    base = {"vref": VREF, "beta": beta, "beta_sigma": beta_sigma, "i_div": i_div, "vos_sigma": vos_sigma,
-            "gain": 1.0, "vctrl0": 0.0, "vos": 0.0, "i_ea": 0.0, **sweeps}
     # the amplifier's output level that holds VOUT at the target with the core's zero-load current
-    vsg_zero = float(wenlo_model.vsg(base, wenlo_model.control_current(base, i_div)))
-    vctrl0 = target - vsg_zero
+    vctrl0 = target - float(wenlo_model.vsg(sweeps, wenlo_model.control_current(sweeps, i_div)))
     amp = amplifier(work, header, cells, vin, target, vctrl0, f"amplifier_{name}")
-    return {**base, **amp, "vctrl0": vctrl0}
+    return {"vref": VREF, "beta": beta, "beta_sigma": beta_sigma, "i_div": i_div, "vos_sigma": vos_sigma,
+            "vctrl0": vctrl0, **amp, **sweeps}
 
 
 def main():

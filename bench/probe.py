@@ -14,17 +14,12 @@ CLOAD vout 0 100p
 XDUT vin vout vref 0 vg vgp vctrl vctrlp wenlo_probe"""
 
 
-def _subckt(text, name):
+def subckt(text, name):
     pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", re.I | re.M | re.S)
     found = pattern.search(text)
     if not found:
         raise ValueError(f"no subcircuit {name} in the netlist")
     return found.group(0)
-
-
-def subckt(text, name):
-    """One subcircuit's text, from .subckt to .ends."""
-    return _subckt(text, name)
 
 
 def split_top(text, sense=False):
@@ -34,7 +29,7 @@ def split_top(text, sense=False):
     so the probe needs no edit inside the core and works on an extracted core too.
     With sense set, the sensed current's output moves to VGS as well.
     """
-    body = _subckt(text, "wenlo")
+    body = subckt(text, "wenlo")
     lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
     header = lines[0].split()
     pins = ["VG", "VGP", "VGS"] if sense else ["VG", "VGP"]

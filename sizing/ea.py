@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Error amplifier sizing"""
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -105,13 +104,8 @@ def pair_gain(corner, current):
         lines.append(f"echo a_{name} = $&a_{name}")
     lines += [".endc", ".end"]
     (work / "gain.sp").write_text("\n".join(lines) + "\n")
-    (work / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset num_threads=1\n"
-        f"osdi '{gmid.KIT}/osdi/psp103.osdi'\nosdi '{gmid.KIT}/osdi/psp103_nqs.osdi'\n")
-    run = subprocess.run(["ngspice", "-b", "gain.sp"], cwd=work, capture_output=True, text=True)
-    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
-        sys.exit(f"ngspice pair gain run failed at {corner}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    values = dict(line.split(" = ") for line in run.stdout.splitlines() if line.startswith("a_"))
+    output = gmid.run_ngspice(work, "gain.sp", f"pair gain run at {corner}")
+    values = dict(line.split(" = ") for line in output.splitlines() if line.startswith("a_"))
     return {(length, drain): float(values[f"a_{name}"]) for name, length, drain in names}
 
 

@@ -20,6 +20,17 @@ def length_um(text):
     return float(text.rstrip("u"))
 
 
+def run_ngspice(work, deck, what):
+    """Run one deck in work with the kit's PSP models loaded; stop with what and the log on any error."""
+    (work / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset num_threads=1\n"
+        f"osdi '{KIT}/osdi/psp103.osdi'\nosdi '{KIT}/osdi/psp103_nqs.osdi'\n")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
+        sys.exit(f"ngspice {what} failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return run.stdout
+
+
 def sweep_one(corner, length):
     process, temp = CORNERS[corner]
     out = TABLES / corner / length
@@ -29,12 +40,7 @@ def sweep_one(corner, length):
                        "LENGTH": length}.items():
         deck = deck.replace("{%s}" % key, str(value))
     (out / "sweep.sp").write_text(deck)
-    (out / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset num_threads=1\n"
-        f"osdi '{KIT}/osdi/psp103.osdi'\nosdi '{KIT}/osdi/psp103_nqs.osdi'\n")
-    run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=out, capture_output=True, text=True)
-    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
-        sys.exit(f"ngspice sweep failed at {corner}, L={length}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    run_ngspice(out, "sweep.sp", f"sweep at {corner}, L={length}")
     tables = {}
     for device in ("nmos", "pmos"):
         near = np.loadtxt(out / f"{device}_near.txt", skiprows=1)
