@@ -33,11 +33,11 @@ layout-png: build/gds/wenlo_core.gds layout/plot.py
 
 # the datasheet's curves and the layout picture, outside CI
 plots: $(TABLES) layout layout-png
-	$(PYTHON) bench/plots.py
+	$(PYTHON) doc/tools/plots.py
 
 # the datasheet's tables, from the figures that the last signoff run of each configuration left
 datasheet:
-	$(PYTHON) bench/datasheet.py
+	$(PYTHON) doc/tools/datasheet.py
 
 # run every bench at the typical corner and print one table; a missed row still prints
 typ: $(TABLES)
@@ -54,7 +54,7 @@ typ: $(TABLES)
 
 # run the block benches once at the crossings, outside CI, and write their table into the design notes
 crossings: $(TABLES) layout
-	$(PYTHON) bench/crossings.py
+	$(PYTHON) doc/tools/crossings.py
 
 # predict the accuracy distribution from the block spreads and compare it with the transistors, outside CI
 mismatch: $(TABLES) layout

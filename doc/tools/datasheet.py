@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import notes  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SHEET = ROOT / "doc" / "datasheet.rst"
 LOCKED = ("typ", "slow", "fast")
 CONFIGS = ("wenlo", "core")
@@ -182,11 +182,11 @@ def area_table():
 
 
 def main():
-    start, end = ".. area table, written by bench/datasheet.py", ".. end of area table"
+    start, end = ".. area table, written by doc/tools/datasheet.py", ".. end of area table"
     notes.replace_block(SHEET, start, end, [start, ""] + area_table() + ["", end])
     for config in CONFIGS:
         main_table, detail = tables(config)
-        start, end = f".. {config} table, written by bench/datasheet.py", f".. end of {config} table"
+        start, end = f".. {config} table, written by doc/tools/datasheet.py", f".. end of {config} table"
         notes.replace_block(SHEET, start, end, [start, ""] + main_table + [""] + detail + ["", end])
         print(f"datasheet: {config} tables written to {SHEET.relative_to(ROOT)}")
 

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import notes
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/wenlo.toml"
 NOTES = ROOT / "doc" / "design_notes.rst"
-START = ".. crossings table, written by bench/crossings.py"
+START = ".. crossings table, written by doc/tools/crossings.py"
 END = ".. end of crossings table"
 
 # shortest bench of each block, and the regulator benches that the review ran there

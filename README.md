@@ -118,10 +118,11 @@ make test    # run the tests of the project's own measurement code
 | Folder | Content |
 |---|---|
 | `ip/` | one subcircuit a block (`wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
-| `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, the model bench, and the scripts for the crossings, the curves and the datasheet's tables |
+| `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the model bench |
 | `layout/` | the gdstk script that draws `wenlo_core`, and the KLayout script for its picture |
 | `sizing/` | gm/ID sweep and the sizing scripts |
 | `model/` | the DC error-budget model and its mismatch prediction |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
 | `doc/` | datasheet, design review, design notes, the attempts' records of the rows out of reach, curves and the layout picture |
+| `doc/tools/` | the scripts that write the datasheet's tables and curves and the crossings table |
