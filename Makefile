@@ -39,8 +39,8 @@ plots: $(TABLES) layout layout-png
 datasheet:
 	$(PYTHON) doc/tools/datasheet.py
 
-# run every bench at the typical corner and print one table; a missed row still prints
-typ: $(TABLES)
+# run every bench at the typical corner and print the rows that apply there; a row not measured fails
+typ: $(TABLES) layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 		echo "running $$bench at typ"; \
@@ -49,8 +49,7 @@ typ: $(TABLES)
 		test -s build/signoff/wenlo.sim.$$bench/spec/table.md || { cat build/typ_$$bench.log; exit 1; }; \
 	done
 	@echo
-	@head -n 2 build/signoff/wenlo.sim.load/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/wenlo.sim.$$bench/spec/table.md; done
+	@$(PYTHON) doc/tools/typ_table.py $(BENCHES)
 
 # run the block benches once at the crossings, outside CI, and write their table into the design notes
 crossings: $(TABLES) layout
