@@ -24,7 +24,9 @@ VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 CLOAD vout 0 100p
 ILOAD vout 0 {{iload}}
-XDUT vin vout vref 0 vgd vgp vgs vctrl vctrlp wenlo_probe
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd vgd vgp vgs vctrl vctrlp wenlo_probe
 VFOL vgd vh 0
 VSEN vgs vh 0
 {hold}

@@ -4,8 +4,13 @@
 VSUPPLY supply 0 PWL(0 0 10m {vdd})
 RSUPPLY supply vin 1
 
+* PD held low through 1 kohm and buffered
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XPD vin 0 pd pdh pdl wenlo_pd
+
 * block with the diodes of its next stages
-XBIAS vin 0 ib_ea ib_core wenlo_bias
+XBIAS vin 0 ib_ea ib_core pdh pdl wenlo_bias
 XLOADEA ib_ea ib_ea 0 0 sg13_lv_nmos w=1u l=4u
 VSENSE ib_core core 0
 XLOADCORE core core 0 0 sg13_lv_nmos w=2u l=4u

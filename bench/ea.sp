@@ -11,8 +11,13 @@ RSUP sup vin 1
 VREF ref 0 0.6
 RREF ref inp 10k
 
+* PD held low through 1 kohm and buffered
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XPD vin 0 pd pdh pdl wenlo_pd
+
 * bias block, second output into a diode like the core's
-XBIAS vin 0 ib ibcore wenlo_bias
+XBIAS vin 0 ib ibcore pdh pdl wenlo_bias
 XCOREDIODE ibsense ibsense 0 0 sg13_lv_nmos w=3u l=8u
 VICORE ibcore ibsense 0
 
@@ -21,7 +26,8 @@ XMCR mcg mcg vout vout sg13_lv_pmos w=16u l=1u ng=4
 FMCR mcg 0 VICORE {ic_ratio}
 
 VOUTS vout 0 0.9
-XEA vin 0 vout inp inn out ib wenlo_ea
+XEA vin 0 vout inp inn out ib pdh sucopy wenlo_ea
+XSUPDIODE sucopy sucopy 0 0 sg13_lv_nmos w=1u l=4u
 
 * gate of MC
 XCL out 0 cap_cmim w=8.2u l=8.2u

@@ -14,7 +14,11 @@ VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 ILOAD vout 0 0
 CLOAD vout 0 100p
-XDUT vin vout vref 0 wenlo
+
+* PD held low through 1 kohm
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd wenlo
 
 * replica of the level shift's diode, four units at the NC level, reads MC's current
 * It reads a core net by its name and no device, so it works on the extracted core too.

@@ -51,11 +51,15 @@ VSUP sup 0 {vin}
 RSUP sup vin 1
 VREFS ref 0 0.6
 RREF ref inp 10k
-XBIAS vin 0 ib ibcore wenlo_bias
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XPD vin 0 pd pdh pdl wenlo_pd
+XBIAS vin 0 ib ibcore pdh pdl wenlo_bias
 XCOREDIODE ibcore ibcore 0 0 sg13_lv_nmos w=3u l=8u
 VOUTS vout 0 {vout}
 VINN inn 0 0.6
-XEA vin 0 vout inp inn out ib wenlo_ea
+XEA vin 0 vout inp inn out ib pdh sucopy wenlo_ea
+XSUPDIODE sucopy sucopy 0 0 sg13_lv_nmos w=1u l=4u
 XCL out 0 cap_cmim w=8.2u l=8.2u
 .control
 dc VINN {lo} {hi} {step}
@@ -71,12 +75,15 @@ CORE = """* Wenlo model: core with the control gate held
 .include {cells}
 VSUP sup 0 {vin}
 RSUP sup vin 1
-XBIAS vin 0 ibea ibcore wenlo_bias
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XPD vin 0 pd pdh pdl wenlo_pd
+XBIAS vin 0 ibea ibcore pdh pdl wenlo_bias
 XEADIODE ibea ibea 0 0 sg13_lv_nmos w=1u l=8u
 VCT vctrl 0 {vctrl}
 ILOAD vout 0 0
 CLOAD vout 0 100p
-XCORE vin 0 vout vctrl ibcore vg vg vg wenlo_core
+XCORE vin 0 vout vctrl ibcore vg vg vg pdh pdl sucopy wenlo_core
 * four units of the level shift's diode at the NC level read MC's current by a net name
 ENC ncr 0 xcore.nc 0 1
 VMC ncr ncm 0
@@ -104,7 +111,9 @@ VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 ILOAD vout 0 0
 CLOAD vout 0 100p
-XDUT vin vout vref 0 wenlo
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd wenlo
 .control
 dc ILOAD 0 1m {step}
 wrdata {name}.dat v(vout)

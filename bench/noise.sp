@@ -8,7 +8,11 @@ RSUP vsup vin 1
 VREFS vrefs 0 dc 0.6 ac 1
 RREF vrefs vref 10k
 CLOAD vout 0 100p
-XDUT vin vout vref 0 wenlo
+
+* PD held low through 1 kohm
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd wenlo
 
 .control
 * integrate from 10 Hz to 100 kHz

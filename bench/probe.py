@@ -11,7 +11,9 @@ RSUP vsup vin 1
 VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 CLOAD vout 0 100p
-XDUT vin vout vref 0 vg vgp vctrl vctrlp wenlo_probe"""
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd vg vgp vctrl vctrlp wenlo_probe"""
 
 
 def subckt(text, name):
@@ -39,7 +41,7 @@ def split_top(text, sense=False):
         tokens = line.split()
         if tokens and tokens[-1].lower() == "wenlo_core":
             ports = tokens[1:-1]
-            if len(ports) != 8 or ports[3].upper() != "VCTRL" or ports[5:] != ["VG", "VG", "VG"]:
+            if len(ports) < 8 or ports[3].upper() != "VCTRL" or ports[5:8] != ["VG", "VG", "VG"]:
                 raise ValueError("the core instance does not have VCTRL as its fourth port and VG on its last three")
             ports[3] = "VCTRLP"
             ports[6] = "VGP"

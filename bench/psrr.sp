@@ -9,7 +9,11 @@ VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 ILOAD vout 0 1m
 CLOAD vout 0 100p
-XDUT vin vout vref 0 wenlo
+
+* PD held low through 1 kohm
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd wenlo
 
 .control
 ac dec 20 10 10meg

@@ -1,5 +1,5 @@
 * Wenlo bias block
-.subckt wenlo_bias VIN VSS IB_EA IB_CORE
+.subckt wenlo_bias VIN VSS IB_EA IB_CORE PDH PDL
 
 * beta multiplier core
 XMN1 NG NG VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ unit diode, gm/ID 26 at 0.1 uA
@@ -22,8 +22,17 @@ XMSP2 SP2 PG SP1 VIN sg13_lv_pmos w=1.5u l=8u ng=1
 XMSP3 SP3 PG SP2 VIN sg13_lv_pmos w=1.5u l=8u ng=1
 XMSP4 SU PG SP3 VIN sg13_lv_pmos w=1.5u l=8u ng=1
 XMSL SU VSS NS VSS sg13_lv_nmos w=16u l=4u ng=8 $ copy of MN2 with its gate at VSS, about 3 nA at fast once running
-XMSI NG SU VIN VIN sg13_lv_pmos w=0.15u l=4u ng=1 $ about 1 uA into NG while SU is low
+XMSI NG SU SI VIN sg13_lv_pmos w=0.15u l=4u ng=1 $ about 1 uA into NG while SU is low
+XMSW SI PDH VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ cuts the injector in power-down
 XCSU SU VSS cap_cmim w=4u l=4u $ 24 fF keeps SU under a third of a supply edge
+
+* power-down switches
+* Every switch is long, because its off leakage at fast and hot lands on a node that carries nanoamps.
+* SU must sit at VSS through power-down, because PG at VIN pumps it above the supply through the
+* stack, and the leaker alone then takes over 100 us to bring it down after a short pulse.
+XMDN NG PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ NMOS gate line to VSS
+XMDP PG PDL VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 $ PMOS gate line to VIN, so every output is off
+XMDS SU PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ start-up sense node to VSS, so the injector fires at the release
 
 * estimated wire loads
 CWPG PG VSS 6f

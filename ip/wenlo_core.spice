@@ -1,6 +1,6 @@
 * Wenlo regulator core
 
-.subckt wenlo_core VIN VSS VOUT VCTRL IB VGD VG SENSE
+.subckt wenlo_core VIN VSS VOUT VCTRL IB VGD VG SENSE PDH PDL SUP
 
 * pass device, 56 fingers of 1 um
 * Fourteen units of four fingers, placed seven on each side of the sense finger.
@@ -111,10 +111,10 @@ XMDB2 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMDB3 NDB NDB VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XMD IB ND VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ a sixth of IB static, adds current while VOUT falls
 XC1 ND VOUT cap_cmim w=37u l=37u $ 2 pF
-XRB1 NDB RB1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments, 9 us with XC1
-XRB2 RB1 RB2 VSS rhigh w=0.5u l=400u b=0
-XRB3 RB2 RB3 VSS rhigh w=0.5u l=400u b=0
-XRB4 RB3 ND VSS rhigh w=0.5u l=400u b=0
+XRB1 NDB RB1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments, 2.2 us with XC1, so ND recovers soon after start-up
+XRB2 RB1 RB2 VSS rhigh w=0.5u l=100u b=0
+XRB3 RB2 RB3 VSS rhigh w=0.5u l=100u b=0
+XRB4 RB3 ND VSS rhigh w=0.5u l=100u b=0
 
 * VG conductance
 * XMG ends on VREP, a replica of MP's gate at its zero-load density, so it carries almost no current at zero load.
@@ -137,5 +137,35 @@ XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0
 
+* power-down
+* While VOUT falls on entry, XC1 drives XMD and the VG sink hard, so the pull-up is many times wider than that current needs.
+XMPU VG PDL VIN VIN sg13_lv_pmos w=2u l=0.5u ng=1 $ pass gate to VIN, MP and MS off
+XMOD VOUT PDH VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ output to VSS, so MP's conduction during a supply ramp leaves no charge
+XMDU NDB PDL VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 $ dynamic sink's bias line to VIN, XMD off
+
+* wake-up sink
+* SUP carries a copy of the amplifier's start-up current, which flows only while FB is below about
+* 0.75 VREF. It moves the charge that power-down leaves across XCM and XCZ, and a load dip never reaches it.
+XMWD SUP SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK1 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ eight units
+XMWK2 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK3 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK4 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK5 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK6 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK7 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWK8 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* ND reset
+* VOUT's rise at start-up or wake lifts ND through XC1 and leaves XMD off for a step soon after.
+* XMNR ties ND to its bias line while the start-up current flows and in power-down, and XMWN
+* takes XC1's current meanwhile, so NDB itself is not lifted above VIN.
+XMNR ND RST NDB NDB sg13_lv_pmos w=1u l=0.5u ng=1 $ own well on NDB, so it conducts at slow
+XMRU RST NDB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 $ a quarter of a dynamic-bias unit holds RST at VIN
+XMRD RST SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one start-up unit outruns it
+XMRP RST PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMWN1 NDB SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ three start-up units, above XC1's current at 0.25 V/us
+XMWN2 NDB SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMWN3 NDB SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 .ends wenlo_core

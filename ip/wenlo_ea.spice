@@ -1,6 +1,6 @@
 * Wenlo error amplifier
 
-.subckt wenlo_ea VIN VSS VOUT INP INN OUT IB
+.subckt wenlo_ea VIN VSS VOUT INP INN OUT IB PDH SUP
 
 * bias diode and tails
 XMB IB IB VSS VSS sg13_lv_nmos w=1u l=8u $ weak inversion at every corner, saturated above 0.1 V
@@ -34,6 +34,7 @@ XPR sreturn sreturn VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPB sdiode sreturn VIN VIN sg13_lv_pmos w=2u l=2u $ 2x XPR, holds XPD off above the crossover
 XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
+XPSU SUP sdiode VIN VIN sg13_lv_pmos w=4u l=2u ng=1
 
 * overvoltage pair
 * XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN passes
@@ -69,6 +70,11 @@ XNFS odown ofb VSS VSS sg13_lv_nmos w=1u l=4u
 XPK K OUT VOUT VOUT sg13_lv_pmos w=16u l=1u ng=4 $ MC's size
 XNK K IB VSS VSS sg13_lv_nmos w=1u l=64u $ an eighth of IB
 XPKC VSS K OUT OUT sg13_lv_pmos w=16u l=1u ng=4 $ outruns the start-up branch and the load mirror together
+
+* power-down
+* XNPM matches XNPD's leakage on the diode side, which at fast and hot would otherwise add 0.9 mV of input offset.
+XNPD OUT PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ VCTRL to VSS as after a supply ramp
+XNPM mirror VSS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ off, balances XNPD
 
 * wire load estimates
 CW1 mirror VSS 2f

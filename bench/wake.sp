@@ -1,0 +1,75 @@
+* Wenlo wake-up from power-down
+
+.include ip/wenlo.spice
+
+* supply, reference, resistive load of 0.9 V / iload
+VSUP vsup 0 {vdd}
+RSUP vsup vin 1
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+RLOAD vout 0 {0.9/max(iload, 1e-12)}
+CLOAD vout 0 100p
+
+* PD through 1 kohm with 10 ns edges, high from 10 us for pd_us
+.param tdown = 10u
+.param hold = {pd_us}
+.param tup = {tdown + hold*1e-6}
+VPD pdsrc 0 pwl(0 0 {tdown} 0 {tdown + 10n} {vdd} {tup} {vdd} {tup + 10n} 0)
+RPD pdsrc pd 1k
+XDUT vin vout vref 0 pd wenlo
+
+* edge times as levels, for the control block
+VTDOWN tdownn 0 {tdown}
+VTUP tupn 0 {tup}
+
+* two units of the core's summing diode at its level read the core's bias current
+EIB ibr 0 xdut.ibcore 0 1
+VIB ibr ibm 0
+XRB1 ibm ibm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XRB2 ibm ibm 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
+.control
+save v(vout) v(xdut.vg) v(xdut.vctrl) v(xdut.xbias.su) v(tupn) v(tdownn) i(VSUP) i(VIB)
+
+* start settled, run 100 us past the wake
+op
+let stop = v(tupn) + 100e-6
+let up = v(tupn)
+let down = v(tdownn)
+let hold_from = max(down, up - 10e-6)
+let ib_2us = up + 2e-6
+let end_from = stop - 10e-6
+set stop_text = "$&stop"
+set up_text = "$&up"
+set down_text = "$&down"
+set hold_text = "$&hold_from"
+set ib_text = "$&ib_2us"
+set end_text = "$&end_from"
+tran 10n $stop_text 0 50n
+wrdata wake_wave.dat v(vout) v(xdut.vg) v(xdut.vctrl)
+
+* state before PD rises and at the end of the hold
+meas tran vout_before_v avg v(vout) from=5u to=$down_text
+meas tran vout_pd_v find v(vout) at=$up_text
+meas tran isup_pd avg i(VSUP) from=$hold_text to=$up_text
+let ipd_na = -1e9*isup_pd
+
+* state at the release
+meas tran su_release_v find v(xdut.xbias.su) at=$up_text
+meas tran vg_release_v find v(xdut.vg) at=$up_text
+let vg_vout_release_v = vg_release_v - vout_pd_v
+meas tran ib_core_2us find i(VIB) at=$ib_text
+meas tran ib_core_end avg i(VIB) from=$end_text to=$stop_text
+let ib_core_2us_ua = 1e6*ib_core_2us
+let ib_core_end_ua = 1e6*ib_core_end
+
+* time from PD's falling edge until VOUT stays within 3%, from the last sample outside the band
+let outside = abs(v(vout) - 0.9) gt 0.027
+let last_out = vecmax(outside*time)
+let wake_us = 1e6*(last_out - v(tupn)[0])
+if wake_us < 0
+  let wake_us = 0
+end
+print wake_us vout_before_v vout_pd_v ipd_na su_release_v vg_vout_release_v ib_core_2us_ua ib_core_end_ua
+.endc
+.end
