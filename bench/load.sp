@@ -1,6 +1,7 @@
 * Wenlo DC load regulation
 
 * blocks and top; a configuration supplies its own netlist for each cell it lists
+.include ip/wenlo_pd.spice
 .include ip/wenlo_bias.spice
 .include ip/wenlo_ea.spice
 .include ip/wenlo_core.spice
