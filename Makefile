@@ -19,6 +19,7 @@ sizing: $(TABLES)
 	$(PYTHON) sizing/ea.py
 	$(PYTHON) sizing/core.py
 	$(PYTHON) sizing/div.py
+	$(PYTHON) sizing/pd.py
 
 # draw the core
 layout: build/gds/wenlo_core.gds

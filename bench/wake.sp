@@ -63,6 +63,11 @@ meas tran ib_core_end avg i(VIB) from=$end_text to=$stop_text
 let ib_core_2us_ua = 1e6*ib_core_2us
 let ib_core_end_ua = 1e6*ib_core_end
 
+* time from the release until VG first comes within 50 mV of its final level
+meas tran vg_final avg v(xdut.vg) from=$end_text to=$stop_text
+let vg_outside = v(xdut.vg) gt (vg_final + 0.05)
+let vg_fall_us = 1e6*(vecmax(vg_outside*(time le v(tupn)[0] + 20e-6)*time) - v(tupn)[0])
+
 * time from PD's falling edge until VOUT stays within 3%, from the last sample outside the band
 let outside = abs(v(vout) - 0.9) gt 0.027
 let last_out = vecmax(outside*time)
@@ -70,6 +75,6 @@ let wake_us = 1e6*(last_out - v(tupn)[0])
 if wake_us < 0
   let wake_us = 0
 end
-print wake_us vout_before_v vout_pd_v ipd_na su_release_v vg_vout_release_v ib_core_2us_ua ib_core_end_ua
+print wake_us vout_before_v vout_pd_v ipd_na su_release_v vg_vout_release_v vg_fall_us ib_core_2us_ua ib_core_end_ua
 .endc
 .end

@@ -114,15 +114,58 @@ The CI's ``signoff run`` judges every row of the same netlists at all fifteen co
      - An overvoltage pull-down on the amplifier's output acts at INN/INP 1.05, with a VOUT discharge on the same line, and a clamp on a starved copy of MC keeps VCTRL one starved VSG below VOUT through the overload, so MC conducts at the release. The recover bench prints the time outside 3%.
      - Run S: recover 2.54 / 8.47 / 4.69 us, run E: 2.54 / 10.05 / 4.71 us, peak 0.93 V at slow. Missed at slow against the project's 5 us, with twelve attempts in the design notes, and listed in ``signoff/pending``.
 
+Third review, the second build and the power-down plan
+-------------------------------------------------------
+
+The third review covered the changes made after the second review and the plan for the power-down mode and for supply rejection. It found no serious fault in the built changes. Its power-down cases were worked on the schematic with the switches emulated, before the mode was built. The figures of the fix come from run D, ``signoff run signoff/wenlo.toml`` on this revision, with ``wenlo_core`` extracted from its drawn layout and the buffer, bias, amplifier and divider as schematics, at all fifteen corners, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - R17
+     - A 5 us power-down at slow with only the injector's path cut pumped the bias's start-up node SU to 1.39 V through the stack, and the bias reached 90% only 136 us after the release.
+     - Serious
+     - XMDS pulls SU to VSS and XMSW cuts the injector's source while PD is high, so the injector fires at every release. NG is pulled to VSS and PG to VIN.
+     - Run D: wakeup at most 12.55 us (slow) over 0 and 1 mA and 0.5 us, 5 us and 1 ms pulses, 11.04 us worst at the crossings (ss_hi). The wake bench prints SU at the release (1.6 uV to 0.63 mV at typ, slow and fast) and the core's summing current 2 us after it (0.34 uA to 1.18 uA). The planted fault ``injector_phase`` (the cut switch on the wrong phase) makes wakeup fail.
+   * - R18
+     - After 1 ms of power-down, 1.1 V to 1.3 V stand across Cm and the 8 pF branch, and only the static VG sink moved that charge, so VOUT entered its band 26.9 us after the wake at slow.
+     - Serious
+     - The amplifier's start-up current, which flows only while FB is below about 0.75 of VREF, is copied twice into SUP, and eight units of its diode sink from the pass gate (XMWK). A larger copy was slower, because MC then releases the start-up branch at a lower VCTRL (1, 2, 4 and 10 copies gave 19.4, 12.4, 13.5 and 15.4 us at slow, schematic).
+     - Run D: wakeup as above. Wake bench, zero load, 1 ms: VG within 50 mV of its level 2.52 us after the wake at slow and 1.49 us at typical (vg_fall_us), against the plan's 3 us. The recover bench was run again, since the sink shares the start-up branch: 1.76 / 5.03 / 5.20 us at slow / typ / fast, still missed and listed.
+   * - R19
+     - VOUT's rise at start-up lifted the dynamic sink's gate ND 129 mV above its bias line, which relaxed only over 9 us, so a step 20 us after a supply ramp read 191 mV and 9.55 us at slow.
+     - Serious
+     - ND is tied to its bias line by XMNR while the start-up current flows and in power-down, XMWN holds that line against XC1's current meanwhile, and XRB is shortened to 1.1 Mohm (2.2 us with XC1). Two benches step the load 20 us after a supply ramp and 20 us after a wake from 1 ms of power-down.
+     - Run D: start_step 154.5 mV and 8.26 us at slow, wake_step 152.4 mV and 8.08 us at slow, at most 150.7 mV (ff_wcs) and 6.96 us (ss_hi) at the crossings.
+   * - R20
+     - With VCTRL pulled to VSS, MC discharged VOUT to 0.42 V within 5 us at slow, so a 5 us pulse never left the output charged.
+     - Moderate
+     - The wakeup row holds PD high for 0.5 us, 5 us and 1 ms. XMOD pulls VOUT to VSS in power-down as well, so even 0.5 us leaves VOUT at 0.10 V to 0.15 V at zero load, under the start-up branch's release point, and the short-pulse case with FB above it cannot arise.
+     - Run D: wakeup at all three lengths, 0.5 us at most 12.55 us (slow, 1 mA).
+   * - R21
+     - Supply rejection: the entry paths partly cancel, and removing the sense finger's and the dynamic sink's entries alone leaves about 12.7 dB at typical.
+     - Moderate (stretch row)
+     - Not built yet. The rejection is to be budgeted path by path with its phase before the core changes.
+     - Run D: psrr 9.27 / 4.52 / 10.84 dB at typ / slow / fast, 5.53 dB worst at the crossings. Listed in ``signoff/pending``.
+   * - R22
+     - MC's boost from 0 to 1 mA fell to 0.92 at slow and 0.98 at ff, 1.08 V, 70 C over 40 mismatch samples.
+     - Moderate
+     - Not built yet. Larger units where the two sense shares are set.
+     - Run D: mc_boost 1.344 / 1.228 / 1.172 without mismatch, 1.067 worst at the crossings (ff_lo). The rows over 40 samples are listed in ``signoff/pending``.
+
+Two moderate cases of the same review are covered as well. On entering power-down the dynamic sink drives the VG sink while MC discharges VOUT, so the pass gate's pull-up XMPU is 2/0.5 um, many times the sink's peak. The power-down supply current is a project row at typical, and the wake bench prints it at every corner: 20.1 nA at typical (run D), and 378 nA at fast, where MN2's and MP's leakage with their gates off dominate (schematic).
+
+The build departs from the reviewed plan in three places that have not had a review of their own: the output discharge XMOD, which holds VOUT below 0.1 V while PD is high through a supply ramp, the hold on ND's bias line (XMWN) and the shorter dynamic-sink time constant, and the off device XNPM, which matches the leakage of the amplifier's output switch on its mirror node. That review is listed in ``signoff/pending``.
+
 Changes since the reviewed plan
 -------------------------------
 
-The second review covered the three changes that the first cut made to the plan: the saturating VG conductance to a replica node, the cascoded sense drain and the 2 pF filter on FB, which it found harmless to both margins. The later changes follow the forms that the second review named for its cases, and have not had a review of their own:
-
-- the split sense share, a fast share into the VG sink through the SENSE port and a low-passed share into the level shift's pull-up (R12, R13);
-- the amplifier's overvoltage pull-down with its VOUT discharge, and the starved-MC clamp on the control gate (R16);
-- the load mirror on VOUT (R10) and the leaker-and-stack bias start-up (R11).
-
-That review is listed in ``signoff/pending``.
+The second review covered the three changes that the first cut made to the plan: the saturating VG conductance to a replica node, the cascoded sense drain and the 2 pF filter on FB, which it found harmless to both margins. The third review covered the later ones: the split sense share, the amplifier's overvoltage pull-down and starved-MC clamp, the load mirror on VOUT and the leaker-and-stack bias start-up.
 
 The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.

@@ -34,7 +34,7 @@ XPR sreturn sreturn VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPB sdiode sreturn VIN VIN sg13_lv_pmos w=2u l=2u $ 2x XPR, holds XPD off above the crossover
 XPD sdiode sdiode VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode
 XPO OUT sdiode VIN VIN sg13_lv_pmos w=3u l=2u $ 3x XPD into OUT
-XPSU SUP sdiode VIN VIN sg13_lv_pmos w=4u l=2u ng=1
+XPSU SUP sdiode VIN VIN sg13_lv_pmos w=2u l=2u ng=1 $ 2x XPD, the core's wake-up sink and ND reset, a larger copy delays VCTRL
 
 * overvoltage pair
 * XPOB returns twice the XMO1 current to osense, so XPOD conducts only once INN passes

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Power-down and wake-up sizing"""
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid
+
+VDD = {"typ": 1.20, "slow": 1.08, "fast": 1.32}
+TRIP_WINDOW = (0.35, 0.65)
+
+# buffer input inverter, W/L in um
+INVERTER_N = (0.5, 1.0)
+INVERTER_P = (2.0, 1.0)
+
+# charge that power-down leaves between VG and VOUT
+PASS_GATE_CAP = 1.7e-12 + 8.0e-12      # XCM and XCZ
+VG_WORKING = {"slow": 0.68, "typ": 0.91, "fast": 1.13}
+WAKE_BUDGET = 3e-6
+
+# amplifier start-up current, one amplifier bias unit (ea bench, schematic)
+START_CURRENT = {"slow": 0.065e-6, "typ": 0.10e-6, "fast": 0.18e-6}
+# XPSU over XPD; copies of 1, 2, 4 and 10 gave 19.4, 12.4, 13.5 and 15.4 us of wake-up at slow
+# (wake bench, schematic), because a larger sink makes MC release the start-up branch at a lower VCTRL
+COPY_RATIO = 2
+SINK_UNITS = 8                         # XMWK over XMWD
+NDB_UNITS = 3                          # XMWN over XMWD
+DYNAMIC_CAP = 2e-12                    # XC1
+VOUT_RISE = 0.25e6                     # V/s, fastest rise at a wake (wake bench, slow)
+
+
+def report(name, width, length, reason):
+    print(f"  {name:8} W = {width:6.2f} um  L = {length:5.2f} um  {reason}", flush=True)
+
+
+def trip_point(corner):
+    """PD level where the input inverter's two devices carry equal current."""
+    vdd = VDD[corner]
+    nmos = gmid.table("nmos", corner, "1u")
+    pmos = gmid.table("pmos", corner, "1u")
+    current = lambda table, size, vgs: size[0] / size[1] * np.interp(vgs, table.vgs, table.id_w)
+    balance = lambda vin: np.log(current(nmos, INVERTER_N, vin)) - np.log(current(pmos, INVERTER_P, vdd - vin))
+    return brentq(balance, 0.2 * vdd, 0.8 * vdd)
+
+
+def main():
+    # Size the buffer's input inverter for a trip point near half of VIN
+    print("power-down buffer, trip point from the 1 um tables", flush=True)
+    for corner in ("typ", "slow", "fast"):
+        trip = trip_point(corner)
+        ratio = trip / VDD[corner]
+        print(f"  {corner:4} trip {trip:.3f} V, {ratio:.2f} of VIN", flush=True)
+        if not TRIP_WINDOW[0] <= ratio <= TRIP_WINDOW[1]:
+            sys.exit("buffer trip point outside 0.35 to 0.65 of VIN")
+    report("XN1", *INVERTER_N, "input inverter, long for a trip point that holds over process")
+    report("XP1", *INVERTER_P, "four times XN1 against the PMOS's lower mobility")
+    report("XN2", 0.5, 0.5, "output inverter, drives the switches' gates only")
+    report("XP2", 1.0, 0.5, "")
+
+    # Size the wake-up sink for the charge between VG and VOUT at slow
+    print("wake-up sink at slow", flush=True)
+    charge = PASS_GATE_CAP * (VDD["slow"] - 0.0 - (VG_WORKING["slow"] - 0.90))
+    need = charge / WAKE_BUDGET
+    sink = START_CURRENT["slow"] * COPY_RATIO * SINK_UNITS
+    print(f"  {charge * 1e12:.1f} pC across XCM and XCZ needs {need * 1e6:.2f} uA for 3 us; "
+          f"{START_CURRENT['slow'] * 1e9:.0f} nA start-up current x {COPY_RATIO} x {SINK_UNITS} "
+          f"gives {sink * 1e6:.2f} uA, {charge / sink * 1e6:.1f} us with the sink alone", flush=True)
+    print("  MP's own current lifts VOUT meanwhile, so the wake bench reads VG's fall (vg_fall_us)", flush=True)
+    report("XPSU", 2.0, 2.0, f"{COPY_RATIO} start-up diode units in the amplifier")
+    report("XMWD", 1.0, 4.0, "diode of the copy")
+    report(f"XMWK1-{SINK_UNITS}", 1.0, 4.0, f"{SINK_UNITS} units into the VG sink")
+
+    # Size the units that hold NDB against XC1 while VOUT rises
+    print("dynamic sink reset at slow", flush=True)
+    pumped = DYNAMIC_CAP * VOUT_RISE
+    held = START_CURRENT["slow"] * COPY_RATIO * NDB_UNITS
+    print(f"  XC1 carries {pumped * 1e6:.2f} uA at {VOUT_RISE / 1e6:.2f} V/us; {NDB_UNITS} units take "
+          f"{held * 1e6:.2f} uA", flush=True)
+    if held < pumped:
+        print("  short of XC1's current at the fastest rise, so NDB rises by the difference", flush=True)
+    report(f"XMWN1-{NDB_UNITS}", 1.0, 4.0, "hold NDB at its level while VOUT rises")
+    report("XMRD", 1.0, 4.0, "one unit pulls RST low while the start-up current flows")
+    report("XMRU", 1.0, 2.0, "a quarter of a dynamic-bias unit returns RST to VIN")
+    report("XMNR", 1.0, 0.5, "reset switch, its well on NDB so it conducts at slow")
+
+    # List the power-down switches
+    print("power-down switches", flush=True)
+    report("XMPU", 2.0, 0.5, "pass gate to VIN, ahead of MP's conduction during a supply ramp")
+    report("XMOD", 2.0, 1.0, "VOUT to VSS while PD is high")
+    report("XNPD", 0.5, 4.0, "VCTRL to VSS, long for a low leakage, matched by XNPM on the mirror node")
+    report("XMDN", 0.5, 4.0, "bias NMOS gate line to VSS")
+    report("XMDP", 0.5, 4.0, "bias PMOS gate line to VIN")
+    report("XMDS", 0.5, 4.0, "start-up sense node to VSS")
+    report("XMSW", 1.0, 0.5, "cuts the injector")
+    report("XMDU", 0.5, 4.0, "dynamic sink's bias line to VIN")
+    report("XMRP", 0.5, 4.0, "holds RST low")
+
+
+if __name__ == "__main__":
+    main()
