@@ -9,8 +9,12 @@ sys.path.insert(0, str(ROOT / "bench"))
 import adaptive  # noqa: E402
 
 TOP = """* top
-.subckt wenlo VIN VOUT VREF VSS
-XCORE VIN VSS VOUT VCTRL IBCORE VG VG VG wenlo_core
+.subckt wenlo VIN VOUT VREF VSS PD
+XCORE VIN VSS VOUT VCTRL IBCORE VG VG VG PDH PDL SUP wenlo_core
+RPDH PDH VSS 1meg
+RPDL PDL VSS 1meg
+RSUP SUP VSS 1meg
+RPD PD VSS 1meg
 RCTRL VCTRL VSS 1meg
 RREFL VREF VSS 1meg
 .ends wenlo
