@@ -36,6 +36,10 @@ Pins
      - ground
      - 0 V
      - ground and substrate
+   * - PD
+     - input
+     - 0 V (run) or VIN (power-down)
+     - power-down; a MOS gate whose switching point lies at 0.44 to 0.50 of VIN at every corner
 
 Operating conditions
 --------------------
@@ -69,7 +73,7 @@ Using it
 - A load step from 0 to 1 mA in 1 us dips the output by at most 146 mV at any corner (run D, step bench, ff_wcs), and it recovers with an overshoot to at most 0.950 V (run P, step bench, ss_hi).
 - After an overload of 5 mA, the output returns within 3% in 2.5 us at typical but takes up to 10.05 us at slow (recover bench, run D), which is beyond the project's 5 us row. Keep overloads out of the retention window.
 - Supply rejection at 100 kHz with 1 mA is 4.6 dB to 11.4 dB (psrr bench, run D), under the specification's 20 dB stretch row. Keep supply ripple near 100 kHz off VIN.
-- There is no power-down input. The block has no logic.
+- Drive PD to VIN to power the block down. The supply current then falls to 20.1 nA at typical (378 nA at fast), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 8.59 us at typical, 12.55 us at slow and 6.31 us at fast, 11.04 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run D, core extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 8.08 us (wake_step bench, run D). Held high through a supply ramp, PD keeps VOUT under 0.065 V. The block has no logic.
 
 Specification rows
 ------------------
@@ -786,5 +790,6 @@ These items stand in ``signoff/pending``, with their best figures (run D unless 
 - overload_recovery, the project's 5 us row: 10.05 us at slow, 2.54 us typical, and missed at nine of the twelve crossings (8.86 us worst, ss_hi). Three of the twelve attempts are recorded as the row's records.
 - The specification's supply rejection stretch row, at least 20 dB: 4.6 dB worst (slow), 9.7 dB typical.
 - The plan's outer unity-gain budget of 25 kHz at slow: 22.8 kHz (loop bench, slow, zero load, extracted core).
-- The power-down pin with a defined wake-up time, a later step of the specification, is not built.
-- The changes made after the second design review have not had a review of their own.
+- The plan's 10 us design target for the wake-up time at slow: 12.55 us (wake bench, run D); the 20 us limit is met.
+- The whole IP is drawn only in its core; the buffer, bias, amplifier and divider and the assembled top are not drawn.
+- The power-down build's departures from the reviewed plan (XMOD, XMWN with the shorter XRB, XNPM) have not had a review of their own.

@@ -600,3 +600,23 @@ Mismatch prediction
      - 7.88 / 5.43 mV
 
 .. end of mismatch table
+
+Power-down
+----------
+
+Each note below is a failure met while building the power-down mode, on the schematic unless the extracted core is named.
+
+Amplifier offset from the output switch's leakage
+   The first output switch XNPD (1/0.5 um) leaked enough at fast and 70 C to move VOUT by 4.4 mV (load bench, fast). A 0.5/4 um device still added 0.86 mV of input offset. XNPM, the same device held off on the mirror node, balances the leakage and brings the offset back to 0.29 mV (ea bench, fast). Every power-down switch on a nanoamp node is now 0.5/4 um.
+
+Output charged during a supply ramp with PD high
+   VOUT reached 0.27 V while PD was held at VIN through a 10 us ramp (pd_ramp bench, typ), because the pass gate lagged VIN through its capacitors to VOUT while MP conducted. The pull-up XMPU was widened to 2/0.5 um and XMOD pulls VOUT to VSS in power-down, which gives 0.065 V worst.
+
+Dynamic sink's bias line pumped above VIN at the wake
+   With only the ND reset switch, VOUT's rise at the wake lifted ND and NDB together to 1.4 V on a 1.08 V supply at slow, so XMD stayed off for about 10 us and a step 20 us after the wake read 10.03 us of settling. XMWN now sinks from NDB while the start-up current flows, and XRB is 1.1 Mohm instead of 4.4 Mohm, which gives 8.08 us (wake_step bench, slow, run D).
+
+Wake-up sink too large
+   A wake-up sink of ten start-up copies slowed the wake to 15.4 us at slow, against 13.5 us with four, 12.4 us with two and 19.4 us with one (wake bench, slow). A larger sink makes MC carry more current, so FB reaches the start-up release at a lower VCTRL, and the amplifier's own slew must then cover the rest. Two copies are used.
+
+Benches that include the blocks
+   The load deck included every block but the new buffer, so the core configuration, which supplies only the core's netlist, could not find ``wenlo_pd``. The deck now includes it. The planted fault ``dead_startup`` no longer applied once the injector gained its switch, and its hunk was written again for the new line.

@@ -1,8 +1,8 @@
 # Wenlo
 
-Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.31 uA at zero load at typical (iq bench, extracted core, run D below). Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
+Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.31 uA at zero load at typical (iq bench, extracted core, run D below). A power-down pin PD turns it off to 20 nA at typical and wakes it within 12.6 us at any corner. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
-The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload.
+The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload. A copy of the start-up current also sinks from the pass gate and resets the dynamic sink's gate, so the charge that a power-down leaves across the pass gate's capacitors is moved quickly at the wake.
 
 ```
             VIN ──────────────┬──────────────────────────────┬──────────
@@ -20,6 +20,7 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
      └───┤ divider  │◄────────────────────────────────────────┘
          │ rhigh 1:2│
          └──────────┘
+  PD ──► pd buffer ──► PDH, PDL to the bias, amplifier and core switches
 ```
 
 ## Pins
@@ -30,57 +31,65 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
 | VOUT | 0.90 V, 0 to 1 mA, up to 100 pF | regulated rail |
 | VREF | 0.60 V through 10 kohm | reference, a gate input |
 | VSS | 0 V | ground and substrate |
+| PD | 0 V (run) or VIN (power-down) | power-down input, a gate input with its switching point at 0.44 to 0.50 of VIN |
+
+In power-down the bias, amplifier and pass device are off, the pass gate is held at VIN and VOUT is pulled to VSS. The wake-up time is counted from PD's falling edge until VOUT stays within 3% of 0.90 V.
 
 ## Results
 
-The figures below come from two runs of the same netlists, this revision's circuits:
-
-- **S**, the schematic: `signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast --samples 0 --schematic`, every block as a hand-written netlist, with no wire loads.
-- **D**, the extracted core: `signoff run signoff/wenlo.toml --release`, with `wenlo_core` extracted from its drawn layout and the other blocks as schematics, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. The CI's `signoff run` repeats it. The datasheet (`doc/datasheet.rst`) gives the same run's figures at every corner.
+Every figure below comes from run D, `signoff run signoff/wenlo.toml` on this revision, with `wenlo_core` extracted from its drawn layout and the power-down buffer, bias, amplifier and divider as schematics, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. CI's `signoff run` repeats it.
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs), and twelve crossings of the specification's ranges: slow and cold at 1.32 V (ss_hi), fast and hot at 1.08 V (ff_lo), fs and sf at both supply ends and both temperature ends, ss with bcs passives (ss_bcs) and ff with wcs passives (ff_wcs). Each cell gives typical / slow / fast, and the last figure column the worst crossing.
 
-| Row | Bench | Limit | Schematic (S) | Extracted core (D) | Crossings, worst (D) | Status |
-|---|---|---|---|---|---|---|
-| Output error, 0 to 1 mA | load | at most 30 mV | 0.25 / 0.17 / 0.67 mV | 0.25 / 0.17 / 0.67 mV | 0.80 mV (ff_wcs) | met |
-| Output error over 40 mismatch samples | load | at most 30 mV | | 5.78 / 5.66 / 5.60 mV | | met |
-| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.31 uA | 5.31 uA | | met |
-| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 57.1 / 58.6 / 58.8 deg | 55.2 / 56.8 / 56.7 deg | 52.8 deg (ss_bcs) | met |
-| Outer phase margin, worst of the same loads | loop | at least 45 deg | 69.7 / 68.8 / 70.1 deg | 69.8 / 68.7 / 70.2 deg | 68.9 deg (fs_lo_cold) | met |
-| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 112 / 124 / 94 mV | 130 / 142 / 110 mV | 146 mV (ff_wcs) | met |
-| Settling within 10 mV | step | at most 10 us | 4.91 / 6.43 / 3.66 us | 5.10 / 6.95 / 3.70 us | 6.29 us (ss_hi) | met |
-| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 6.42 / 10.07 / 1.11 us | 6.55 / 10.31 / 1.21 us | 13.61 us (ss_hi) | met |
-| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.82 / 0 us | same | 0.75 us (ss_hi) | met |
-| Model against transistors (model against the schematic, and against the extracted core) | model | at most 5 mV | 0.037 / 0.026 / 0.064 mV | 0.036 / 0.026 / 0.062 mV | 0.065 mV (ff_wcs) | met |
-| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.5 / 4.5 / 11.2 dB | 9.7 / 4.6 / 11.4 dB | 5.8 dB (fs_lo_cold) | missed |
-| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 123 / 118 / 132 uVrms | 123 / 118 / 132 uVrms | 134 uVrms (sf_lo_hot) | met |
+| Row | Bench | Limit | Run D | Crossings, worst | Status |
+|---|---|---|---|---|---|
+| Output error, 0 to 1 mA | load | at most 30 mV | 0.25 / 0.17 / 0.66 mV | 0.79 mV (ff_wcs) | met |
+| Output error over 40 mismatch samples | load | at most 30 mV | 6.34 / 6.02 / 7.29 mV | | met |
+| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.31 uA | | met |
+| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 56.9 / 58.3 / 56.4 deg | 54.7 deg (ss_bcs) | met |
+| Outer phase margin, worst of the same loads | loop | at least 45 deg | 64.7 / 64.6 / 65.4 deg | 64.0 deg (fs_hi_cold) | met |
+| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 131 / 143 / 111 mV | 146 mV (ff_wcs) | met |
+| Settling within 10 mV | step | at most 10 us | 5.31 / 7.22 / 3.89 us | 6.49 us (ss_hi) | met |
+| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 5.96 / 11.12 / 5.88 us | 11.22 us (ss_hi) | met |
+| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.85 / 0 us | 0.85 us (ss_hi) | met |
+| Wake-up, 0 and 1 mA, PD high 0.5 us, 5 us and 1 ms | wake | at most 20 us | 8.59 / 12.55 / 6.31 us | 11.04 us (ss_hi) | met |
+| Model against transistors | model | at most 5 mV | 0.036 / 0.026 / 0.063 mV | 0.067 mV (ff_wcs) | met |
+| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.3 / 4.5 / 10.8 dB | 5.5 dB (fs_lo_cold) | missed |
+| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 130 / 124 / 141 uVrms | 142 uVrms (sf_lo_hot) | met |
 
-A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone, so its figures do not depend on the core. The project adds its own rows for the design review's cases, run in the same commands.
+A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone. The project adds its own rows for the design review's cases, run in the same command.
 
-| Row | Bench | Limit | Schematic (S) | Extracted core (D) | Crossings, worst (D) | Status |
-|---|---|---|---|---|---|---|
-| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.2 mV | 11.8 / 6.4 / 8.2 mV | 16.5 mV (ss_hi) | met |
-| Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.345 / 1.228 / 1.175 | 1.345 / 1.228 / 1.175 | 1.068 (ff_lo) | met |
-| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.045 | 0.068 / 0.114 / 0.045 | 0.104 (fs_lo_cold) | met |
-| Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | | 51.97 / 52.90 / 54.58 deg | | met |
-| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.6 dB | same | 30.6 dB (fs_hi_hot) | missed, out of reach |
-| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | same | | met |
-| Control-gate start-up slew | ea | at least 0.04 V/us | 0.111 / 0.073 / 0.160 V/us | same | 0.078 V/us (ss_hi) | met |
-| Start-up release, FB over VREF | ea | at most 0.95 | 0.759 / 0.754 / 0.750 | same | 0.787 (fs_lo_cold) | met |
-| Start-up current once released | ea | at most 20 nA | 0.003 / 0.0001 / 0.13 nA | same | 0.13 nA (ff_lo) | met |
-| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | same | 1.060 (fs_lo_hot) | met |
-| Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | same | 0.64 nA (ff_wcs) | met |
-| Recovery from a 5 mA overload | recover | at most 5 us | 2.54 / 8.47 / 4.69 us | 2.54 / 10.05 / 4.71 us | 8.86 us (ss_hi) | missed at slow and at 9 crossings, out of reach |
-| Bias start from its zero-current state | bias_held | at most 20 us | 2.27 / 3.02 / 1.56 us | same | 3.03 us (ss_hi) | met |
-| Bias start-up current once running | bias | at most 20 nA | 0.22 / 0.018 / 2.98 nA | same | 3.28 nA (ff_wcs) | met |
-| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | same | 0 us | met |
-| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | 0 us | met |
+| Row | Bench | Limit | Run D | Crossings, worst | Status |
+|---|---|---|---|---|---|
+| Power-down supply current, end of 1 ms | wake | at most 100 nA (typical) | 20.1 nA (378 nA at fast, printed) | | met |
+| PD switching point over VIN | pd | 0.35 to 0.65 | 0.465 / 0.464 / 0.473 | 0.436 (fs_lo_cold) | met |
+| VOUT with PD held high through a 10 us ramp and 100 us after | pd_ramp | at most 0.1 V | 0.034 / 0.015 / 0.065 V | 0.065 V (ff_wcs) | met |
+| Undershoot, step 20 us after a 10 us ramp | start_step | at most 200 mV | 134 / 155 / 111 mV | 150 mV (ff_wcs) | met |
+| Settling, step 20 us after a 10 us ramp | start_step | at most 10 us | 5.37 / 8.26 / 3.90 us | 6.96 us (ss_hi) | met |
+| Undershoot, step 20 us after a wake from 1 ms | wake_step | at most 200 mV | 134 / 152 / 111 mV | 151 mV (ff_wcs) | met |
+| Settling, step 20 us after a wake from 1 ms | wake_step | at most 10 us | 5.40 / 8.08 / 3.89 us | 6.83 us (ss_hi) | met |
+| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.0 mV | 16.4 mV (ss_hi) | met |
+| Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.344 / 1.228 / 1.172 | 1.067 (ff_lo) | met |
+| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.044 | 0.104 (fs_lo_cold) | met |
+| Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | 53.4 / 53.8 / 56.7 deg | | met |
+| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.5 dB | 30.5 dB (ff_lo) | missed, out of reach |
+| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | | met |
+| Control-gate start-up slew | ea | at least 0.04 V/us | 0.113 / 0.073 / 0.164 V/us | 0.079 V/us (ss_hi) | met |
+| Start-up release, FB over VREF | ea | at most 0.95 | 0.759 / 0.754 / 0.750 | 0.787 (fs_lo_cold) | met |
+| Start-up current once released | ea | at most 20 nA | 0.003 / 0.0001 / 0.13 nA | 0.13 nA (ff_lo) | met |
+| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | 1.060 (fs_lo_hot) | met |
+| Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | 0.64 nA (ff_wcs) | met |
+| Recovery from a 5 mA overload | recover | at most 5 us | 5.03 / 1.76 / 5.20 us | 9.51 us (ss_hi) | missed at 11 of 15 corners, out of reach |
+| Bias start from its zero-current state | bias_held | at most 20 us | 2.28 / 3.04 / 1.62 us | 3.06 us (ss_hi) | met |
+| Bias start-up current once running | bias | at most 20 nA | 0.22 / 0.018 / 3.01 nA | 3.33 nA (ff_wcs) | met |
+| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | met |
+| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | met |
 
-"Same" marks a bench of the amplifier or the bias alone, which has no core in it, so both runs simulate the same schematic. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
+The ea, pd and bias benches run their blocks alone, as schematics. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
 
 ## Operating point
 
-These node voltages and currents come from the `load`, `iq`, `ea` and `loop` benches at typical, slow and fast with the core extracted (`signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`, the same netlists as run D), at zero load and at 1 mA.
+These node voltages and currents come from the `load`, `iq`, `ea` and `loop` benches at typical, slow and fast with the core extracted (`signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`), at zero load and at 1 mA, on the revision before the power-down mode, except the unity gains, which come from run D. The power-down switches are off in run mode and leave the DC levels within a millivolt at typical and slow (load bench, schematic).
 
 | Quantity | Typical | Slow | Fast |
 |---|---|---|---|
@@ -90,13 +99,13 @@ These node voltages and currents come from the `load`, `iq`, `ea` and `loop` ben
 | MC drain, zero load / 1 mA | 0.260 / 0.274 V | 0.303 / 0.311 V | 0.222 / 0.232 V |
 | MC current, zero load / 1 mA | 1.17 / 1.58 uA | 0.73 / 0.89 uA | 2.16 / 2.54 uA |
 | Amplifier output floor (ea bench) | 0.423 V | 0.384 V | 0.469 V |
-| Inner / outer unity gain at zero load | 207 / 30.5 kHz | 146 / 22.8 kHz | 314 / 41.8 kHz |
+| Inner / outer unity gain at zero load | 206 / 33.4 kHz | 145 / 24.7 kHz | 316 / 46.3 kHz |
 
 VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least 0.58 V below VOUT, at the three corners. The outer unity gain at slow is under the plan's 25 kHz budget, which is listed in `signoff/pending`.
 
 ## Layout
 
-`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 96.5 um by 200.6 um, 19,347 um2 (drawn layout, as `signoff run signoff/core.toml` reports it). MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
+`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 101.3 um by 231.7 um, 23,463 um2 (drawn layout, area as `signoff run signoff/core.toml` reports it). MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, the power-down switches, the wake-up sink and the dynamic sink's reset sit in their own rows, with the reset switch in an n-well of its own on NDB, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
 
 ![wenlo_core layout](doc/layout.png)
 
@@ -119,7 +128,7 @@ The table of `make typ` leaves out a row that is judged only at other corners, w
 
 | Folder | Content |
 |---|---|
-| `ip/` | one subcircuit a block (`wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
+| `ip/` | one subcircuit a block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
 | `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the model bench |
 | `layout/` | the gdstk script that draws `wenlo_core`, and the KLayout script for its picture |
 | `sizing/` | gm/ID sweep and the sizing scripts |
