@@ -63,7 +63,7 @@ meas tran ib_core_end avg i(VIB) from=$end_text to=$stop_text
 let ib_core_2us_ua = 1e6*ib_core_2us
 let ib_core_end_ua = 1e6*ib_core_end
 
-* time from the release until VG first comes within 50 mV of its final level
+* time from the release until VG stays within 50 mV above its final level, searched over 20 us
 meas tran vg_final avg v(xdut.vg) from=$end_text to=$stop_text
 let vg_outside = v(xdut.vg) gt (vg_final + 0.05)
 let vg_fall_us = 1e6*(vecmax(vg_outside*(time le v(tupn)[0] + 20e-6)*time) - v(tupn)[0])

@@ -620,3 +620,6 @@ Wake-up sink too large
 
 Benches that include the blocks
    The load deck included every block but the new buffer, so the core configuration, which supplies only the core's netlist, could not find ``wenlo_pd``. The deck now includes it. The planted fault ``dead_startup`` no longer applied once the injector gained its switch, and its hunk was written again for the new line.
+
+Core ports without labels
+   The first LVS of the core after the new ports were added refused the old layout, because PDH, PDL and SUP had no labels in its top cell. They are now in the layout script's port list, and the drawn core passes DRC and LVS (``signoff run signoff/core.toml``).

@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
+from core import report
 
 VDD = {"typ": 1.20, "slow": 1.08, "fast": 1.32}
 TRIP_WINDOW = (0.35, 0.65)
@@ -18,7 +19,7 @@ INVERTER_P = (2.0, 1.0)
 
 # charge that power-down leaves between VG and VOUT
 PASS_GATE_CAP = 1.7e-12 + 8.0e-12      # XCM and XCZ
-VG_WORKING = {"slow": 0.68, "typ": 0.91, "fast": 1.13}
+VG_WORKING_SLOW = 0.68                 # zero load (load bench, slow)
 WAKE_BUDGET = 3e-6
 
 # amplifier start-up current, one amplifier bias unit (ea bench, schematic)
@@ -30,10 +31,6 @@ SINK_UNITS = 8                         # XMWK over XMWD
 NDB_UNITS = 3                          # XMWN over XMWD
 DYNAMIC_CAP = 2e-12                    # XC1
 VOUT_RISE = 0.25e6                     # V/s, fastest rise at a wake (wake bench, slow)
-
-
-def report(name, width, length, reason):
-    print(f"  {name:8} W = {width:6.2f} um  L = {length:5.2f} um  {reason}", flush=True)
 
 
 def trip_point(corner):
@@ -62,7 +59,8 @@ def main():
 
     # Size the wake-up sink for the charge between VG and VOUT at slow
     print("wake-up sink at slow", flush=True)
-    charge = PASS_GATE_CAP * (VDD["slow"] - 0.0 - (VG_WORKING["slow"] - 0.90))
+    # VG - VOUT moves from VIN in power-down to its working level
+    charge = PASS_GATE_CAP * (VDD["slow"] - (VG_WORKING_SLOW - 0.90))
     need = charge / WAKE_BUDGET
     sink = START_CURRENT["slow"] * COPY_RATIO * SINK_UNITS
     print(f"  {charge * 1e12:.1f} pC across XCM and XCZ needs {need * 1e6:.2f} uA for 3 us; "
