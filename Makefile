@@ -21,16 +21,24 @@ sizing: $(TABLES)
 	$(PYTHON) sizing/div.py
 	$(PYTHON) sizing/pd.py
 
-# draw the core
-layout: build/gds/wenlo_core.gds
+# draw every block, then assemble the top and write its abstract
+LEAVES := wenlo_pd wenlo_bias wenlo_ea wenlo_core wenlo_div
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 
-build/gds/wenlo_core.gds: layout/wenlo_core.py
-	$(PYTHON) layout/wenlo_core.py $@
+layout: build/gds/wenlo.gds
 
-# a picture of the drawn core for the docs; needs KLayout, outside CI
-layout-png: build/gds/wenlo_core.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=build/gds/wenlo_core.gds -rd png=doc/layout.png \
-		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+build/gds/wenlo_%.gds: layout/wenlo_%.py layout/prims.py
+	$(PYTHON) layout/wenlo_$*.py $@
+
+build/gds/wenlo.gds: layout/wenlo.py layout/prims.py $(LEAF_GDS) ip/wenlo.spice
+	$(PYTHON) layout/wenlo.py $@ build/lef/wenlo.lef
+
+# pictures of the drawn top and core for the docs; needs KLayout, outside CI
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-png: build/gds/wenlo.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/gds/wenlo.gds -rd png=doc/layout.png -rd lyp=$(LYP)
+	klayout -zz -r layout/plot.py -rd gds=build/gds/wenlo_core.gds -rd png=doc/layout_core.png -rd lyp=$(LYP)
 
 # the datasheet's curves and the layout picture, outside CI
 plots: $(TABLES) layout layout-png
@@ -64,8 +72,9 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 signoff: sizing layout
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; \
+	done
 
 clean:
 	rm -rf build

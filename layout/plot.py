@@ -1,4 +1,4 @@
-# Wenlo core layout picture
+# Wenlo layout picture
 # Run as: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
 import pya
 

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Wenlo top assembly"""
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+from prims import METAL3, METAL4, TRACK, box, label, via
+
+BLOCKS = "build/gds"
+NETLISTS = "ip"
+
+# the core on the left, the other blocks in a column right of the channel, top to bottom
+CORE = "wenlo_core"
+COLUMN = ["wenlo_ea", "wenlo_bias", "wenlo_div", "wenlo_pd"]
+
+PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
+
+# wide nets carry the load current with margin, 2 mA/um on Metal3 and Metal4
+WIDE = {"VIN": 2.0, "VSS": 2.0, "VOUT": 2.0}
+WIDE_VIAS = 3
+
+# channel trunk order, supplies outermost so their wide rows cross the fewest trunks
+TRUNKS = ["VIN", "VOUT", "VCTRL", "VG", "SUP", "PDH", "PDL", "IBCORE", "IBEA", "FB", "VREF", "PD", "VSS"]
+
+WIRE = 0.30
+ROW_GAP = 0.60
+TRUNK_GAP = 0.80
+GAP = 2.0
+
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, in order."""
+    text = Path(path).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.M | re.I)
+    return match.group(1).split()
+
+
+def instances():
+    """(block, {block port: top net}) for every instance of the top netlist."""
+    found = []
+    text = Path(NETLISTS, "wenlo.spice").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            block = words[-1]
+            ports = subckt_ports(Path(NETLISTS, f"{block}.spice"), block)
+            found.append((block, dict(zip(ports, words[1:-1]))))
+    return found
+
+
+def port_places(cell):
+    """Port name to (x, y) from the block's Metal3 labels."""
+    return {text.text: tuple(text.origin) for text in cell.labels if (text.layer, text.texttype) == (30, 25)}
+
+
+def width(net):
+    return WIDE.get(net, WIRE)
+
+
+class Strip:
+    """Metal4 rows above one block, one a port, from its stub to the net's trunk."""
+
+    def __init__(self, top_cell, block, offset, nets, base):
+        self.rows = []
+        places = port_places(block)
+        level = base
+        for port, net in nets.items():
+            x, y = places[port]
+            x, y = x + offset[0], y + offset[1]
+            level += width(net) / 2
+            self.rows.append((net, x, y, level))
+            level += width(net) / 2 + ROW_GAP
+        self.top = level
+        self.cell = top_cell
+
+    def draw(self, channel):
+        for net, x, y, level in self.rows:
+            # stub up from the port's trunk end to the row
+            box(self.cell, METAL3, x - TRACK / 2, y, x + TRACK / 2, level)
+            via(self.cell, x, level, 3)
+            channel.join(net, x, level)
+
+
+class Channel:
+    """Vertical Metal3 trunks between the core and the column."""
+
+    def __init__(self, cell, x, nets):
+        self.cell, self.x, self.levels = cell, {}, {net: [] for net in nets}
+        for net in nets:
+            self.x[net] = x + width(net) / 2
+            x += width(net) + TRUNK_GAP
+        self.right = x - TRUNK_GAP
+
+    def join(self, net, start, level):
+        trunk, half = self.x[net], width(net) / 2
+        end = trunk + half if start < trunk else trunk - half
+        box(self.cell, METAL4, start, level - half, end, level + half)
+        columns = WIDE_VIAS if net in WIDE else 1
+        via(self.cell, trunk, level, 3, columns=columns, rows=columns)
+        self.levels[net].append(level)
+
+    def draw(self, top):
+        for net, levels in self.levels.items():
+            high = top if net in PINS else max(levels) + width(net) / 2
+            box(self.cell, METAL3, self.x[net] - width(net) / 2, min(levels) - width(net) / 2,
+                self.x[net] + width(net) / 2, high)
+
+
+def build(path, lef_path):
+    library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
+    top = library.new_cell("wenlo")
+    blocks = {}
+    for name in [CORE] + COLUMN:
+        source = gdstk.read_gds(str(Path(BLOCKS, f"{name}.gds")))
+        blocks[name] = next(cell for cell in source.cells if cell.name == name)
+        library.add(blocks[name])
+    nets = {block: ports for block, ports in instances()}
+
+    # place the core with its top edge at y = 0
+    (x0, y0), (x1, y1) = blocks[CORE].bounding_box()
+    offsets = {CORE: (-x0, -y1)}
+    core_right = x1 - x0
+
+    # measure the channel, then stack the column right of it
+    channel_width = sum(width(net) + TRUNK_GAP for net in TRUNKS)
+    column_x = core_right + GAP + channel_width + GAP
+    level = 0.0
+    strips = {}
+    for index, name in enumerate(COLUMN):
+        (x0, y0), (x1, y1) = blocks[name].bounding_box()
+        if index > 0:
+            # leave room for this block's rows above it
+            level -= GAP + sum(width(net) + ROW_GAP for net in nets[name].values()) + GAP
+        offsets[name] = (column_x - x0, level - y1)
+        level -= y1 - y0
+
+    # rows above the core and the first block share one band, the others sit in their own gaps
+    base = GAP
+    for name in [CORE, COLUMN[0]]:
+        strips[name] = Strip(top, blocks[name], offsets[name], nets[name], base)
+        base = strips[name].top
+    band_top = base
+    for index, name in enumerate(COLUMN[1:], start=1):
+        above = offsets[COLUMN[index - 1]][1] + blocks[COLUMN[index - 1]].bounding_box()[0][1]
+        strips[name] = Strip(top, blocks[name], offsets[name], nets[name],
+                             above - GAP - sum(width(net) + ROW_GAP for net in nets[name].values()))
+
+    for name, offset in offsets.items():
+        top.add(gdstk.Reference(blocks[name], offset))
+
+    # wires, trunks and the top's pins on the channel's upper edge
+    channel = Channel(top, core_right + GAP, TRUNKS)
+    for strip in strips.values():
+        strip.draw(channel)
+    pin_level = band_top + GAP
+    channel.draw(pin_level)
+    for pin in PINS:
+        label(top, 3, channel.x[pin], pin_level - 0.5, pin)
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    (left, bottom), (right, upper) = top.bounding_box()
+    print(f"layout: wenlo written to {path}", flush=True)
+    print(f"area: {right - left:.1f} x {upper - bottom:.1f} um = {(right - left) * (upper - bottom):.0f} um2")
+    for name, offset in offsets.items():
+        (x0, y0), (x1, y1) = blocks[name].bounding_box()
+        print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+    write_lef(lef_path, top, channel, pin_level)
+
+
+def write_lef(path, top, channel, pin_level):
+    """Abstract of the top: its size, the pins on Metal3 at its upper edge, every layer obstructed below them."""
+    (left, bottom), (right, upper) = top.bounding_box()
+    pin_bottom = pin_level - 1.0
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO wenlo",
+             "  CLASS BLOCK ;", f"  ORIGIN {-left:.3f} {-bottom:.3f} ;", "  FOREIGN wenlo 0 0 ;",
+             f"  SIZE {right - left:.3f} BY {upper - bottom:.3f} ;"]
+    for pin in PINS:
+        half = width(pin) / 2
+        use = {"VIN": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+        direction = "INPUT" if pin in ("VREF", "PD") else "INOUT" if use != "SIGNAL" else "OUTPUT"
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  "      LAYER Metal3 ;",
+                  f"        RECT {channel.x[pin] - half:.3f} {pin_bottom:.3f} {channel.x[pin] + half:.3f} {upper:.3f} ;",
+                  "    END", f"  END {pin}"]
+    lines += ["  OBS"]
+    for layer in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"]:
+        lines += [f"    LAYER {layer} ;", f"      RECT {left:.3f} {bottom:.3f} {right:.3f} {upper:.3f} ;"]
+    lines += ["    LAYER Metal3 ;", f"      RECT {left:.3f} {bottom:.3f} {right:.3f} {pin_bottom:.3f} ;"]
+    lines += ["  END", "END wenlo", "", "END LIBRARY", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    print(f"lef: wenlo written to {path}", flush=True)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo.gds",
+          sys.argv[2] if len(sys.argv) > 2 else "build/lef/wenlo.lef")
