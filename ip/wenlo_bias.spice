@@ -4,7 +4,22 @@
 * beta multiplier core
 XMN1 NG NG VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ unit diode, gm/ID 26 at 0.1 uA
 XMN2 PG NG NS VSS sg13_lv_nmos w=16u l=4u ng=8 $ eight units, NS rises about 72 mV
-XRB NS VSS VSS rhigh w=0.5u l=54.5u b=3 $ 713 kohm, four segments
+XRB1 NS RB1 VSS rhigh w=0.5u l=13.66u b=0 $ 713 kohm in sixteen straight segments, as drawn
+XRB2 RB1 RB2 VSS rhigh w=0.5u l=13.66u b=0
+XRB3 RB2 RB3 VSS rhigh w=0.5u l=13.66u b=0
+XRB4 RB3 RB4 VSS rhigh w=0.5u l=13.66u b=0
+XRB5 RB4 RB5 VSS rhigh w=0.5u l=13.66u b=0
+XRB6 RB5 RB6 VSS rhigh w=0.5u l=13.66u b=0
+XRB7 RB6 RB7 VSS rhigh w=0.5u l=13.66u b=0
+XRB8 RB7 RB8 VSS rhigh w=0.5u l=13.66u b=0
+XRB9 RB8 RB9 VSS rhigh w=0.5u l=13.66u b=0
+XRB10 RB9 RB10 VSS rhigh w=0.5u l=13.66u b=0
+XRB11 RB10 RB11 VSS rhigh w=0.5u l=13.66u b=0
+XRB12 RB11 RB12 VSS rhigh w=0.5u l=13.66u b=0
+XRB13 RB12 RB13 VSS rhigh w=0.5u l=13.66u b=0
+XRB14 RB13 RB14 VSS rhigh w=0.5u l=13.66u b=0
+XRB15 RB14 RB15 VSS rhigh w=0.5u l=13.66u b=0
+XRB16 RB15 VSS VSS rhigh w=0.5u l=13.66u b=0
 XMP1 PG PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1 $ diode, moderate inversion for matching
 XMP2 NG PG VIN VIN sg13_lv_pmos w=1.5u l=8u ng=1 $ returns the branch current to MN1
 
@@ -33,8 +48,4 @@ XCSU SU VSS cap_cmim w=4u l=4u $ 24 fF keeps SU under a third of a supply edge
 XMDN NG PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ NMOS gate line to VSS
 XMDP PG PDL VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1 $ PMOS gate line to VIN, so every output is off
 XMDS SU PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ start-up sense node to VSS, so the injector fires at the release
-
-* estimated wire loads
-CWPG PG VSS 6f
-CWNG NG VSS 5f
 .ends wenlo_bias

@@ -52,6 +52,8 @@ TRUNK_PITCH = 1.2
 NWELL_OVER_ACTIV = 0.31
 PSD_OVER_ACTIV = 0.18
 PSD_OVER_GATE = 0.30
+PAD = 2 * ACTIV_OVER_CONT + CONT_SIZE  # narrowest diffusion that holds a contact
+NARROW_CONT_TO_GATE = ACTIV_OVER_CONT + 0.07  # a pad keeps Gat.d's 0.07 um from the gate
 EDGE = 1.0  # the ports' ends, above the first group's ring
 
 
@@ -118,6 +120,7 @@ class Row:
     def __init__(self, cell, kind, x, y, width, length, fingers):
         self.cell, self.kind, self.x, self.y = cell, kind, x, y
         self.width, self.length = width, length
+        self.gap = CONT_TO_GATE if width >= PAD else NARROW_CONT_TO_GATE
         self.sd, self.sd_x, self.gates, self.gate_x, self.strips = [], [], [], [], []
         position = x + ACTIV_OVER_CONT + CONT_SIZE / 2
         start = x
@@ -131,10 +134,10 @@ class Row:
                     position = start + ACTIV_OVER_CONT + CONT_SIZE / 2
                 self.sd.append(left)
                 self.sd_x.append(position)
-            begin = position + CONT_SIZE / 2 + CONT_TO_GATE
+            begin = position + CONT_SIZE / 2 + self.gap
             self.gates.append(gate)
             self.gate_x.append(begin + length / 2)
-            position = begin + length + CONT_TO_GATE + CONT_SIZE / 2
+            position = begin + length + self.gap + CONT_SIZE / 2
             self.sd.append(right)
             self.sd_x.append(position)
         self.right = self.sd_x[-1] + CONT_SIZE / 2 + ACTIV_OVER_CONT
@@ -157,11 +160,14 @@ class Row:
         for start, end in self.strips:
             box(cell, ACTIV, start, y, end, y + width)
 
-        # drains and sources
+        # drains and sources, on pads of diffusion where the strip is narrower than a contact
         for net, xc in zip(self.sd, self.sd_x):
+            middle = y + width / 2
+            if width < PAD:
+                box(cell, ACTIV, xc - PAD / 2, middle - PAD / 2, xc + PAD / 2, middle + PAD / 2)
             contacts(cell, xc - CONT_SIZE / 2, y + ACTIV_OVER_CONT, xc + CONT_SIZE / 2, y + width - ACTIV_OVER_CONT)
             level = self.sd_track(net)
-            box(cell, METAL1, xc - 0.08, y + 0.02, xc + 0.08, level)
+            box(cell, METAL1, xc - 0.08, min(y + 0.02, middle - CONT_SIZE / 2 - 0.05), xc + 0.08, level)
             via(cell, xc, level, 1)
 
         # gates, contacted below the strip
