@@ -24,8 +24,16 @@ SHOLDNG holdng xbias.ng release 0 hold
 VRELEASE release 0 PWL(0 1 1n 0)
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
+* replica of the injector MSI at its terminal voltages, read at its drain
+* It reads the block's nets by name and no device, so it works on the extracted block too.
+EINJD injd 0 xbias.ng 0 1
+VINJ injd injm 0
+EINJG injg 0 xbias.su 0 1
+EINJS injs 0 xbias.si 0 1
+XINJ injm injg injs vin sg13_lv_pmos w=0.15u l=4u ng=1
+
 .control
-save all @n.xbias.xmsi.nsg13_lv_pmos[ids]
+save all
 
 * find PG's own level with NG held at 0 V and PG free
 * Holding PG at VIN would take MN2's leakage off MP1 and the start-up mirror, a state the circuit never
@@ -42,7 +50,7 @@ tran 10n 150u 0 50n
 let su_start_v = v(xbias.su)[0]
 let pg_drop_v = v(vin)[0] - v(xbias.pg)[0]
 let core_start_na = i(VSENSE)[0] * 1e9
-let inject_start_na = @n.xbias.xmsi.nsg13_lv_pmos[ids][0] * 1e9
+let inject_start_na = abs(i(VINJ)[0]) * 1e9
 let pg_hold_start_na = i(VHOLDPG)[0] * 1e9
 print su_start_v pg_drop_v core_start_na inject_start_na pg_hold_start_na
 
