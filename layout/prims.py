@@ -310,6 +310,20 @@ class Bank:
         return [self.track[net]] if net in self.track else []
 
 
+BANK_RING = 1.2  # room that a bank's ring takes above and below it
+RING_SIDE = 1.4  # and right of it
+
+
+def bank_ring(cell, bank, net):
+    """Substrate tie ring round a bank, clear of its implants and tracks; returns its connection."""
+    x0, x1 = bank.x - 1.6, bank.right + RING_SIDE
+    y0, y1 = bank.bottom - 1.0, bank.top + 1.2
+    ring(cell, "p", x0, y0, x1, y1)
+    box(cell, SUBSTRATE, x0, y0, x1, y1)
+    via(cell, x1 - 0.6, y1 - 0.18, 1)
+    return net, y1 - 0.18, x1 - 0.6
+
+
 def row_height(width, fingers):
     sd = {net for left, _, right in fingers for net in (left, right)}
     gates = {gate for _, gate, _ in fingers}
@@ -404,7 +418,8 @@ def build(name, path, groups, banks, capacitors, ports, order):
     # measure every group and bank on a scratch cell, so each can sit against the trunks
     scratch = gdstk.Cell("scratch")
     widths = [Group(scratch, kind, net, 0.0, 0.0, rows).x1 for kind, net, rows in groups]
-    widths += [Bank(scratch, 0.0, 0.0, width, length, chains).right for width, length, chains in banks]
+    widths += [Bank(scratch, 0.0, 0.0, *spec[:3]).right + (RING_SIDE if len(spec) > 3 else 0.0)
+               for spec in banks]
     right = max(widths)
 
     # transistor groups, stacked downwards
@@ -415,11 +430,17 @@ def build(name, path, groups, banks, capacitors, ports, order):
         top = group.y0 - 2.4
     connections = [item for group in placed for item in group.connections()]
 
-    # resistor banks below them
-    for (width, length, chains), span in zip(banks, widths[len(groups):]):
+    # resistor banks below them, each with its own tie ring where a net is given
+    for spec, span in zip(banks, widths[len(groups):]):
+        width, length, chains = spec[:3]
+        if len(spec) > 3:
+            top -= BANK_RING
         bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)
         connections += [(net, bank.track[net], bank.right) for net in bank.nets]
         top = bank.bottom - 2.0
+        if len(spec) > 3:
+            connections.append(bank_ring(cell, bank, spec[3]))
+            top -= BANK_RING
 
     # trunks, then the capacitors over the rows on Metal5 and TopMetal1
     nets = list(dict.fromkeys([net for net, _, _ in connections] + [net for cap in capacitors for net in cap[2:]]))
