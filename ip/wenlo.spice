@@ -8,11 +8,4 @@ XEA VIN VSS VOUT VREF FB VCTRL IBEA PDH SUP wenlo_ea
 XCORE VIN VSS VOUT VCTRL IBCORE VG VG VG PDH PDL SUP wenlo_core
 XDIV VOUT FB VSS wenlo_div
 
-* wire load estimates
-CWVCTRL VCTRL VSS 10f
-CWFB FB VSS 5f
-CWPDH PDH VSS 10f
-CWPDL PDL VSS 10f
-CWSUP SUP VSS 5f
-CWVG VG VSS 5f
 .ends wenlo

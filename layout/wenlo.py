@@ -11,9 +11,9 @@ from prims import METAL3, METAL4, TRACK, box, label, via
 BLOCKS = "build/gds"
 NETLISTS = "ip"
 
-# the core on the left, the other blocks in a column right of the channel, top to bottom
+# the core on the left, the other blocks in tiers right of the channel, each tier left to right
 CORE = "wenlo_core"
-COLUMN = ["wenlo_ea", "wenlo_bias", "wenlo_div", "wenlo_pd"]
+TIERS = [["wenlo_ea"], ["wenlo_bias", "wenlo_pd"], ["wenlo_div"]]
 
 PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
 
@@ -60,20 +60,19 @@ def width(net):
 
 
 class Strip:
-    """Metal4 rows above one block, one a port, from its stub to the net's trunk."""
+    """Metal4 rows above one tier of blocks, one a port, from its stub to the net's trunk."""
 
-    def __init__(self, top_cell, block, offset, nets, base):
-        self.rows = []
-        places = port_places(block)
+    def __init__(self, top_cell, tier, base):
+        self.rows, self.cell = [], top_cell
         level = base
-        for port, net in nets.items():
-            x, y = places[port]
-            x, y = x + offset[0], y + offset[1]
-            level += width(net) / 2
-            self.rows.append((net, x, y, level))
-            level += width(net) / 2 + ROW_GAP
+        for block, offset, nets in tier:
+            places = port_places(block)
+            for port, net in nets.items():
+                x, y = places[port]
+                level += width(net) / 2
+                self.rows.append((net, x + offset[0], y + offset[1], level))
+                level += width(net) / 2 + ROW_GAP
         self.top = level
-        self.cell = top_cell
 
     def draw(self, channel):
         for net, x, y, level in self.rows:
@@ -81,6 +80,10 @@ class Strip:
             box(self.cell, METAL3, x - TRACK / 2, y, x + TRACK / 2, level)
             via(self.cell, x, level, 3)
             channel.join(net, x, level)
+
+
+def strip_height(nets):
+    return sum(width(net) + ROW_GAP for ports in nets for net in ports.values())
 
 
 class Channel:
@@ -112,7 +115,7 @@ def build(path, lef_path):
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     top = library.new_cell("wenlo")
     blocks = {}
-    for name in [CORE] + COLUMN:
+    for name in [CORE] + [name for tier in TIERS for name in tier]:
         source = gdstk.read_gds(str(Path(BLOCKS, f"{name}.gds")))
         blocks[name] = next(cell for cell in source.cells if cell.name == name)
         library.add(blocks[name])
@@ -123,36 +126,35 @@ def build(path, lef_path):
     offsets = {CORE: (-x0, -y1)}
     core_right = x1 - x0
 
-    # measure the channel, then stack the column right of it
+    # measure the channel, then stack the tiers right of it, each below its own rows
     channel_width = sum(width(net) + TRUNK_GAP for net in TRUNKS)
     column_x = core_right + GAP + channel_width + GAP
     level = 0.0
-    strips = {}
-    for index, name in enumerate(COLUMN):
-        (x0, y0), (x1, y1) = blocks[name].bounding_box()
+    bottoms = []
+    for index, tier in enumerate(TIERS):
         if index > 0:
-            # leave room for this block's rows above it
-            level -= GAP + sum(width(net) + ROW_GAP for net in nets[name].values()) + GAP
-        offsets[name] = (column_x - x0, level - y1)
-        level -= y1 - y0
+            level = bottoms[-1] - GAP - strip_height(nets[name] for name in tier) - GAP
+        x = column_x
+        for name in tier:
+            (x0, y0), (x1, y1) = blocks[name].bounding_box()
+            offsets[name] = (x - x0, level - y1)
+            x += x1 - x0 + GAP
+        bottoms.append(min(offsets[name][1] + blocks[name].bounding_box()[0][1] for name in tier))
 
-    # rows above the core and the first block share one band, the others sit in their own gaps
-    base = GAP
-    for name in [CORE, COLUMN[0]]:
-        strips[name] = Strip(top, blocks[name], offsets[name], nets[name], base)
-        base = strips[name].top
-    band_top = base
-    for index, name in enumerate(COLUMN[1:], start=1):
-        above = offsets[COLUMN[index - 1]][1] + blocks[COLUMN[index - 1]].bounding_box()[0][1]
-        strips[name] = Strip(top, blocks[name], offsets[name], nets[name],
-                             above - GAP - sum(width(net) + ROW_GAP for net in nets[name].values()))
+    # rows above the core and the first tier share one band, the others sit in their own gaps
+    placed = [[(blocks[name], offsets[name], nets[name]) for name in tier] for tier in TIERS]
+    strips = [Strip(top, [(blocks[CORE], offsets[CORE], nets[CORE])], GAP)]
+    strips.append(Strip(top, placed[0], strips[0].top))
+    band_top = strips[1].top
+    for index, tier in enumerate(placed[1:], start=1):
+        strips.append(Strip(top, tier, bottoms[index - 1] - GAP - strip_height(ports for _, _, ports in tier)))
 
     for name, offset in offsets.items():
         top.add(gdstk.Reference(blocks[name], offset))
 
     # wires, trunks and the top's pins on the channel's upper edge
     channel = Channel(top, core_right + GAP, TRUNKS)
-    for strip in strips.values():
+    for strip in strips:
         strip.draw(channel)
     pin_level = band_top + GAP
     channel.draw(pin_level)
