@@ -76,17 +76,4 @@ XPKC VSS K OUT OUT sg13_lv_pmos w=16u l=1u ng=4 $ outruns the start-up branch an
 XNPD OUT PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ VCTRL to VSS as after a supply ramp
 XNPM mirror VSS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ off, balances XNPD
 
-* wire load estimates
-CW1 mirror VSS 2f
-CW2 tail VSS 2f
-CW3 sdiode VSS 1f
-CW4 sreturn VSS 1f
-CW5 stail VSS 1f
-CW6 otail VSS 1f
-CW7 oref VSS 1f
-CW8 osense VSS 1f
-CW9 odown VSS 1f
-CW10 ofb VSS 1f
-CW11 K VSS 1f
-
 .ends wenlo_ea
