@@ -8,7 +8,6 @@ their comment lines. The prose around them is written by hand. Not part of CI.
 """
 import csv
 import json
-import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -20,7 +19,11 @@ import notes  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 SHEET = ROOT / "doc" / "datasheet.rst"
 LOCKED = ("typ", "slow", "fast")
-CONFIGS = ("wenlo", "core")
+CONFIGS = ("wenlo", "core", "bias", "ea", "div", "pd", "top")
+
+# the drawn cell of each configuration
+CELLS = {"core": "wenlo_core", "bias": "wenlo_bias", "ea": "wenlo_ea", "div": "wenlo_div", "pd": "wenlo_pd",
+         "top": "wenlo"}
 
 # where each bench's figure comes from
 BLOCK_BENCHES = {"bias": "bias", "bias_held": "bias", "bias_ramp": "bias", "ea": "amplifier"}
@@ -78,13 +81,15 @@ def limit_text(row):
 
 def source(config, row):
     bench = row["figure"].split(".")[0]
-    if config == "core":
-        return "extracted core, other blocks schematic"
+    if config == "top":
+        return "whole IP extracted from the assembled top"
+    if config in CELLS:
+        return f"{CELLS[config]} extracted, other blocks schematic"
     if bench == "model":
-        return "model against the extracted core"
+        return "model against the extracted blocks"
     if bench in BLOCK_BENCHES:
-        return f"schematic, {BLOCK_BENCHES[bench]} block alone"
-    return "extracted core, other blocks schematic"
+        return f"extracted {BLOCK_BENCHES[bench]} block alone"
+    return "every block extracted"
 
 
 def number(value):
@@ -133,51 +138,16 @@ def tables(config):
     return main, detail if len(detail) > 4 + len(crossings) else []
 
 
-# the estimate for an undrawn block: devices and resistor bodies times a spacing factor, MIM in full
-SPACING = 4.0
-SCALE = {"": 1.0, "u": 1.0, "m": 1e3, "n": 1e-3}
-
-
-def micrometres(text):
-    value, prefix = re.fullmatch(r"([\d.]+)([umn]?)", text).groups()
-    return float(value) * SCALE[prefix]
-
-
-def device_areas(path):
-    """Gate area of the MOS devices, MIM area and rhigh body area of one block's netlist, in um2."""
-    mos = mim = resistor = 0.0
-    for line in path.read_text().splitlines():
-        tokens = line.split("$")[0].split()
-        if not tokens or not tokens[0].upper().startswith("X"):
-            continue
-        sizes = dict(token.split("=") for token in tokens if "=" in token)
-        model = [token for token in tokens if "=" not in token][-1]
-        area = micrometres(sizes.get("w", "0")) * micrometres(sizes.get("l", "0"))
-        if model.startswith("sg13_lv"):
-            mos += area
-        elif model == "cap_cmim":
-            mim += area
-        elif model == "rhigh":
-            resistor += area * (1 + int(sizes.get("b", "0")))
-    return mos, mim, resistor
-
-
 def area_table():
-    report = ROOT / "build/signoff/core/report.json"
-    if not report.is_file():
-        sys.exit(f"datasheet: {report} is missing; run signoff run signoff/core.toml first")
-    core = json.loads(report.read_text())["figures"]["wenlo_core.area_um2"]
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Area", "     - Source",
-             "   * - wenlo_core", f"     - {core:,.0f} um2", "     - drawn layout, bounding box"]
-    total = core
-    for block in ("wenlo_ea", "wenlo_bias", "wenlo_div"):
-        mos, mim, resistor = device_areas(ROOT / "ip" / f"{block}.spice")
-        estimate = SPACING * (mos + resistor) + mim
-        total += estimate
-        lines += [f"   * - {block}", f"     - {estimate:,.0f} um2",
-                  f"     - estimate: {SPACING:g} x ({mos:,.0f} um2 of gates + {resistor:,.0f} um2 of rhigh) + {mim:,.0f} um2 of MIM"]
-    lines += ["   * - whole IP", f"     - {total:,.0f} um2", "     - the core's layout and the three estimates, "
-              "before top-level wiring"]
+    """Each drawn cell's bounding box, as its configuration's last run reported it."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Area", "     - Source"]
+    for config, cell in CELLS.items():
+        report = ROOT / f"build/signoff/{config}/report.json"
+        if not report.is_file():
+            sys.exit(f"datasheet: {report} is missing; run signoff run signoff/{config}.toml first")
+        area = json.loads(report.read_text())["figures"][f"{cell}.area_um2"]
+        where = "assembled top, bounding box" if config == "top" else "drawn layout, bounding box"
+        lines += [f"   * - {cell}", f"     - {area:,.0f} um2", f"     - {where}, signoff/{config}.toml"]
     return lines
 
 
