@@ -4,20 +4,19 @@ import sys
 
 from prims import build, repeat
 
-# PMOS mirror: the start-up stack split over the ends, the outputs around the diode
+# PMOS mirror in four rows: the diode XMP1 over XMP2 at the centre of the inner two, the core and
+# amplifier outputs crosswise around them, and the start-up stack in the outer two
 PMOS_DUMMY = ("VIN", "VIN", "VIN")
-MIRROR_ROW = [PMOS_DUMMY,
-              ("VIN", "PG", "SP1"), ("SP1", "PG", "SP2"),
-              ("IB_CORE", "PG", "VIN"), ("VIN", "PG", "NG"),
-              ("PG", "PG", "VIN"), ("VIN", "PG", "IB_CORE"),
-              ("IB_EA", "PG", "VIN"), ("VIN", "PG", "IB_CORE"),
-              ("SP2", "PG", "SP3"), ("SP3", "PG", "SU"),
-              PMOS_DUMMY]
+STACK_TOP = [PMOS_DUMMY, ("VIN", "PG", "SP1"), ("SP1", "PG", "SP2"), PMOS_DUMMY]
+MIRROR_TOP = [PMOS_DUMMY, ("IB_CORE", "PG", "VIN"), ("VIN", "PG", "PG"), ("IB_EA", "PG", "VIN"), PMOS_DUMMY]
+MIRROR_BOTTOM = [PMOS_DUMMY, ("IB_CORE", "PG", "VIN"), ("VIN", "PG", "NG"), ("IB_CORE", "PG", "VIN"), PMOS_DUMMY]
+STACK_BOTTOM = [PMOS_DUMMY, ("SP2", "PG", "SP3"), ("SP3", "PG", "SU"), PMOS_DUMMY]
 
-# NMOS pair: MN2's eight units, four on each side of the diode MN1
+# NMOS pair in two rows: MN1 at the centre of the first, a dummy under it, MN2's units around both
 NMOS_DUMMY = ("VSS", "VSS", "VSS")
-PAIR_HALF = repeat([("NS", "NG", "PG")], 4)
-PAIR_ROW = [NMOS_DUMMY] + PAIR_HALF + [("VSS", "NG", "NG")] + PAIR_HALF + [NMOS_DUMMY]
+PAIR_QUARTER = repeat([("NS", "NG", "PG")], 2)
+PAIR_TOP = [NMOS_DUMMY] + PAIR_QUARTER + [("VSS", "NG", "NG")] + PAIR_QUARTER + [NMOS_DUMMY]
+PAIR_BOTTOM = [NMOS_DUMMY] + PAIR_QUARTER + [NMOS_DUMMY] + PAIR_QUARTER + [NMOS_DUMMY]
 
 # start-up leaker, a copy of MN2 with its gate at VSS
 LEAKER_ROW = repeat([("SU", "VSS", "NS")], 8)
@@ -26,9 +25,10 @@ LEAKER_ROW = repeat([("SU", "VSS", "NS")], 8)
 SWITCH_ROW = [("NG", "PDH", "VSS"), ("VSS", "PDH", "SU")]
 
 GROUPS = [
-    ("p", "VIN", [(1.5, 8.0, MIRROR_ROW), (0.5, 4.0, [("PG", "PDL", "VIN")]), (1.0, 0.5, [("SI", "PDH", "VIN")]),
+    ("p", "VIN", [(1.5, 8.0, STACK_TOP), (1.5, 8.0, MIRROR_TOP), (1.5, 8.0, MIRROR_BOTTOM), (1.5, 8.0, STACK_BOTTOM),
+                  (0.5, 4.0, [("PG", "PDL", "VIN")]), (1.0, 0.5, [("SI", "PDH", "VIN")]),
                   (0.15, 4.0, [("NG", "SU", "SI")])]),
-    ("n", "VSS", [(2.0, 4.0, PAIR_ROW), (2.0, 4.0, LEAKER_ROW), (0.5, 4.0, SWITCH_ROW)]),
+    ("n", "VSS", [(2.0, 4.0, PAIR_TOP), (2.0, 4.0, PAIR_BOTTOM), (2.0, 4.0, LEAKER_ROW), (0.5, 4.0, SWITCH_ROW)]),
 ]
 
 # rhigh, 0.5 um wide: RB in sixteen bars, a shorted dummy at each end
@@ -44,7 +44,8 @@ CAPACITORS = [
 PORTS = ["VIN", "VSS", "IB_EA", "IB_CORE", "PDH", "PDL"]
 
 # trunk order, the supplies between the gate lines and the power-down lines
-TRUNKS = ["IB_EA", "IB_CORE", "PG", "NG", "NS", "SU", "VIN", "SI", "VSS", "PDL", "PDH"]
+# SP2 needs a trunk of its own, because the stack is split over the outer rows.
+TRUNKS = ["IB_EA", "IB_CORE", "PG", "NG", "NS", "SU", "VIN", "SI", "SP2", "VSS", "PDL", "PDH"]
 
 
 if __name__ == "__main__":
