@@ -330,6 +330,17 @@ def bank_ring(cell, bank, net):
     return net, y1 - 0.18, x1 - 0.6
 
 
+BESIDE = "beside"  # in place of a bank's ring net: the bank sits left of the last group
+BESIDE_GAP = 2.0
+
+
+def bank_beside(cell, group, spec):
+    """Bank left of a group, its tracks level with the group's lower ring so that they pass under its rows."""
+    width, length, chains = spec[:3]
+    span = Bank(gdstk.Cell("scratch"), 0.0, 0.0, width, length, chains).right
+    return Bank(cell, group.x0 - BESIDE_GAP - span, group.y0 + 1.7, width, length, chains)
+
+
 def row_height(width, fingers):
     sd = {net for left, _, right in fingers for net in (left, right)}
     gates = {gate for _, gate, _ in fingers}
@@ -439,6 +450,10 @@ def build(name, path, groups, banks, capacitors, ports, order):
     # resistor banks below them, each with its own tie ring where a net is given
     for spec, span in zip(banks, widths[len(groups):]):
         width, length, chains = spec[:3]
+        if spec[3:] == (BESIDE,):
+            bank = bank_beside(cell, placed[-1], spec)
+            connections += [(net, bank.track[net], bank.right) for net in bank.nets]
+            continue
         if len(spec) > 3:
             top -= BANK_RING
         bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)

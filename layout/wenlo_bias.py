@@ -2,7 +2,7 @@
 """Wenlo bias layout"""
 import sys
 
-from prims import build, repeat
+from prims import BESIDE, build, repeat
 
 # PMOS mirror in four rows: the diode XMP1 over XMP2 at the centre of the inner two, the core and
 # amplifier outputs crosswise around them, and the start-up stack in the outer two
@@ -12,14 +12,13 @@ MIRROR_TOP = [PMOS_DUMMY, ("IB_CORE", "PG", "VIN"), ("VIN", "PG", "PG"), ("IB_EA
 MIRROR_BOTTOM = [PMOS_DUMMY, ("IB_CORE", "PG", "VIN"), ("VIN", "PG", "NG"), ("IB_CORE", "PG", "VIN"), PMOS_DUMMY]
 STACK_BOTTOM = [PMOS_DUMMY, ("SP2", "PG", "SP3"), ("SP3", "PG", "SU"), PMOS_DUMMY]
 
-# NMOS pair in two rows: MN1 at the centre of the first, a dummy under it, MN2's units around both
+# NMOS pair on a three by three grid, MN1 at its centre among MN2's eight units
 NMOS_DUMMY = ("VSS", "VSS", "VSS")
-PAIR_QUARTER = repeat([("NS", "NG", "PG")], 2)
-PAIR_TOP = [NMOS_DUMMY] + PAIR_QUARTER + [("VSS", "NG", "NG")] + PAIR_QUARTER + [NMOS_DUMMY]
-PAIR_BOTTOM = [NMOS_DUMMY] + PAIR_QUARTER + [NMOS_DUMMY] + PAIR_QUARTER + [NMOS_DUMMY]
+PAIR_OUTER = [NMOS_DUMMY] + repeat([("NS", "NG", "PG")], 3) + [NMOS_DUMMY]
+PAIR_CENTRE = [NMOS_DUMMY, ("NS", "NG", "PG"), ("VSS", "NG", "NG"), ("PG", "NG", "NS"), NMOS_DUMMY]
 
-# start-up leaker, a copy of MN2 with its gate at VSS
-LEAKER_ROW = repeat([("SU", "VSS", "NS")], 8)
+# start-up leaker in two rows, a copy of MN2 with its gate at VSS
+LEAKER_ROW = repeat([("SU", "VSS", "NS")], 4)
 
 # power-down switches on NG and SU
 SWITCH_ROW = [("NG", "PDH", "VSS"), ("VSS", "PDH", "SU")]
@@ -28,12 +27,13 @@ GROUPS = [
     ("p", "VIN", [(1.5, 8.0, STACK_TOP), (1.5, 8.0, MIRROR_TOP), (1.5, 8.0, MIRROR_BOTTOM), (1.5, 8.0, STACK_BOTTOM),
                   (0.5, 4.0, [("PG", "PDL", "VIN")]), (1.0, 0.5, [("SI", "PDH", "VIN")]),
                   (0.15, 4.0, [("NG", "SU", "SI")])]),
-    ("n", "VSS", [(2.0, 4.0, PAIR_TOP), (2.0, 4.0, PAIR_BOTTOM), (2.0, 4.0, LEAKER_ROW), (0.5, 4.0, SWITCH_ROW)]),
+    ("n", "VSS", [(2.0, 4.0, PAIR_OUTER), (2.0, 4.0, PAIR_CENTRE), (2.0, 4.0, PAIR_OUTER), (2.0, 4.0, LEAKER_ROW),
+                  (2.0, 4.0, LEAKER_ROW), (0.5, 4.0, SWITCH_ROW)]),
 ]
 
-# rhigh, 0.5 um wide: RB in sixteen bars, a shorted dummy at each end
+# rhigh, 0.5 um wide: RB in sixteen bars, a shorted dummy at each end, left of the NMOS rows
 BANKS = [
-    (0.5, 13.66, [("VSS", "VSS", 1), ("NS", "VSS", 16), ("VSS", "VSS", 1)]),
+    (0.5, 13.66, [("VSS", "VSS", 1), ("NS", "VSS", 16), ("VSS", "VSS", 1)], BESIDE),
 ]
 
 # cap_cmim: side, name, top plate, bottom plate
