@@ -112,6 +112,8 @@ def label(cell, level, x, y, text):
 class Row:
     """Fingers side by side, each (left net, gate net, right net), on one or more strips of diffusion.
 
+    A finger may carry a fourth item, its own gate length, for a short dummy at a row's end.
+
     Neighbours share a drain or source where their nets meet, and the diffusion breaks where they
     don't. Each drain or source net gets an M2 track above the row and each gate net one below,
     in the order first met, so the caller joins rows through those tracks.
@@ -122,9 +124,11 @@ class Row:
         self.width, self.length = width, length
         self.gap = CONT_TO_GATE if width >= PAD else NARROW_CONT_TO_GATE
         self.sd, self.sd_x, self.gates, self.gate_x, self.strips = [], [], [], [], []
+        self.lengths = [finger[3] if len(finger) > 3 else length for finger in fingers]
         position = x + ACTIV_OVER_CONT + CONT_SIZE / 2
         start = x
-        for index, (left, gate, right) in enumerate(fingers):
+        for index, (left, gate, right, *_) in enumerate(fingers):
+            length = self.lengths[index]
             if index == 0 or left != self.sd[-1]:
                 if index > 0:
                     # close the strip and leave the diffusion gap
@@ -171,9 +175,9 @@ class Row:
             via(cell, xc, level, 1)
 
         # gates, contacted below the strip
-        half_head = max(self.length, 0.30) / 2
-        for net, xc in zip(self.gates, self.gate_x):
-            box(cell, GATPOLY, xc - self.length / 2, y - 0.47, xc + self.length / 2, y + width + POLY_ENDCAP)
+        for net, xc, length in zip(self.gates, self.gate_x, self.lengths):
+            half_head = max(length, 0.30) / 2
+            box(cell, GATPOLY, xc - length / 2, y - 0.47, xc + length / 2, y + width + POLY_ENDCAP)
             box(cell, GATPOLY, xc - half_head, y - 0.47, xc + half_head, y - 0.17)
             box(cell, CONT, xc - 0.08, y - 0.40, xc + 0.08, y - 0.24)
             level = self.gate_track(net)
@@ -331,8 +335,8 @@ def bank_ring(cell, bank, net):
 
 
 def row_height(width, fingers):
-    sd = {net for left, _, right in fingers for net in (left, right)}
-    gates = {gate for _, gate, _ in fingers}
+    sd = {net for left, _, right, *_ in fingers for net in (left, right)}
+    gates = {finger[1] for finger in fingers}
     above = width + 0.55 + TRACK_PITCH * (len(sd) - 1) + TRACK / 2
     below = 0.95 + TRACK_PITCH * (len(gates) - 1) + TRACK / 2
     return above, below
@@ -416,24 +420,43 @@ def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net):
     channel.drop(top_net, y - 3.0, x + 2.145)
 
 
-def build(name, path, groups, banks, capacitors, ports, order):
+def bridge(cell, groups, channel):
+    """Fill the notch that a trunk's via leaves beside a row's via of the same net on one track."""
+    pad = VIA_SIZE + 0.1
+    for group in groups:
+        for row in group.rows:
+            vias = ([(net, x, row.sd_track(net)) for net, x in zip(row.sd, row.sd_x)]
+                    + [(net, x, row.gate_track(net)) for net, x in zip(row.gates, row.gate_x)])
+            for net, x, level in vias:
+                trunk = channel.x.get(net)
+                if trunk is not None and pad < abs(x - trunk) < pad + 0.21:
+                    box(cell, METAL2, min(x, trunk) - pad / 2, level - pad / 2, max(x, trunk) + pad / 2,
+                        level + pad / 2)
+
+
+def build(name, path, groups, banks, capacitors, ports, order, over=False):
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
 
     # transistor groups, stacked downwards
     # measure every group and bank on a scratch cell, so each can sit against the trunks
     scratch = gdstk.Cell("scratch")
-    widths = [Group(scratch, kind, net, 0.0, 0.0, rows).x1 for kind, net, rows in groups]
+    widths = [Group(scratch, kind, net, 0.0, 0.0, rows).x1 for kind, net, rows, *_ in groups]
     widths += [Bank(scratch, 0.0, 0.0, *spec[:3]).right + (RING_SIDE if len(spec) > 3 else 0.0)
                for spec in banks]
     right = max(widths)
 
     # transistor groups, stacked downwards
+    # A group given a fourth item sits beside the one before it, that far left of the block's right edge.
     placed, top = [], 0.0
-    for (kind, net, rows), width in zip(groups, widths):
-        group = Group(cell, kind, net, right - width, top, rows)
+    for (kind, net, rows, *shift), width in zip(groups, widths):
+        if shift:
+            group = Group(cell, kind, net, right - shift[0] - width, placed[-1].y1, rows)
+            top = min(top, group.y0 - 2.4)
+        else:
+            group = Group(cell, kind, net, right - width, top, rows)
+            top = group.y0 - 2.4
         placed.append(group)
-        top = group.y0 - 2.4
     connections = [item for group in placed for item in group.connections()]
 
     # resistor banks below them, each with its own tie ring where a net is given
@@ -455,10 +478,16 @@ def build(name, path, groups, banks, capacitors, ports, order):
     counts.update({net: 2 for cap in capacitors for net in cap[2:]})
     nets = [net for net in nets if counts[net] > 1 or net in ports]
     nets.sort(key=lambda net: order.index(net) if net in order else len(order))
-    channel = Channel(cell, right + 1.5, nets)
+    # over the rows when asked, the last trunk inside the widest group's ring
+    start = right + 1.5
+    if over:
+        start = right - 2.0 - TRUNK_PITCH * (len(nets) - 1)
+    channel = Channel(cell, start, nets)
     for net, level, start in connections:
         if net in channel.x:
             channel.join(net, level, start)
+    if over:
+        bridge(cell, placed, channel)
     x = 3.0
     y = 0.0
     for side, _, top_net, bottom_net in capacitors:

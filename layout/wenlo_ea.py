@@ -6,51 +6,62 @@ from prims import build, repeat
 
 # dummies, every terminal on the rail of their group
 DUMMY_VOUT = ("VOUT", "VOUT", "VOUT")
-DUMMY_VSS = ("VSS", "VSS", "VSS")
+# Short dummies end the rows whose fingers are long, so XNK's single 64 um finger stays the widest row.
+SHORT_DUMMY = ("VSS", "VSS", "VSS", 0.8)
 
 
-def halves(net):
-    """One w = 1 um mirror unit as two half-width fingers around its drain."""
-    return [("VSS", "IB", net), (net, "IB", "VSS")]
+def mirrored(fingers):
+    """The same fingers laid right to left, for the second row of a cross-coupled pair of rows."""
+    return [(right, gate, left, *rest) for left, gate, right, *rest in reversed(fingers)]
 
 
-# start-up mirrors, then the overvoltage mirrors with XPOO between its reference and diode
-STARTUP_MIRRORS = ([("sreturn", "sreturn", "VIN")] + repeat([("VIN", "sreturn", "sdiode")], 2)
-                   + repeat([("VIN", "sdiode", "SUP")], 2) + repeat([("VIN", "sdiode", "OUT")], 3)
-                   + [("sdiode", "sdiode", "VIN")])
-OVERVOLTAGE_MIRRORS = ([("oref", "oref", "VIN")] + repeat([("VIN", "oref", "osense")], 2)
-                       + repeat([("VIN", "osense", "odown")], 8) + [("VIN", "osense", "osense")])
+def sized(fingers, length):
+    """Fingers given their own gate length, to share a row with fingers of another."""
+    return [finger + (length,) for finger in fingers]
 
-# load mirror, AABBBBAA with the diode at the ends
-LOAD_MIRROR = ([DUMMY_VOUT] + repeat([("VOUT", "mirror", "mirror")], 2) + repeat([("VOUT", "mirror", "OUT")], 4)
-               + repeat([("VOUT", "mirror", "mirror")], 2) + [DUMMY_VOUT])
 
-# input pair, ABBA in half-width units
-PAIR = [DUMMY_VSS, ("mirror", "INP", "tail"), ("tail", "INN", "OUT"), ("OUT", "INN", "tail"),
-        ("tail", "INP", "mirror"), DUMMY_VSS]
+# input pair, A B over B A in half-width units
+PAIR = [SHORT_DUMMY, ("mirror", "INP", "tail"), ("tail", "INN", "OUT"), SHORT_DUMMY]
+PAIR_CROSSED = [SHORT_DUMMY, ("OUT", "INN", "tail"), ("tail", "INP", "mirror"), SHORT_DUMMY]
 
-# bias diode inside the pair's tail units, TTTBBTTT in half-width units, the other tails outside
-# Three dummies at each end bring the row out under the whole of XCC.
-TAILS = [("tail", "IB", "VSS"), ("VSS", "IB", "tail"), ("tail", "IB", "VSS"), ("VSS", "IB", "IB"),
-         ("IB", "IB", "VSS"), ("VSS", "IB", "tail"), ("tail", "IB", "VSS"), ("VSS", "IB", "tail")]
-BIAS_ROW = [DUMMY_VSS] * 3 + halves("odown") + halves("stail") + TAILS + halves("otail") + [DUMMY_VSS] * 3
+# load mirror, A B B A over B A A B with the diode A, full-length dummies at the ends
+LOAD_MIRROR = [DUMMY_VOUT, ("VOUT", "mirror", "mirror"), ("OUT", "mirror", "VOUT"), ("VOUT", "mirror", "OUT"),
+               ("mirror", "mirror", "VOUT"), DUMMY_VOUT]
+LOAD_CROSSED = [DUMMY_VOUT, ("VOUT", "mirror", "OUT"), ("mirror", "mirror", "VOUT"), ("VOUT", "mirror", "mirror"),
+                ("OUT", "mirror", "VOUT"), DUMMY_VOUT]
 
-# start-up pair, XMS1 beside sixteen half-width units of XMS2
-STARTUP_PAIR = repeat([("stail", "INN", "sreturn")], 16) + [("stail", "INP", "sdiode")]
+# bias diode B among the pair's tail units T in half-width units, one half of every unit a row
+# The second row lays the first right to left, so each unit's halves sit about the group's centre.
+BIAS_ROW = [SHORT_DUMMY, ("odown", "IB", "VSS"), ("VSS", "IB", "tail"), ("tail", "IB", "VSS"), ("VSS", "IB", "IB"),
+            ("tail", "IB", "VSS"), ("VSS", "IB", "stail"), ("otail", "IB", "VSS"), SHORT_DUMMY]
+
+
+# start-up pair, XMS1 beside sixteen half-width units of XMS2, then XNOO
+STARTUP_PAIR = (repeat([("stail", "INN", "sreturn")], 16) + [("stail", "INP", "sdiode")]
+                + sized([("VSS", "odown", "OUT")], 16.0))
 
 # pull-down diode and limit, with the power-down switch and its leakage match side by side
 PULL_DOWN = [("mirror", "VSS", "VSS"), ("VSS", "ofb", "ofb"), ("ofb", "ofb", "VSS"), ("VSS", "PDH", "OUT"),
              ("VSS", "ofb", "odown"), ("odown", "odown", "VSS"), ("VSS", "ofb", "odown")]
 
+# overvoltage pair, then XNVS in sixteen 2 um fingers
+DISCHARGE = [("oref", "INP", "otail"), ("otail", "INN", "osense")] + sized(repeat([("VSS", "odown", "VOUT")], 16), 1.0)
+
+# start-up mirrors, then the overvoltage mirrors with XPOO between its reference and diode
+STARTUP_MIRRORS = ([("sreturn", "sreturn", "VIN")] + repeat([("VIN", "sreturn", "sdiode")], 2)
+                   + repeat([("VIN", "sdiode", "SUP")], 2) + repeat([("VIN", "sdiode", "OUT")], 3)
+                   + [("sdiode", "sdiode", "VIN")])
+OVERVOLTAGE_MIRRORS = sized([("oref", "oref", "VIN")] + repeat([("VIN", "oref", "osense")], 2)
+                            + repeat([("VIN", "osense", "odown")], 8) + [("VIN", "osense", "osense")], 0.5)
+
 GROUPS = [
-    ("n", "VSS", [(0.4, 30.0, PAIR)]),
-    ("n", "VSS", [(0.5, 8.0, BIAS_ROW), (0.5, 64.0, halves("K")), (0.5, 2.0, STARTUP_PAIR),
-                  (2.0, 2.0, [("oref", "INP", "otail"), ("otail", "INN", "osense")]), (0.5, 4.0, PULL_DOWN),
-                  (0.5, 16.0, [("OUT", "odown", "VSS")]), (8.0, 1.0, repeat([("VOUT", "odown", "VSS")], 4))]),
-    ("p", "VOUT", [(4.0, 10.0, LOAD_MIRROR)]),
-    ("p", "VIN", [(1.0, 2.0, STARTUP_MIRRORS), (1.0, 0.5, OVERVOLTAGE_MIRRORS)]),
+    ("n", "VSS", [(0.4, 30.0, PAIR), (0.4, 30.0, PAIR_CROSSED)]),
+    ("n", "VSS", [(0.5, 8.0, BIAS_ROW), (0.5, 8.0, mirrored(BIAS_ROW)), (1.0, 64.0, [("K", "IB", "VSS")]),
+                  (0.5, 2.0, STARTUP_PAIR), (0.5, 4.0, PULL_DOWN), (2.0, 2.0, DISCHARGE)]),
+    ("p", "VOUT", [(4.0, 10.0, LOAD_MIRROR), (4.0, 10.0, LOAD_CROSSED)]),
     ("p", "VOUT", [(4.0, 1.0, repeat([("VOUT", "OUT", "K")], 4)), (1.0, 4.0, [("VOUT", "OUT", "ofb")])]),
     ("p", "OUT", [(4.0, 1.0, repeat([("OUT", "K", "VSS")], 4))]),
+    ("p", "VIN", [(1.0, 2.0, STARTUP_MIRRORS + OVERVOLTAGE_MIRRORS)], 12.5),
 ]
 
 # cap_cmim: side, name, top plate, bottom plate
@@ -67,4 +78,4 @@ TRUNKS = ["VIN", "sreturn", "sdiode", "SUP", "oref", "osense", "odown", "VOUT", 
 
 if __name__ == "__main__":
     build("wenlo_ea", sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_ea.gds", GROUPS, [], CAPACITORS, PORTS,
-          TRUNKS)
+          TRUNKS, over=True)
