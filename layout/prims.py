@@ -434,7 +434,7 @@ def bridge(cell, groups, channel):
                         level + pad / 2)
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=False):
+def build(name, path, groups, banks, capacitors, ports, order, over=None):
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
 
@@ -478,15 +478,15 @@ def build(name, path, groups, banks, capacitors, ports, order, over=False):
     counts.update({net: 2 for cap in capacitors for net in cap[2:]})
     nets = [net for net in nets if counts[net] > 1 or net in ports]
     nets.sort(key=lambda net: order.index(net) if net in order else len(order))
-    # over the rows when asked, the last trunk inside the widest group's ring
+    # over the rows when asked, the last trunk that far left of the right edge
     start = right + 1.5
-    if over:
-        start = right - 2.0 - TRUNK_PITCH * (len(nets) - 1)
+    if over is not None:
+        start = right - over - TRUNK_PITCH * (len(nets) - 1)
     channel = Channel(cell, start, nets)
     for net, level, start in connections:
         if net in channel.x:
             channel.join(net, level, start)
-    if over:
+    if over is not None:
         bridge(cell, placed, channel)
     x = 3.0
     y = 0.0

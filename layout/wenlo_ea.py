@@ -35,7 +35,6 @@ LOAD_CROSSED = [DUMMY_VOUT, ("VOUT", "mirror", "OUT"), ("mirror", "mirror", "VOU
 BIAS_ROW = [SHORT_DUMMY, ("odown", "IB", "VSS"), ("VSS", "IB", "tail"), ("tail", "IB", "VSS"), ("VSS", "IB", "IB"),
             ("tail", "IB", "VSS"), ("VSS", "IB", "stail"), ("otail", "IB", "VSS"), SHORT_DUMMY]
 
-
 # start-up pair, XMS1 beside sixteen half-width units of XMS2, then XNOO
 STARTUP_PAIR = (repeat([("stail", "INN", "sreturn")], 16) + [("stail", "INP", "sdiode")]
                 + sized([("VSS", "odown", "OUT")], 16.0))
@@ -54,14 +53,18 @@ STARTUP_MIRRORS = ([("sreturn", "sreturn", "VIN")] + repeat([("VIN", "sreturn", 
 OVERVOLTAGE_MIRRORS = sized([("oref", "oref", "VIN")] + repeat([("VIN", "oref", "osense")], 2)
                             + repeat([("VIN", "osense", "odown")], 8) + [("VIN", "osense", "osense")], 0.5)
 
+# The pull-down's group and the VIN mirrors sit at the left edge beside the narrow PMOS groups. Their tracks
+# share levels with their neighbours', so TRUNKS keeps each of their trunks left of the neighbours' rows and of
+# every neighbour net whose track lies within a pitch of theirs, or the two tracks overlap.
 GROUPS = [
     ("n", "VSS", [(0.4, 30.0, PAIR), (0.4, 30.0, PAIR_CROSSED)]),
     ("n", "VSS", [(0.5, 8.0, BIAS_ROW), (0.5, 8.0, mirrored(BIAS_ROW)), (1.0, 64.0, [("K", "IB", "VSS")]),
-                  (0.5, 2.0, STARTUP_PAIR), (0.5, 4.0, PULL_DOWN), (2.0, 2.0, DISCHARGE)]),
+                  (0.5, 2.0, STARTUP_PAIR)]),
     ("p", "VOUT", [(4.0, 10.0, LOAD_MIRROR), (4.0, 10.0, LOAD_CROSSED)]),
     ("p", "VOUT", [(4.0, 1.0, repeat([("VOUT", "OUT", "K")], 4)), (1.0, 4.0, [("VOUT", "OUT", "ofb")])]),
+    ("n", "VSS", [(2.0, 2.0, DISCHARGE), (0.5, 4.0, PULL_DOWN)], 33.0),
     ("p", "OUT", [(4.0, 1.0, repeat([("OUT", "K", "VSS")], 4))]),
-    ("p", "VIN", [(1.0, 2.0, STARTUP_MIRRORS + OVERVOLTAGE_MIRRORS)], 12.5),
+    ("p", "VIN", [(1.0, 2.0, STARTUP_MIRRORS + OVERVOLTAGE_MIRRORS)], 31.0),
 ]
 
 # cap_cmim: side, name, top plate, bottom plate
@@ -72,10 +75,10 @@ CAPACITORS = [
 PORTS = ["VIN", "VSS", "VOUT", "INP", "INN", "OUT", "IB", "PDH", "SUP"]
 
 # trunk order, supplies between the pair's inputs and its high-impedance nodes
-TRUNKS = ["VIN", "sreturn", "sdiode", "SUP", "oref", "osense", "odown", "VOUT", "mirror", "INP", "VSS", "INN",
-          "tail", "IB", "OUT", "K", "ofb", "stail", "otail", "PDH"]
+TRUNKS = ["VIN", "sreturn", "sdiode", "SUP", "oref", "osense", "odown", "mirror", "INP", "VSS", "INN", "PDH", "OUT",
+          "VOUT", "ofb", "otail", "tail", "IB", "K", "stail"]
 
 
 if __name__ == "__main__":
     build("wenlo_ea", sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_ea.gds", GROUPS, [], CAPACITORS, PORTS,
-          TRUNKS, over=True)
+          TRUNKS, over=3.2)
