@@ -13,7 +13,7 @@ NETLISTS = "ip"
 
 # the core on the left, the other blocks in tiers right of the channel, each tier left to right
 CORE = "wenlo_core"
-TIERS = [["wenlo_ea"], ["wenlo_bias", "wenlo_pd"], ["wenlo_div"]]
+TIERS = [["wenlo_ea", "wenlo_pd"], ["wenlo_bias", "wenlo_div"]]
 
 PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
 
@@ -126,28 +126,22 @@ def build(path, lef_path):
     offsets = {CORE: (-x0, -y1)}
     core_right = x1 - x0
 
-    # measure the channel, then stack the tiers right of it, each below its own rows
+    # measure the channel, then stack the tiers right of it from the core's top edge down, each below its own rows
     channel_width = sum(width(net) + TRUNK_GAP for net in TRUNKS)
     column_x = core_right + GAP + channel_width + GAP
-    level = 0.0
-    bottoms = []
-    for index, tier in enumerate(TIERS):
-        if index > 0:
-            level = bottoms[-1] - GAP - strip_height(nets[name] for name in tier) - GAP
+    bottom = 0.0
+    strips = [Strip(top, [(blocks[CORE], offsets[CORE], nets[CORE])], GAP)]
+    for tier in TIERS:
+        base = bottom - GAP - strip_height(nets[name] for name in tier)
+        level = base - GAP
         x = column_x
         for name in tier:
             (x0, y0), (x1, y1) = blocks[name].bounding_box()
             offsets[name] = (x - x0, level - y1)
             x += x1 - x0 + GAP
-        bottoms.append(min(offsets[name][1] + blocks[name].bounding_box()[0][1] for name in tier))
-
-    # rows above the core and the first tier share one band, the others sit in their own gaps
-    placed = [[(blocks[name], offsets[name], nets[name]) for name in tier] for tier in TIERS]
-    strips = [Strip(top, [(blocks[CORE], offsets[CORE], nets[CORE])], GAP)]
-    strips.append(Strip(top, placed[0], strips[0].top))
-    band_top = strips[1].top
-    for index, tier in enumerate(placed[1:], start=1):
-        strips.append(Strip(top, tier, bottoms[index - 1] - GAP - strip_height(ports for _, _, ports in tier)))
+        strips.append(Strip(top, [(blocks[name], offsets[name], nets[name]) for name in tier], base))
+        bottom = min(offsets[name][1] + blocks[name].bounding_box()[0][1] for name in tier)
+    band_top = strips[0].top
 
     for name, offset in offsets.items():
         top.add(gdstk.Reference(blocks[name], offset))
