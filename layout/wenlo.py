@@ -20,6 +20,7 @@ PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
 # wide nets carry the load current with margin, 2 mA/um on Metal3 and Metal4
 WIDE = {"VIN": 2.0, "VSS": 2.0, "VOUT": 2.0}
 WIDE_VIAS = 3
+STUB = 0.6
 
 # channel trunk order, supplies outermost so their wide rows cross the fewest trunks
 TRUNKS = ["VIN", "VOUT", "VCTRL", "VG", "SUP", "PDH", "PDL", "IBCORE", "IBEA", "FB", "VREF", "PD", "VSS"]
@@ -76,9 +77,11 @@ class Strip:
 
     def draw(self, channel):
         for net, x, y, level in self.rows:
-            # stub up from the port's trunk end to the row
+            # stub up from the port's trunk end to the row, wider above the block for a supply
             box(self.cell, METAL3, x - TRACK / 2, y, x + TRACK / 2, level)
-            via(self.cell, x, level, 3)
+            if net in WIDE:
+                box(self.cell, METAL3, x - STUB / 2, y + 0.145, x + STUB / 2, level)
+            via(self.cell, x, level, 3, rows=WIDE_VIAS if net in WIDE else 1)
             channel.join(net, x, level)
 
 
