@@ -16,8 +16,9 @@ VPD pdsrc 0 0
 RPD pdsrc pd 1k
 XPD vin 0 pd pdh pdl wenlo_pd
 
-* bias block, second output into a diode like the core's
+* bias block, the first output read at the amplifier's IB, the second into a diode like the core's
 XBIAS vin 0 ib ibcore pdh pdl wenlo_bias
+VIB ib ibea 0
 XCOREDIODE ibsense ibsense 0 0 sg13_lv_nmos w=3u l=8u
 VICORE ibcore ibsense 0
 
@@ -26,8 +27,30 @@ XMCR mcg mcg vout vout sg13_lv_pmos w=16u l=1u ng=4
 FMCR mcg 0 VICORE {ic_ratio}
 
 VOUTS vout 0 0.9
-XEA vin 0 vout inp inn out ib pdh sucopy wenlo_ea
+XEA vin 0 vout inp inn out ibea pdh sucopy wenlo_ea
 XSUPDIODE sucopy sucopy 0 0 sg13_lv_nmos w=1u l=4u
+
+* replicas of the pair XM1 and XM2, the start-up tail XMTS, the start-up output XPO and the pull-down XNOO
+* Each copies its device at the amplifier's own net voltages, so the readings below work on the extracted
+* amplifier too. They read the replica's ids, because its drain current would add the replica's junction
+* leakage, which is more than the settled start-up current itself at slow.
+EM1D m1d 0 xea.mirror 0 1
+EM1G m1g 0 inp 0 1
+ETAIL tail 0 xea.tail 0 1
+XRM1 m1d m1g tail 0 sg13_lv_nmos w=0.8u l=30u
+EM2D m2d 0 out 0 1
+EM2G m2g 0 inn 0 1
+XRM2 m2d m2g tail 0 sg13_lv_nmos w=0.8u l=30u
+ETSD tsd 0 xea.stail 0 1
+ETSG tsg 0 ib 0 1
+XRMTS tsd tsg 0 0 sg13_lv_nmos w=1u l=8u
+EPOD pod 0 out 0 1
+EPOG pog 0 xea.sdiode 0 1
+EPOS pos 0 vin 0 1
+XRPO pod pog pos pos sg13_lv_pmos w=3u l=2u
+ENOD nod 0 out 0 1
+ENOG nog 0 xea.odown 0 1
+XRNOO nod nog 0 0 sg13_lv_nmos w=0.5u l=16u
 
 * gate of MC
 XCL out 0 cap_cmim w=8.2u l=8.2u
@@ -49,9 +72,8 @@ RHOLD out hold 1e15
 VHOLD hold 0 0.55
 
 .control
-save all @n.xea.xmb.nsg13_lv_nmos[ids] @n.xea.xmts.nsg13_lv_nmos[ids] @n.xea.xm1.nsg13_lv_nmos[ids]
-+ @n.xea.xm2.nsg13_lv_nmos[ids] @n.xea.xm2.nsg13_lv_nmos[gm] @n.xea.xpo.nsg13_lv_pmos[ids]
-+ @n.xea.xnoo.nsg13_lv_nmos[ids]
+save all @n.xrm1.nsg13_lv_nmos[ids] @n.xrm2.nsg13_lv_nmos[ids] @n.xrm2.nsg13_lv_nmos[gm]
++ @n.xrmts.nsg13_lv_nmos[ids] @n.xrpo.nsg13_lv_pmos[ids] @n.xrnoo.nsg13_lv_nmos[ids]
 
 * Move the OUT level to the replica's gate
 op
@@ -63,10 +85,10 @@ destroy
 * Read the operating point at the VCTRL level
 op
 let vctrl_v = v(level)
-let ib_ua = @n.xea.xmb.nsg13_lv_nmos[ids]*1e6
-let tail_ua = (@n.xea.xm1.nsg13_lv_nmos[ids] + @n.xea.xm2.nsg13_lv_nmos[ids])*1e6
-let startup_tail_ua = @n.xea.xmts.nsg13_lv_nmos[ids]*1e6
-let pair_gm_us = @n.xea.xm2.nsg13_lv_nmos[gm]*1e6
+let ib_ua = i(VIB)*1e6
+let tail_ua = (@n.xrm1.nsg13_lv_nmos[ids] + @n.xrm2.nsg13_lv_nmos[ids])*1e6
+let startup_tail_ua = @n.xrmts.nsg13_lv_nmos[ids]*1e6
+let pair_gm_us = @n.xrm2.nsg13_lv_nmos[gm]*1e6
 let mirror_v = v(xea.mirror)
 let tail_v = v(xea.tail)
 let sys_offset_mv = (v(inp) - v(inn))*1e3
@@ -140,7 +162,7 @@ echo "ea: start-up current against INN"
 alter vmode dc = 0
 alter rhold = 1
 dc vinnset 0 0.6 0.005
-let start_na = @n.xea.xpo.nsg13_lv_pmos[ids]*1e9
+let start_na = @n.xrpo.nsg13_lv_pmos[ids]*1e9
 let startup_full_na = start_na[0]
 meas dc inn_release_v find v(inn) when start_na=20 fall=last
 let release_ratio = inn_release_v/v(inp)[0]
@@ -151,7 +173,7 @@ destroy
 * Sweep INN above INP
 echo "ea: overvoltage pull-down against INN"
 dc vinnset 0.6 0.7 0.001
-let down_na = @n.xea.xnoo.nsg13_lv_nmos[ids]*1e9
+let down_na = @n.xrnoo.nsg13_lv_nmos[ids]*1e9
 let ov_off_na = abs(down_na[0])
 meas dc inn_ov_v find v(inn) when down_na=20 rise=1
 let ov_ratio = inn_ov_v/v(inp)[0]
