@@ -37,17 +37,17 @@ XSUPDIODE sucopy sucopy 0 0 sg13_lv_nmos w=1u l=4u
 EM1D m1d 0 xea.mirror 0 1
 EM1G m1g 0 inp 0 1
 ETAIL tail 0 xea.tail 0 1
-XRM1 m1d m1g tail 0 sg13_lv_nmos w=0.8u l=30u
+XRM1 m1d m1g tail 0 sg13_lv_nmos w=0.8u l=30u ng=2
 EM2D m2d 0 out 0 1
 EM2G m2g 0 inn 0 1
-XRM2 m2d m2g tail 0 sg13_lv_nmos w=0.8u l=30u
+XRM2 m2d m2g tail 0 sg13_lv_nmos w=0.8u l=30u ng=2
 ETSD tsd 0 xea.stail 0 1
 ETSG tsg 0 ib 0 1
-XRMTS tsd tsg 0 0 sg13_lv_nmos w=1u l=8u
+XRMTS tsd tsg 0 0 sg13_lv_nmos w=1u l=8u ng=2
 EPOD pod 0 out 0 1
 EPOG pog 0 xea.sdiode 0 1
 EPOS pos 0 vin 0 1
-XRPO pod pog pos pos sg13_lv_pmos w=3u l=2u
+XRPO pod pog pos pos sg13_lv_pmos w=3u l=2u ng=3
 ENOD nod 0 out 0 1
 ENOG nog 0 xea.odown 0 1
 XRNOO nod nog 0 0 sg13_lv_nmos w=0.5u l=16u
