@@ -20,26 +20,34 @@ Pins
      - Direction
      - Range
      - Use
+     - Position
    * - VIN
      - supply
      - 1.08 V to 1.32 V
      - supply of every block, and the pass device's source
+     - x = 104.26 um, 2.0 um wide
    * - VOUT
      - output
      - 0.90 V, 0 to 1 mA, up to 100 pF
      - the regulated rail
+     - x = 107.06 um, 2.0 um wide
    * - VREF
      - input
      - 0.60 V, through 10 kohm or less
      - reference; a MOS gate, so it draws no DC current
+     - x = 117.80 um, 0.3 um wide
    * - VSS
      - ground
      - 0 V
      - ground and substrate
+     - x = 120.85 um, 2.0 um wide
    * - PD
      - input
      - 0 V (run) or VIN (power-down)
      - power-down; a MOS gate whose switching point lies at 0.44 to 0.50 of VIN at every corner
+     - x = 118.90 um, 0.3 um wide
+
+Every pin is a Metal3 bar that ends on the cell's upper edge, 1 um deep in the LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``). The position is the bar's centre from the cell's lower-left corner, which is the GDS cell's origin. The cell is 230.07 um wide and 263.62 um high, so the pins lie at y = 262.62 um to 263.62 um. VSS also ties the substrate inside every block.
 
 Operating conditions
 --------------------
@@ -690,10 +698,12 @@ Whole regulator, ``signoff/wenlo.toml``
 
 .. end of wenlo table
 
-Drawn core, ``signoff/core.toml``
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawn blocks and the assembled top
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The core's configuration also judges the drawn core's DRC (the kit's KLayout deck) and LVS (netgen) and its planted layout fault; run D records their outcome in the design notes.
+Each drawn block has a configuration of its own, which judges its DRC (the kit's KLayout deck), its LVS (netgen) and one row with that block extracted and the others as schematics. ``signoff/top.toml`` judges the assembled top's DRC, LVS and LEF abstract and the DC function with the whole IP extracted in one piece, the wires between the blocks included. The divider's and the core's configurations also plant a layout fault each, which LVS must catch.
+
+Drawn core, ``signoff/core.toml``:
 
 .. core table, written by doc/tools/datasheet.py
 
@@ -722,6 +732,36 @@ The core's configuration also judges the drawn core's DRC (the kit's KLayout dec
 
 .. end of core table
 
+Drawn bias block, ``signoff/bias.toml``:
+
+.. bias table, written by doc/tools/datasheet.py
+
+.. end of bias table
+
+Drawn amplifier, ``signoff/ea.toml``:
+
+.. ea table, written by doc/tools/datasheet.py
+
+.. end of ea table
+
+Drawn divider, ``signoff/div.toml``:
+
+.. div table, written by doc/tools/datasheet.py
+
+.. end of div table
+
+Drawn power-down buffer, ``signoff/pd.toml``:
+
+.. pd table, written by doc/tools/datasheet.py
+
+.. end of pd table
+
+Whole IP assembled and extracted, ``signoff/top.toml``:
+
+.. top table, written by doc/tools/datasheet.py
+
+.. end of top table
+
 Model
 ~~~~~
 
@@ -746,14 +786,18 @@ Start-up after a 10 us supply ramp, every corner (run P, start bench):
 
 .. image:: plots/startup.png
 
-Layout of the drawn core (``make layout-png``):
+Layout of the assembled top (``make layout-png``). The core is on the left, the channel of trunks in the middle, and the amplifier with the power-down buffer and the bias block with the divider in two tiers on the right:
 
 .. image:: layout.png
+
+Layout of the drawn core:
+
+.. image:: layout_core.png
 
 Area
 ----
 
-Reported only; no row bounds it. The core is drawn; the other blocks are not yet drawn, and their figures are estimates from their netlists.
+Reported only; no row bounds it. Each figure is the bounding box of a drawn cell as its configuration's last run reports it. The top is larger than the sum of its blocks, because the blocks sit in two tiers beside the core, with the channel of trunks between them and the rows that join their ports above each tier. It is over the plan's 35,000 um2, which is listed in ``signoff/pending``.
 
 .. area table, written by doc/tools/datasheet.py
 

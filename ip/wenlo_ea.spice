@@ -28,7 +28,7 @@ XCC OUT VSS cap_cmim w=51u l=51u $ 3.90 pF, outer unity gain 1.2 x 25 kHz at slo
 * XPB returns twice the XMS2 current to sdiode, so XPD carries only the excess of XMS1
 * and turns fully off once INN rises past about 3/4 of INP.
 XMS1 sdiode INP stail VSS sg13_lv_nmos w=0.5u l=2u $ narrow side of the start-up pair
-XMS2 sreturn INN stail VSS sg13_lv_nmos w=8u l=2u ng=16 $ 16x XMS1, moves the crossover below INP
+XMS2 sreturn INN stail VSS sg13_lv_nmos w=8u l=2u ng=1 $ 16x XMS1, moves the crossover below INP
 
 * start-up mirrors
 XPR sreturn sreturn VIN VIN sg13_lv_pmos w=1u l=2u $ start-up mirror diode

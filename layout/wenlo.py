@@ -29,6 +29,7 @@ WIRE = 0.30
 ROW_GAP = 0.60
 TRUNK_GAP = 0.80
 GAP = 2.0
+PIN_DEPTH = 1.0
 
 
 def subckt_ports(path, name):
@@ -56,7 +57,7 @@ def port_places(cell):
     return {text.text: tuple(text.origin) for text in cell.labels if (text.layer, text.texttype) == (30, 25)}
 
 
-def width(net):
+def width_of(net):
     return WIDE.get(net, WIRE)
 
 
@@ -70,9 +71,9 @@ class Strip:
             places = port_places(block)
             for port, net in nets.items():
                 x, y = places[port]
-                level += width(net) / 2
+                level += width_of(net) / 2
                 self.rows.append((net, x + offset[0], y + offset[1], level))
-                level += width(net) / 2 + ROW_GAP
+                level += width_of(net) / 2 + ROW_GAP
         self.top = level
 
     def draw(self, channel):
@@ -86,7 +87,7 @@ class Strip:
 
 
 def strip_height(nets):
-    return sum(width(net) + ROW_GAP for ports in nets for net in ports.values())
+    return sum(width_of(net) + ROW_GAP for ports in nets for net in ports.values())
 
 
 class Channel:
@@ -95,12 +96,12 @@ class Channel:
     def __init__(self, cell, x, nets):
         self.cell, self.x, self.levels = cell, {}, {net: [] for net in nets}
         for net in nets:
-            self.x[net] = x + width(net) / 2
-            x += width(net) + TRUNK_GAP
+            self.x[net] = x + width_of(net) / 2
+            x += width_of(net) + TRUNK_GAP
         self.right = x - TRUNK_GAP
 
     def join(self, net, start, level):
-        trunk, half = self.x[net], width(net) / 2
+        trunk, half = self.x[net], width_of(net) / 2
         end = trunk + half if start < trunk else trunk - half
         box(self.cell, METAL4, start, level - half, end, level + half)
         columns = WIDE_VIAS if net in WIDE else 1
@@ -109,9 +110,9 @@ class Channel:
 
     def draw(self, top):
         for net, levels in self.levels.items():
-            high = top if net in PINS else max(levels) + width(net) / 2
-            box(self.cell, METAL3, self.x[net] - width(net) / 2, min(levels) - width(net) / 2,
-                self.x[net] + width(net) / 2, high)
+            high = top if net in PINS else max(levels) + width_of(net) / 2
+            box(self.cell, METAL3, self.x[net] - width_of(net) / 2, min(levels) - width_of(net) / 2,
+                self.x[net] + width_of(net) / 2, high)
 
 
 def build(path, lef_path):
@@ -130,7 +131,7 @@ def build(path, lef_path):
     core_right = x1 - x0
 
     # measure the channel, then stack the tiers right of it from the core's top edge down, each below its own rows
-    channel_width = sum(width(net) + TRUNK_GAP for net in TRUNKS)
+    channel_width = sum(width_of(net) + TRUNK_GAP for net in TRUNKS)
     column_x = core_right + GAP + channel_width + GAP
     bottom = 0.0
     strips = [Strip(top, [(blocks[CORE], offsets[CORE], nets[CORE])], GAP)]
@@ -158,36 +159,43 @@ def build(path, lef_path):
     for pin in PINS:
         label(top, 3, channel.x[pin], pin_level - 0.5, pin)
 
+    # move the lower-left corner to the origin, where a user places the cell
+    (left, bottom), (right, upper) = top.bounding_box()
+    for polygon in top.polygons:
+        polygon.translate(-left, -bottom)
+    for item in top.references + top.labels:
+        item.origin = (round(item.origin[0] - left, 3), round(item.origin[1] - bottom, 3))
+    pins = {pin: channel.x[pin] - left for pin in PINS}
+
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
-    (left, bottom), (right, upper) = top.bounding_box()
+    width, height = right - left, upper - bottom
     print(f"layout: wenlo written to {path}", flush=True)
-    print(f"area: {right - left:.1f} x {upper - bottom:.1f} um = {(right - left) * (upper - bottom):.0f} um2")
-    for name, offset in offsets.items():
+    print(f"area: {width:.1f} x {height:.1f} um = {width * height:.0f} um2")
+    for name in offsets:
         (x0, y0), (x1, y1) = blocks[name].bounding_box()
         print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
-    write_lef(lef_path, top, channel, pin_level)
+    for pin, x in pins.items():
+        print(f"  pin {pin}: x = {x:.2f} um on the upper edge, {width_of(pin):.2f} um wide, Metal3")
+    write_lef(lef_path, width, height, pins)
 
 
-def write_lef(path, top, channel, pin_level):
+def write_lef(path, width, height, pins):
     """Abstract of the top: its size, the pins on Metal3 at its upper edge, every layer obstructed below them."""
-    (left, bottom), (right, upper) = top.bounding_box()
-    pin_bottom = pin_level - 1.0
+    pin_bottom = height - PIN_DEPTH
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO wenlo",
-             "  CLASS BLOCK ;", f"  ORIGIN {-left:.3f} {-bottom:.3f} ;", "  FOREIGN wenlo 0 0 ;",
-             f"  SIZE {right - left:.3f} BY {upper - bottom:.3f} ;"]
-    for pin in PINS:
-        half = width(pin) / 2
-        use = {"VIN": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
-        direction = "INPUT" if pin in ("VREF", "PD") else "INOUT" if use != "SIGNAL" else "OUTPUT"
+             "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN wenlo 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    for pin, x in pins.items():
+        half = width_of(pin) / 2
+        use = {"VIN": "POWER", "VOUT": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+        direction = {"VIN": "INOUT", "VSS": "INOUT", "VOUT": "OUTPUT"}.get(pin, "INPUT")
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
-                  "      LAYER Metal3 ;",
-                  f"        RECT {channel.x[pin] - half:.3f} {pin_bottom:.3f} {channel.x[pin] + half:.3f} {upper:.3f} ;",
+                  "      LAYER Metal3 ;", f"        RECT {x - half:.3f} {pin_bottom:.3f} {x + half:.3f} {height:.3f} ;",
                   "    END", f"  END {pin}"]
     lines += ["  OBS"]
     for layer in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"]:
-        lines += [f"    LAYER {layer} ;", f"      RECT {left:.3f} {bottom:.3f} {right:.3f} {upper:.3f} ;"]
-    lines += ["    LAYER Metal3 ;", f"      RECT {left:.3f} {bottom:.3f} {right:.3f} {pin_bottom:.3f} ;"]
+        lines += [f"    LAYER {layer} ;", f"      RECT 0 0 {width:.3f} {height:.3f} ;"]
+    lines += ["    LAYER Metal3 ;", f"      RECT 0 0 {width:.3f} {pin_bottom:.3f} ;"]
     lines += ["  END", "END wenlo", "", "END LIBRARY", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

@@ -35,9 +35,11 @@ LOAD_CROSSED = [DUMMY_VOUT, ("VOUT", "mirror", "OUT"), ("mirror", "mirror", "VOU
 BIAS_ROW = [SHORT_DUMMY, ("odown", "IB", "VSS"), ("VSS", "IB", "tail"), ("tail", "IB", "VSS"), ("VSS", "IB", "IB"),
             ("tail", "IB", "VSS"), ("VSS", "IB", "stail"), ("otail", "IB", "VSS"), SHORT_DUMMY]
 
-# start-up pair, XMS1 beside sixteen half-width units of XMS2, then XNOO
-STARTUP_PAIR = (repeat([("stail", "INN", "sreturn")], 16) + [("stail", "INP", "sdiode")]
-                + sized([("VSS", "odown", "OUT")], 16.0))
+# start-up pair, XMS2 in one 8 um finger over XMS1 and XNOO
+# XMS2 keeps the schematic's single wide finger: sixteen 0.5 um units move the release to 0.82 of VREF
+# and slow the overload recovery at slow from 1.8 us to 8 us, because narrow fingers conduct differently.
+STARTUP_WIDE = [("sreturn", "INN", "stail")]
+STARTUP_PAIR = [("stail", "INP", "sdiode")] + sized([("VSS", "odown", "OUT")], 16.0)
 
 # pull-down diode and limit, with the power-down switch and its leakage match side by side
 PULL_DOWN = [("mirror", "VSS", "VSS"), ("VSS", "ofb", "ofb"), ("ofb", "ofb", "VSS"), ("VSS", "PDH", "OUT"),
@@ -59,7 +61,7 @@ OVERVOLTAGE_MIRRORS = sized([("oref", "oref", "VIN")] + repeat([("VIN", "oref", 
 GROUPS = [
     ("n", "VSS", [(0.4, 30.0, PAIR), (0.4, 30.0, PAIR_CROSSED)]),
     ("n", "VSS", [(0.5, 8.0, BIAS_ROW), (0.5, 8.0, mirrored(BIAS_ROW)), (1.0, 64.0, [("K", "IB", "VSS")]),
-                  (0.5, 2.0, STARTUP_PAIR)]),
+                  (8.0, 2.0, STARTUP_WIDE), (0.5, 2.0, STARTUP_PAIR)]),
     ("p", "VOUT", [(4.0, 10.0, LOAD_MIRROR), (4.0, 10.0, LOAD_CROSSED)]),
     ("p", "VOUT", [(4.0, 1.0, repeat([("VOUT", "OUT", "K")], 4)), (1.0, 4.0, [("VOUT", "OUT", "ofb")])]),
     ("n", "VSS", [(2.0, 2.0, DISCHARGE), (0.5, 4.0, PULL_DOWN)], 33.0),

@@ -17,6 +17,7 @@ END = ".. end of crossings table"
 BENCHES = [
     ("bias", None),
     ("bias_held", None),
+    ("pd", None),
     ("ea", None),
     ("load", None),
     ("loop", "iload=0"),

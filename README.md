@@ -116,13 +116,13 @@ Wenlo has no logic, so no logic bench, logic flow or logic fault applies.
 You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Two commands cover daily work:
 
 ```
-make typ     # build the gm/ID tables and the core's layout if needed, run every bench at typical and print the results table
+make typ     # build the gm/ID tables and the layouts if needed, run every bench at typical and print the results table
 make test    # run the tests of the project's own measurement code
 ```
 
 The table of `make typ` leaves out a row that is judged only at other corners, with a line that names it. A missed row is printed and does not stop the command, but a row that was not measured makes it fail.
 
-`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws the core. `signoff run signoff/wenlo.toml` judges the whole design at every corner on the extracted core, and `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and DC function. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
+`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws every block and the top and writes the top's LEF abstract. `signoff run signoff/wenlo.toml` judges the whole design at every corner with every block extracted. `signoff/core.toml`, `bias.toml`, `ea.toml`, `div.toml` and `pd.toml` each judge one drawn block's DRC, LVS and one row with that block extracted, and `signoff/top.toml` judges the assembled top's DRC, LVS, LEF abstract and DC function with the whole IP extracted in one piece. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
 
 ## Contents
 
@@ -130,10 +130,10 @@ The table of `make typ` leaves out a row that is judged only at other corners, w
 |---|---|
 | `ip/` | one subcircuit a block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
 | `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the model bench |
-| `layout/` | the gdstk script that draws `wenlo_core`, and the KLayout script for its picture |
+| `layout/` | one gdstk script a block, the shared device primitives, the top's assembly with its LEF abstract, and the KLayout script for the pictures |
 | `sizing/` | gm/ID sweep and the sizing scripts |
 | `model/` | the DC error-budget model and its mismatch prediction |
-| `signoff/` | configuration, the locked limits and the pending list |
+| `signoff/` | one configuration for the whole design, one a drawn block and one for the top, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
 | `doc/` | datasheet, design review, design notes, the attempts' records of the rows out of reach, curves and the layout picture |
 | `doc/tools/` | the scripts that write the datasheet's tables and curves, the crossings table and the typical results table |
