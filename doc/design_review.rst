@@ -168,4 +168,6 @@ Changes since the reviewed plan
 
 The second review covered the three changes that the first cut made to the plan: the saturating VG conductance to a replica node, the cascoded sense drain and the 2 pF filter on FB, which it found harmless to both margins. The third review covered the later ones: the split sense share, the amplifier's overvoltage pull-down and starved-MC clamp, the load mirror on VOUT and the leaker-and-stack bias start-up.
 
-The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 22.8 kHz at slow and zero load on the extracted core (run E), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
+The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 23.95 kHz at slow and zero load with every block extracted (run F), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
+
+The drawing of the whole IP (every block drawn and the top assembled) has not had a review of its own. Its failures and the figures that it moved are in the design notes, and run F repeats every row on the extracted blocks: the wake-up reads 11.96 us at slow against run D's 12.55 us, and the overload recovery at slow 9.07 us against 1.76 us.

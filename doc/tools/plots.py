@@ -2,7 +2,7 @@
 """Wenlo datasheet curves.
 
 Runs the load, step and start benches at every corner of signoff/wenlo.toml and the loop bench
-at typical, slow and fast, each with signoff sim, no mismatch and the core extracted, and plots
+at typical, slow and fast, each with signoff sim, no mismatch and every block extracted, and plots
 the waveforms that the benches write into their run folders. Writes small PNGs to doc/plots/.
 Not part of CI.
 """

@@ -1,6 +1,6 @@
 # Wenlo
 
-Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.31 uA at zero load at typical (iq bench, extracted core, run D below). A power-down pin PD turns it off to 20.1 nA at typical and wakes it within 12.55 us at any corner (wake bench, extracted core, run D). Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
+Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.30 uA at zero load at typical (iq bench, every block extracted, run F below). A power-down pin PD turns it off to 20.6 nA at typical and wakes it within 11.96 us at any corner (wake bench, run F). It is placed as one drawn cell of 230.1 um by 273.4 um with five pins on its upper edge. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
 The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload. A copy of the start-up current also sinks from the pass gate and resets the dynamic sink's gate, so the charge that a power-down leaves across the pass gate's capacitors is moved quickly at the wake.
 
@@ -37,59 +37,59 @@ In power-down the bias, amplifier and pass device are off, the pass gate is held
 
 ## Results
 
-Every figure below comes from run D, `signoff run signoff/wenlo.toml` on this revision, with `wenlo_core` extracted from its drawn layout and the power-down buffer, bias, amplifier and divider as schematics, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. CI's `signoff run` repeats it.
+Every figure below comes from run F, `signoff run signoff/wenlo.toml --only spec` on this revision, with every block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core` and `wenlo_div`) extracted from its drawn layout, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. CI's `signoff run` repeats it. The run D column gives the same rows on the previous revision, with only the core drawn and extracted, so you can see what the drawn blocks moved. The wires between the blocks are simulated only in `signoff/top.toml`, which extracts the whole IP in one piece from its assembled layout: its DC output error from 0 to 1 mA reads 0.22 / 0.15 / 0.63 mV at typical, slow and fast (load_ip bench, run F), the same as run F's to within 0.01 mV.
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs), and twelve crossings of the specification's ranges: slow and cold at 1.32 V (ss_hi), fast and hot at 1.08 V (ff_lo), fs and sf at both supply ends and both temperature ends, ss with bcs passives (ss_bcs) and ff with wcs passives (ff_wcs). Each cell gives typical / slow / fast, and the last figure column the worst crossing.
 
-| Row | Bench | Limit | Run D | Crossings, worst | Status |
-|---|---|---|---|---|---|
-| Output error, 0 to 1 mA | load | at most 30 mV | 0.25 / 0.17 / 0.66 mV | 0.79 mV (ff_wcs) | met |
-| Output error over 40 mismatch samples | load | at most 30 mV | 6.34 / 6.02 / 7.29 mV | | met |
-| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.31 uA | | met |
-| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 56.9 / 58.3 / 56.4 deg | 54.7 deg (ss_bcs) | met |
-| Outer phase margin, worst of the same loads | loop | at least 45 deg | 64.7 / 64.6 / 65.4 deg | 64.0 deg (fs_hi_cold) | met |
-| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 131 / 143 / 111 mV | 146 mV (ff_wcs) | met |
-| Settling within 10 mV | step | at most 10 us | 5.31 / 7.22 / 3.89 us | 6.49 us (ss_hi) | met |
-| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 5.96 / 11.12 / 5.88 us | 11.22 us (ss_hi) | met |
-| Bias start-up after a 10 us ramp | bias | at most 20 us | 0 / 1.85 / 0 us | 0.85 us (ss_hi) | met |
-| Wake-up, 0 and 1 mA, PD high 0.5 us, 5 us and 1 ms | wake | at most 20 us | 8.59 / 12.55 / 6.31 us | 11.04 us (ss_hi) | met |
-| Model against transistors | model | at most 5 mV | 0.036 / 0.026 / 0.063 mV | 0.067 mV (ff_wcs) | met |
-| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.3 / 4.5 / 10.8 dB | 5.5 dB (fs_lo_cold) | missed |
-| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 130 / 124 / 141 uVrms | 142 uVrms (sf_lo_hot) | met |
+| Row | Bench | Limit | Run F, every block extracted | Crossings, worst (run F) | Run D, core extracted | Status |
+|---|---|---|---|---|---|---|
+| Output error, 0 to 1 mA | load | at most 30 mV | 0.22 / 0.15 / 0.63 mV | 0.74 mV (ff_wcs) | 0.25 / 0.17 / 0.66 mV | met |
+| Output error over 40 mismatch samples | load | at most 30 mV | 5.93 / 5.58 / 6.49 mV |  | 6.34 / 6.02 / 7.29 mV | met |
+| Zero-load quiescent current | iq | at most 6 uA (typical) | 5.30 uA |  | 5.31 uA | met |
+| Inner phase margin, worst of 0, 1 uA, 10 uA, 100 uA, 1 mA | loop | at least 45 deg | 57.4 / 58.9 / 57.0 deg | 55.4 deg (ss_bcs) | 56.9 / 58.3 / 56.4 deg | met |
+| Outer phase margin, worst of the same loads | loop | at least 45 deg | 63.2 / 63.3 / 63.8 deg | 62.6 deg (fs_hi_cold) | 64.7 / 64.6 / 65.4 deg | met |
+| Undershoot, 0 to 1 mA in 1 us | step | at most 200 mV | 133 / 144 / 112 mV | 149 mV (ff_wcs) | 131 / 143 / 111 mV | met |
+| Settling within 10 mV | step | at most 10 us | 5.40 / 7.30 / 3.97 us | 6.60 us (ss_hi) | 5.31 / 7.22 / 3.89 us | met |
+| Start-up after a 10 us ramp, worst of 0 and 1 mA | start | at most 20 us | 5.77 / 11.38 / 6.67 us | 11.15 us (ss_hi) | 5.96 / 11.12 / 5.88 us | met |
+| Bias start-up after a 10 us ramp | bias | at most 20 us | 1.18 / 4.74 / 0 us | 4.01 us (ss_hi) | 0 / 1.85 / 0 us | met |
+| Wake-up, 0 and 1 mA, PD high 0.5 us, 5 us and 1 ms | wake | at most 20 us | 7.56 / 11.96 / 5.57 us | 9.87 us (ss_hi) | 8.59 / 12.55 / 6.31 us | met |
+| Model against transistors | model | at most 5 mV | 0.038 / 0.025 / 0.077 mV | 0.081 mV (ff_wcs) | 0.036 / 0.026 / 0.063 mV | met |
+| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 9.0 / 4.4 / 10.5 dB | 5.4 dB (fs_lo_cold) | 9.3 / 4.5 / 10.8 dB | missed |
+| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 132 / 125 / 142 uVrms | 143 uVrms (sf_lo_hot) | 130 / 124 / 141 uVrms | met |
 
 A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone. The project adds its own rows for the design review's cases, run in the same command.
 
-| Row | Bench | Limit | Run D | Crossings, worst | Status |
-|---|---|---|---|---|---|
-| Power-down supply current, end of 1 ms | wake | at most 100 nA (typical) | 20.1 nA (378 nA at fast, printed) | | met |
-| PD switching point over VIN | pd | 0.35 to 0.65 | 0.465 / 0.464 / 0.473 | 0.436 (fs_lo_cold) | met |
-| VOUT with PD held high through a 10 us ramp and 100 us after | pd_ramp | at most 0.1 V | 0.034 / 0.015 / 0.065 V | 0.065 V (ff_wcs) | met |
-| Undershoot, step 20 us after a 10 us ramp | start_step | at most 200 mV | 134 / 155 / 111 mV | 150 mV (ff_wcs) | met |
-| Settling, step 20 us after a 10 us ramp | start_step | at most 10 us | 5.37 / 8.26 / 3.90 us | 6.96 us (ss_hi) | met |
-| Undershoot, step 20 us after a wake from 1 ms | wake_step | at most 200 mV | 134 / 152 / 111 mV | 151 mV (ff_wcs) | met |
-| Settling, step 20 us after a wake from 1 ms | wake_step | at most 10 us | 5.40 / 8.08 / 3.89 us | 6.83 us (ss_hi) | met |
-| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.4 / 8.0 mV | 16.4 mV (ss_hi) | met |
-| Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.344 / 1.228 / 1.172 | 1.067 (ff_lo) | met |
-| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.114 / 0.044 | 0.104 (fs_lo_cold) | met |
-| Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | 53.4 / 53.8 / 56.7 deg | | met |
-| Outer DC loop gain | ea | at least 42 dB | 31.5 / 31.8 / 30.5 dB | 30.5 dB (ff_lo) | missed, out of reach |
-| Amplifier output floor | ea | at most 0.40 V (slow) | 0.384 V | | met |
-| Control-gate start-up slew | ea | at least 0.04 V/us | 0.113 / 0.073 / 0.164 V/us | 0.079 V/us (ss_hi) | met |
-| Start-up release, FB over VREF | ea | at most 0.95 | 0.759 / 0.754 / 0.750 | 0.787 (fs_lo_cold) | met |
-| Start-up current once released | ea | at most 20 nA | 0.003 / 0.0001 / 0.13 nA | 0.13 nA (ff_lo) | met |
-| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.052 / 1.050 / 1.057 | 1.060 (fs_lo_hot) | met |
-| Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | 0.64 nA (ff_wcs) | met |
-| Recovery from a 5 mA overload | recover | at most 5 us | 5.03 / 1.76 / 5.20 us | 9.51 us (ss_hi) | missed at 11 of 15 corners, out of reach |
-| Bias start from its zero-current state | bias_held | at most 20 us | 2.28 / 3.04 / 1.62 us | 3.06 us (ss_hi) | met |
-| Bias start-up current once running | bias | at most 20 nA | 0.22 / 0.018 / 3.01 nA | 3.33 nA (ff_wcs) | met |
-| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | met |
-| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | met |
+| Row | Bench | Limit | Run F, every block extracted | Crossings, worst (run F) | Run D, core extracted | Status |
+|---|---|---|---|---|---|---|
+| Power-down supply current, end of 1 ms | wake | at most 100 nA (typical) | 20.6 nA |  | 20.1 nA (378 nA at fast, printed) | met |
+| PD switching point over VIN | pd | 0.35 to 0.65 | 0.465 / 0.464 / 0.473 | 0.436 (fs_lo_cold) | 0.465 / 0.464 / 0.473 | met |
+| VOUT with PD held high through a 10 us ramp and 100 us after | pd_ramp | at most 0.1 V | 0.035 / 0.016 / 0.066 V | 0.066 V (ff_wcs) | 0.034 / 0.015 / 0.065 V | met |
+| Undershoot, step 20 us after a 10 us ramp | start_step | at most 200 mV | 134 / 155 / 113 mV | 150 mV (ff_wcs) | 134 / 155 / 111 mV | met |
+| Settling, step 20 us after a 10 us ramp | start_step | at most 10 us | 5.45 / 8.42 / 3.99 us | 7.09 us (ss_hi) | 5.37 / 8.26 / 3.90 us | met |
+| Undershoot, step 20 us after a wake from 1 ms | wake_step | at most 200 mV | 133 / 152 / 113 mV | 150 mV (ff_wcs) | 134 / 152 / 111 mV | met |
+| Settling, step 20 us after a wake from 1 ms | wake_step | at most 10 us | 5.38 / 7.89 / 3.97 us | 6.72 us (ss_hi) | 5.40 / 8.08 / 3.89 us | met |
+| Inner-loop output shift, control gate held | shift | at most 25 mV | 11.8 / 6.3 / 7.9 mV | 16.4 mV (ss_hi) | 11.8 / 6.4 / 8.0 mV | met |
+| Adaptive boost, MC current at 1 mA over zero load | load | 1 to 2 | 1.344 / 1.228 / 1.170 | 1.064 (ff_lo) | 1.344 / 1.228 / 1.172 | met |
+| Sense loop gain over the follower's, worst load | adaptive | at most 0.5 | 0.068 / 0.115 / 0.045 | 0.104 (fs_lo_cold) | 0.068 / 0.114 / 0.044 | met |
+| Inner margin at zero load over 40 mismatch samples | loop | at least 45 deg | 55.9 / 57.0 / 58.0 deg |  | 53.4 / 53.8 / 56.7 deg | met |
+| Outer DC loop gain | ea | at least 42 dB | 32.3 / 32.8 / 31.0 dB | 31.0 dB (ff_lo) | 31.5 / 31.8 / 30.5 dB | missed, out of reach |
+| Amplifier output floor | ea | at most 0.40 V (slow) | 0.383 V |  | 0.384 V | met |
+| Control-gate start-up slew | ea | at least 0.04 V/us | 0.125 / 0.077 / 0.166 V/us | 0.089 V/us (ss_hi) | 0.113 / 0.073 / 0.164 V/us | met |
+| Start-up release, FB over VREF | ea | at most 0.95 | 0.755 / 0.752 / 0.744 | 0.784 (fs_lo_cold) | 0.759 / 0.754 / 0.750 | met |
+| Start-up current once released | ea | at most 20 nA | 0.004 / 0.0001 / 0.16 nA | 0.16 nA (ff_lo) | 0.003 / 0.0001 / 0.13 nA | met |
+| Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.053 / 1.050 / 1.060 | 1.060 (ff_lo) | 1.052 / 1.050 / 1.057 | met |
+| Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | 0.64 nA (ff_wcs) | 0.037 / 0.002 / 0.63 nA | met |
+| Recovery from a 5 mA overload | recover | at most 5 us | 5.88 / 9.07 / 5.40 us | 9.75 us (ss_hi) | 5.03 / 1.76 / 5.20 us | missed at 12 of 15 corners, out of reach |
+| Bias start from its zero-current state | bias_held | at most 20 us | 4.86 / 7.35 / 2.29 us | 7.20 us (ss_hi) | 2.28 / 3.04 / 1.62 us | met |
+| Bias start-up current once running | bias | at most 20 nA | 0.24 / 0.020 / 3.16 nA | 3.47 nA (ff_wcs) | 0.22 / 0.018 / 3.01 nA | met |
+| Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | 0 / 0 / 0 us | met |
+| Regulator start after a 10 ms ramp, no load | start_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | 0 / 0 / 0 us | met |
 
-The ea, pd and bias benches run their blocks alone, as schematics. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
+The ea, pd and bias benches run their blocks alone, extracted. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. Everything not met or not built is in `signoff/pending`.
 
 ## Operating point
 
-These node voltages and currents come from the `load`, `iq`, `ea` and `loop` benches at typical, slow and fast with the core extracted (`signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`), at zero load and at 1 mA, on the revision before the power-down mode, except the unity gains, which come from run D. The power-down switches are off in run mode and leave the DC levels within a millivolt at typical and slow (load bench, schematic).
+These node voltages and currents come from the `load`, `iq`, `ea` and `loop` benches at typical, slow and fast with the core extracted and the other blocks as schematics (`signoff sim signoff/wenlo.toml BENCH --corner typ,slow,fast`), at zero load and at 1 mA, on the revision before the power-down mode, except the unity gains, which come from run F with every block extracted. The power-down switches are off in run mode and leave the DC levels within a millivolt at typical and slow (load bench, schematic).
 
 | Quantity | Typical | Slow | Fast |
 |---|---|---|---|
@@ -99,15 +99,38 @@ These node voltages and currents come from the `load`, `iq`, `ea` and `loop` ben
 | MC drain, zero load / 1 mA | 0.260 / 0.274 V | 0.303 / 0.311 V | 0.222 / 0.232 V |
 | MC current, zero load / 1 mA | 1.17 / 1.58 uA | 0.73 / 0.89 uA | 2.16 / 2.54 uA |
 | Amplifier output floor (ea bench) | 0.423 V | 0.384 V | 0.469 V |
-| Inner / outer unity gain at zero load | 206 / 33.4 kHz | 145 / 24.7 kHz | 316 / 46.3 kHz |
+| Inner / outer unity gain at zero load | 203 / 32.5 kHz | 143 / 24.0 kHz | 304 / 45.1 kHz |
 
 VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least 0.58 V below VOUT, at the three corners. The outer unity gain at slow is under the plan's 25 kHz budget, which is listed in `signoff/pending`.
 
 ## Layout
 
-`layout/wenlo_core.py` draws `wenlo_core` with gdstk (`make layout`, into `build/gds/wenlo_core.gds`, which is not committed). It is clean in the kit's KLayout DRC and in netgen LVS (`signoff run signoff/core.toml`). The core's bounding box is 101.3 um by 231.7 um, 23,463 um2 (drawn layout, area as `signoff run signoff/core.toml` reports it). MP is a row of its fourteen units with MS at the centre and dummies at both ends, the mirrors are drawn as common-centroid rows in guarded NMOS and PMOS groups, the power-down switches, the wake-up sink and the dynamic sink's reset sit in their own rows, with the reset switch in an n-well of its own on NDB, and the MIM capacitors sit over the rows. `make layout-png` writes `doc/layout.png` with KLayout.
+Every block is drawn by its own short gdstk script in `layout/`, on the device primitives of `layout/prims.py`, and `layout/wenlo.py` places the five blocks and draws straight wires between their ports and the top's pins. `make layout` writes the GDS into `build/gds/` and the top's LEF abstract into `build/lef/wenlo.lef`; neither is committed. Each block is clean in the kit's KLayout DRC and in netgen LVS in its own configuration, and the top is clean in DRC, LVS and the LEF check in `signoff/top.toml`. Areas are bounding boxes, as those runs report them (run F).
 
-![wenlo_core layout](doc/layout.png)
+| Cell | Width x height | Area | Matching |
+|---|---|---|---|
+| `wenlo_core` | 101.3 x 232.6 um | 23,555 um2 | MP's units with MS at the centre and dummies at both ends, common-centroid mirrors |
+| `wenlo_ea` | 67.8 x 100.7 um | 6,820 um2 | input pair A B over B A and load mirror ABBA over BAAB, each with dummies in its own ring |
+| `wenlo_bias` | 61.2 x 71.1 um | 4,348 um2 | mirror units interleaved over four rows around XMP1, MN1 at the centre of MN2's units, RB in sixteen equal bars with end dummies |
+| `wenlo_div` | 42.2 x 109.7 um | 4,632 um2 | three units of four equal bars between end dummies, in their own ring |
+| `wenlo_pd` | 11.2 x 23.1 um | 258 um2 | |
+| `wenlo` (top) | 230.1 x 273.4 um | 62,892 um2 | |
+
+The core sits on the left, a channel of vertical Metal3 trunks in the middle, and the amplifier with the power-down buffer and the bias block with the divider in two tiers on the right. Every block brings its ports to its upper edge, where Metal4 rows join them to the trunks. VIN, VSS and VOUT are 2 um wide on Metal3 and Metal4 with three vias at each block's port, for 1 mA with margin. The top is larger than the plan's 35,000 um2, and the core's own supply tracks are narrower than the process's current density allows for 1 mA; both are listed in `signoff/pending`.
+
+The pins are Metal3 bars on the upper edge, 1 um deep in the LEF abstract. Positions are the bars' centres from the lower-left corner, which is the GDS cell's origin.
+
+| Pin | x | Width |
+|---|---|---|
+| VIN | 104.26 um | 2.0 um |
+| VOUT | 107.06 um | 2.0 um |
+| VREF | 117.80 um | 0.3 um |
+| PD | 118.90 um | 0.3 um |
+| VSS | 120.85 um | 2.0 um |
+
+`make layout-png` writes the pictures of the top (`doc/layout.png`) and of the core (`doc/layout_core.png`) with KLayout.
+
+![wenlo layout](doc/layout.png)
 
 Wenlo has no logic, so no logic bench, logic flow or logic fault applies.
 
