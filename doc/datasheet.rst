@@ -1112,7 +1112,7 @@ Not met or not built
 These items stand in ``signoff/pending``, with their best figures (run F unless named):
 
 - outer_gain, the project's outer DC loop gain row, at least 42 dB: 30.98 dB worst (fast), 32.26 dB typical. A five-transistor amplifier on sg13_lv stops near 35.9 dB. Three attempts are recorded.
-- overload_recovery, the project's 5 us row: 5.88 us typical, 9.07 us slow and 5.40 us fast, 9.75 us worst (ss_hi), missed at twelve of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
+- overload_recovery, the project's 5 us row: 5.88 us typical, 9.07 us slow and 5.40 us fast, 9.75 us worst (ss_hi), missed at eleven of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
 - The specification's supply rejection stretch row, at least 20 dB: 4.41 dB worst (slow), 9.02 dB typical.
 - The plan's outer unity-gain budget of 25 kHz at slow: 23.95 kHz (loop bench, slow, zero load, every block extracted).
 - The plan's 10 us design target for the wake-up time: 11.96 us at slow (wake bench); the 20 us limit is met.

@@ -681,7 +681,7 @@ Narrow unit fingers in the amplifier
    The drawn amplifier builds its IB mirror from 0.5 um fingers, its input pair from 0.4 um fingers and, at first, XMS2 from sixteen 0.5 um fingers, while the schematic gave single wide fingers. LVS merges parallel fingers, so it passed, but narrow fingers conduct differently: the start-up release read 0.822 of VREF at slow on the extracted amplifier against 0.754 on the schematic, and the overload recovery at slow went from 1.81 us to 7.9 us with XMS2's narrow fingers alone (recover bench, slow, the other blocks extracted). XMS2 is now drawn as the schematic's single 8 um finger, which brings the release back to 0.755. The other devices keep their unit fingers, which hold the mirror ratios, and the schematic now states the drawn finger counts (``ng``), so both netlists simulate alike. The bench's replicas carry the same counts.
 
 Overload recovery on the extracted amplifier
-   With every block extracted, the overload recovery at slow reads 9.07 us against 2.35 us with the amplifier as its schematic and the other blocks extracted (recover bench, slow). The recovery is a race between MC's return and VG's overshoot, and the amplifier's extracted wiring, about 740 fF in all with 200 fF on OUT, tips it at slow as ss_hi was tipped before. The row was already missed at eleven of fifteen corners and is recorded as out of reach, so it now stands missed at twelve, with its best figure in ``signoff/pending``. The layout was kept, because every binding row holds on it.
+   With every block extracted, the overload recovery at slow reads 9.07 us against 2.35 us with the amplifier as its schematic and the other blocks extracted (recover bench, slow). The recovery is a race between MC's return and VG's overshoot, and the amplifier's extracted wiring, about 740 fF in all with 200 fF on OUT, tips it at slow as ss_hi was tipped before. The row was already missed at eleven of fifteen corners and is recorded as out of reach. It is still missed at eleven, with slow now among them and sf_lo_hot, fs_lo_hot, sf_lo_cold and ss_bcs met, and its best figure is in ``signoff/pending``. The layout was kept, because every binding row holds on it.
 
 Top netlist without its blocks
    The top's first LVS and LEF checks stopped with "the schematic of wenlo has no .subckt wenlo_pd". The top's configuration now lists the blocks' netlists with the top's own.

@@ -79,7 +79,7 @@ A start-up figure of 0 us means the output or the bias current was already insid
 | Start-up current once released | ea | at most 20 nA | 0.004 / 0.0001 / 0.16 nA | 0.16 nA (ff_lo) | 0.003 / 0.0001 / 0.13 nA | met |
 | Pull-down threshold, FB over VREF | ea | 1.02 to 1.08 | 1.053 / 1.050 / 1.060 | 1.060 (ff_lo) | 1.052 / 1.050 / 1.057 | met |
 | Pull-down current at balance | ea | at most 20 nA | 0.037 / 0.002 / 0.63 nA | 0.64 nA (ff_wcs) | 0.037 / 0.002 / 0.63 nA | met |
-| Recovery from a 5 mA overload | recover | at most 5 us | 5.88 / 9.07 / 5.40 us | 9.75 us (ss_hi) | 5.03 / 1.76 / 5.20 us | missed at 12 of 15 corners, out of reach |
+| Recovery from a 5 mA overload | recover | at most 5 us | 5.88 / 9.07 / 5.40 us | 9.75 us (ss_hi) | 5.03 / 1.76 / 5.20 us | missed at 11 of 15 corners, out of reach |
 | Bias start from its zero-current state | bias_held | at most 20 us | 4.86 / 7.35 / 2.29 us | 7.20 us (ss_hi) | 2.28 / 3.04 / 1.62 us | met |
 | Bias start-up current once running | bias | at most 20 nA | 0.24 / 0.020 / 3.16 nA | 3.47 nA (ff_wcs) | 0.22 / 0.018 / 3.01 nA | met |
 | Bias start after a 10 ms ramp | bias_ramp | at most 20 us | 0 / 0 / 0 us | 0 us | 0 / 0 / 0 us | met |
