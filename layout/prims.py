@@ -1,9 +1,4 @@
-"""Device primitives shared by the Wenlo block layouts.
-
-Transistor rows, tie rings, rhigh bars and banks, cap_cmim plates, and one block's assembly:
-groups of rows inside their rings, resistor banks below them, and a channel of Metal3 trunks
-to the right that every track of a net runs to. Ports leave on their trunks at the block's top edge.
-"""
+"""Wenlo layout primitives"""
 from pathlib import Path
 
 import gdstk
