@@ -686,6 +686,9 @@ Overload recovery on the extracted amplifier
 Top netlist without its blocks
    The top's first LVS and LEF checks stopped with "the schematic of wenlo has no .subckt wenlo_pd". The top's configuration now lists the blocks' netlists with the top's own.
 
+Power-down configuration without the other blocks
+   The first run of ``signoff/pd.toml`` stopped with "unknown subckt wenlo_bias", because the wake deck takes every block from the configuration and only the buffer is listed there. The configuration now includes the other blocks' netlists, so they run as schematics beside the extracted buffer.
+
 Estimated wire loads in the top netlist
    LVS refuses ideal elements, so the top netlist's estimated capacitors on VCTRL, FB, PDH, PDL, SUP and VG were removed with the blocks' own. In ``signoff/wenlo.toml`` the short wires between the blocks are therefore not modelled; ``signoff/top.toml`` simulates them, extracted with the whole IP.
 

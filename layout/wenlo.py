@@ -98,7 +98,6 @@ class Channel:
         for net in nets:
             self.x[net] = x + width_of(net) / 2
             x += width_of(net) + TRUNK_GAP
-        self.right = x - TRUNK_GAP
 
     def join(self, net, start, level):
         trunk, half = self.x[net], width_of(net) / 2
