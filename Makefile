@@ -5,7 +5,7 @@ CONFIG := signoff/wenlo.toml
 BENCHES := load iq loop step start psrr noise bias ea pd wake pd_ramp start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive model
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout layout-png plots datasheet typ crossings mismatch test signoff clean
+.PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings mismatch test signoff clean
 
 all: sizing layout
 
@@ -30,8 +30,15 @@ layout: build/gds/wenlo.gds
 build/gds/wenlo_%.gds: layout/wenlo_%.py layout/prims.py
 	$(PYTHON) layout/wenlo_$*.py $@
 
+# the core prints its supply path from the top's pins, so it reads the top's row band too
+build/gds/wenlo_core.gds: layout/wenlo.py ip/wenlo.spice
+
 build/gds/wenlo.gds: layout/wenlo.py layout/prims.py $(LEAF_GDS) ip/wenlo.spice
 	$(PYTHON) layout/wenlo.py $@ build/lef/wenlo.lef
+
+# the kit's antenna rules on the whole IP, which the sign-off's DRC leaves out
+antenna: build/gds/wenlo.gds layout/antenna.py
+	$(PYTHON) layout/antenna.py build/gds/wenlo.gds
 
 # pictures of the drawn top and core for the docs; needs KLayout, outside CI
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

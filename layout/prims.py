@@ -61,10 +61,15 @@ def box(cell, layer, x0, y0, x1, y1):
                              (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
 
 
+def contact_count(span):
+    """Contacts that fit along a span at the kit's pitch."""
+    return max(1, int((span - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+
+
 def contacts(cell, x0, y0, x1, y1):
     """Fill a box with contacts at the kit's pitch, centred."""
-    columns = max(1, int((x1 - x0 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+    columns = contact_count(x1 - x0)
+    rows = contact_count(y1 - y0)
     left = (x0 + x1) / 2 - ((columns - 1) * CONT_PITCH + CONT_SIZE) / 2
     bottom = (y0 + y1) / 2 - ((rows - 1) * CONT_PITCH + CONT_SIZE) / 2
     for column in range(columns):
@@ -111,14 +116,17 @@ class Row:
 
     Neighbours share a drain or source where their nets meet, and the diffusion breaks where they
     don't. Each drain or source net gets an M2 track above the row and each gate net one below,
-    in the order first met, so the caller joins rows through those tracks.
+    in the order first met, so the caller joins rows through those tracks. A track named in wide
+    is drawn that wide, for a net that carries the load current.
     """
 
-    def __init__(self, cell, kind, x, y, width, length, fingers):
+    def __init__(self, cell, kind, x, y, width, length, fingers, wide=None):
         self.cell, self.kind, self.x, self.y = cell, kind, x, y
         self.width, self.length = width, length
+        self.wide = wide or {}
         self.gap = CONT_TO_GATE if width >= PAD else NARROW_CONT_TO_GATE
         self.sd, self.sd_x, self.gates, self.gate_x, self.strips = [], [], [], [], []
+        self.terminals = []  # each finger's left and right contacts, as indices into sd
         self.lengths = [finger[3] if len(finger) > 3 else length for finger in fingers]
         position = x + ACTIV_OVER_CONT + CONT_SIZE / 2
         start = x
@@ -139,17 +147,23 @@ class Row:
             position = begin + length + self.gap + CONT_SIZE / 2
             self.sd.append(right)
             self.sd_x.append(position)
+            self.terminals.append((len(self.sd) - 2, len(self.sd) - 1))
         self.right = self.sd_x[-1] + CONT_SIZE / 2 + ACTIV_OVER_CONT
         self.strips.append((start, self.right))
         self.sd_nets = list(dict.fromkeys(self.sd))
         self.gate_nets = list(dict.fromkeys(self.gates))
-        self.top = y + width + 0.55 + TRACK_PITCH * (len(self.sd_nets) - 1) + TRACK / 2
+        self.levels = track_levels(y + width + 0.55, self.sd_nets, self.wide)
+        last = self.sd_nets[-1]
+        self.top = self.levels[last] + self.track_width(last) / 2
         self.bottom = y - 0.95 - TRACK_PITCH * (len(self.gate_nets) - 1) - TRACK / 2
         self.track = {}
         self.draw()
 
+    def track_width(self, net):
+        return self.wide.get(net, TRACK)
+
     def sd_track(self, net):
-        return self.y + self.width + 0.55 + TRACK_PITCH * self.sd_nets.index(net)
+        return self.levels[net]
 
     def gate_track(self, net):
         return self.y - 0.95 - TRACK_PITCH * self.gate_nets.index(net)
@@ -195,8 +209,9 @@ class Row:
                 y + width + PSD_OVER_GATE)
 
     def extend(self, net, x0, x1, level=None):
+        half = self.track_width(net) / 2 if level is None else TRACK / 2
         level = self.track[net] if level is None else level
-        box(self.cell, METAL2, x0, level - TRACK / 2, x1, level + TRACK / 2)
+        box(self.cell, METAL2, x0, level - half, x1, level + half)
 
     def tracks(self, net):
         """Every track of a net in this row, above and below."""
@@ -340,10 +355,21 @@ def bank_beside(cell, group, spec):
     return Bank(cell, group.x0 - BESIDE_GAP - span, group.y0 + 1.7, width, length, chains)
 
 
-def row_height(width, fingers):
-    sd = {net for left, _, right, *_ in fingers for net in (left, right)}
+def track_levels(base, nets, wide):
+    """Centre of each drain and source track, the first at base, a wide one grown upwards."""
+    levels, edge = {}, base - TRACK / 2
+    for net in nets:
+        width = wide.get(net, TRACK)
+        levels[net] = edge + width / 2
+        edge += width + TRACK_PITCH - TRACK
+    return levels
+
+
+def row_height(width, fingers, wide=None):
+    sd = list(dict.fromkeys(net for left, _, right, *_ in fingers for net in (left, right)))
     gates = {finger[1] for finger in fingers}
-    above = width + 0.55 + TRACK_PITCH * (len(sd) - 1) + TRACK / 2
+    levels = track_levels(width + 0.55, sd, wide or {})
+    above = levels[sd[-1]] + (wide or {}).get(sd[-1], TRACK) / 2
     below = 0.95 + TRACK_PITCH * (len(gates) - 1) + TRACK / 2
     return above, below
 
@@ -355,9 +381,9 @@ class Group:
         self.cell, self.kind, self.net = cell, kind, net
         self.rows = []
         cursor = top - 1.4
-        for width, length, fingers in rows:
-            above, below = row_height(width, fingers)
-            row = Row(cell, kind, x, cursor - above, width, length, fingers)
+        for width, length, fingers, *wide in rows:
+            above, below = row_height(width, fingers, *wide)
+            row = Row(cell, kind, x, cursor - above, width, length, fingers, *wide)
             self.rows.append(row)
             cursor = row.bottom - 0.5
         self.x0, self.x1 = x - 1.4, max(row.right for row in self.rows) + 1.4
@@ -440,7 +466,36 @@ def bridge(cell, groups, channel):
                         level + pad / 2)
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=None):
+FEED_GAP = 1.0  # between two plates, clear of Mn.f for plates wider than 10 um
+
+
+class Plate:
+    """Metal3 plate from a row's wide track up to the block's top edge, Via2s along the track."""
+
+    def __init__(self, cell, row, net, x0, x1):
+        self.net, self.x0, self.x1 = net, x0, x1
+        self.level, self.width = row.sd_track(net), row.track_width(net)
+        self.columns = int((x1 - x0 - 0.1 - VIA_SIZE) / VIA_PITCH + 1e-6) + 1
+        self.rows = int((self.width - 0.1 - VIA_SIZE) / VIA_PITCH + 1e-6) + 1
+        box(cell, METAL3, x0, self.level - self.width / 2, x1, EDGE + 0.145)
+        via(cell, (x0 + x1) / 2, self.level, 2, columns=self.columns, rows=self.rows)
+        label(cell, 3, (x0 + x1) / 2, EDGE, net)
+
+    @property
+    def vias(self):
+        return self.columns * self.rows
+
+
+class Drawn:
+    """A block as drawn: its cell, its groups and the plates that feed its wide tracks."""
+
+    def __init__(self, cell, groups, plates):
+        self.cell, self.groups, self.plates = cell, groups, plates
+
+
+def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None):
+    """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row."""
+    feeds = feeds or {}
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
 
@@ -506,16 +561,26 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None):
         y -= 6.0
 
     # ports leave on their trunks at the block's top edge, where the level above meets them
+    # A fed port leaves on its plate instead, and its trunk only joins the block's other devices.
+    plates = []
+    for port, (group, index, start, end) in feeds.items():
+        row = placed[group].rows[index]
+        span = row.right - row.x
+        x0 = row.x + start * span + (FEED_GAP / 2 if start > 0 else 0.0)
+        x1 = row.x + end * span - (FEED_GAP / 2 if end < 1 else 0.0)
+        plates.append(Plate(cell, row, port, x0, x1))
     for port in ports:
-        channel.span[port].append(EDGE)
+        if port not in feeds:
+            channel.span[port].append(EDGE)
     channel.draw()
     for port in ports:
-        label(cell, 3, channel.x[port], EDGE, port)
+        if port not in feeds:
+            label(cell, 3, channel.x[port], EDGE, port)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     print(f"layout: {name} written to {path}", flush=True)
-    return cell
+    return Drawn(cell, placed, plates)
 
 
 def repeat(fingers, count):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from prims import METAL3, METAL4, TRACK, box, label, via
+from prims import EDGE, METAL3, METAL4, TRACK, box, label, via
 
 BLOCKS = "build/gds"
 NETLISTS = "ip"
@@ -16,6 +16,9 @@ CORE = "wenlo_core"
 TIERS = [["wenlo_ea", "wenlo_pd"], ["wenlo_bias", "wenlo_div"]]
 
 PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
+
+# the load current's pins rise straight from the core's plates over its pass row
+FED = ["VIN", "VOUT"]
 
 # wide nets carry the load current with margin, 2 mA/um on Metal3 and Metal4
 WIDE = {"VIN": 2.0, "VSS": 2.0, "VOUT": 2.0}
@@ -52,6 +55,64 @@ def instances():
     return found
 
 
+# pins that reach only gates, for the router's antenna check
+GATE_PINS = ["VREF", "PD"]
+RESISTORS = ("rhigh", "rppd", "rsil")
+SCALE = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+def netlists(folder=NETLISTS):
+    """Every subcircuit of the IP as (ports, element lines), by name."""
+    cells = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        text = path.read_text().replace("\n+", " ")
+        for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
+            lines = [line.split("$")[0].split() for line in match.group(3).splitlines()]
+            cells[match.group(1)] = (match.group(2).split(), [words for words in lines if words and words[0][0] in "xX"])
+    return cells
+
+
+def length_um(text):
+    match = re.fullmatch(r"([-+.\deE]+)([munp]?)", text.lower())
+    if not match:
+        raise ValueError(f"unreadable size {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def gate_area(cells, name, net):
+    """Gate area in um2 that a net of a cell reaches through wires and resistors, into its blocks too.
+
+    A gate behind a resistor counts, since the poly body conducts the charge that an antenna collects.
+    """
+    if name not in cells:
+        raise ValueError(f"no subcircuit {name} in the netlists")
+    reached, area = {net}, 0.0
+    elements = cells[name][1]
+
+    # spread the net through resistors
+    grown = True
+    while grown:
+        grown = False
+        for words in elements:
+            if words[-1] in RESISTORS or (len(words) > 4 and words[4] in RESISTORS):
+                ends = words[1:3]
+                if set(ends) & reached and not set(ends) <= reached:
+                    reached |= set(ends)
+                    grown = True
+
+    # sum the gates on it, and those that the blocks' ports lead to
+    for words in elements:
+        model = next((word for word in words[1:] if "=" not in word and word.startswith("sg13")), None)
+        if model is not None and words[2] in reached:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            area += length_um(sizes["w"]) * length_um(sizes["l"])
+        elif model is None and words[-1] in cells:
+            for port, node in zip(cells[words[-1]][0], words[1:-1]):
+                if node in reached:
+                    area += gate_area(cells, words[-1], port)
+    return area
+
+
 def port_places(cell):
     """Port name to (x, y) from the block's Metal3 labels."""
     return {text.text: tuple(text.origin) for text in cell.labels if (text.layer, text.texttype) == (30, 25)}
@@ -59,6 +120,33 @@ def port_places(cell):
 
 def width_of(net):
     return WIDE.get(net, WIRE)
+
+
+def plate_of(cell, port):
+    """x extent of the Metal3 plate that a fed port's label sits on, at the block's top edge."""
+    x, y = port_places(cell)[port]
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != METAL3:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 < x < x1 and y0 < y < y1:
+            found.append((x1 - x0, x0, x1))
+    if not found:
+        raise ValueError(f"no plate under the {port} port")
+    return max(found)[1:]
+
+
+def core_band(core):
+    """Height of the core's row band above its bounding box, to the top's upper edge."""
+    (x0, y0), (x1, y1) = core.bounding_box()
+    nets = dict(instances())[CORE]
+    return Strip(None, [(core, (-x0, -y1), nets)], GAP).top + GAP
+
+
+def pin_rise(core):
+    """Length of a fed plate from the core's top edge up to the top's pins."""
+    return core_band(core) + core.bounding_box()[1][1] - EDGE
 
 
 class Strip:
@@ -109,7 +197,7 @@ class Channel:
 
     def draw(self, top):
         for net, levels in self.levels.items():
-            high = top if net in PINS else max(levels) + width_of(net) / 2
+            high = top if net in PINS and net not in FED else max(levels) + width_of(net) / 2
             box(self.cell, METAL3, self.x[net] - width_of(net) / 2, min(levels) - width_of(net) / 2,
                 self.x[net] + width_of(net) / 2, high)
 
@@ -155,8 +243,16 @@ def build(path, lef_path):
         strip.draw(channel)
     pin_level = band_top + GAP
     channel.draw(pin_level)
-    for pin in PINS:
-        label(top, 3, channel.x[pin], pin_level - 0.5, pin)
+    pins = {pin: (channel.x[pin] - width_of(pin) / 2, channel.x[pin] + width_of(pin) / 2) for pin in PINS}
+
+    # the fed pins, each the core's plate carried up to the upper edge
+    dx, dy = offsets[CORE]
+    for pin in FED:
+        x0, x1 = plate_of(blocks[CORE], pin)
+        box(top, METAL3, x0 + dx, EDGE + dy, x1 + dx, pin_level)
+        pins[pin] = (x0 + dx, x1 + dx)
+    for pin, (x0, x1) in pins.items():
+        label(top, 3, (x0 + x1) / 2, pin_level - 0.5, pin)
 
     # move the lower-left corner to the origin, where a user places the cell
     (left, bottom), (right, upper) = top.bounding_box()
@@ -164,7 +260,7 @@ def build(path, lef_path):
         polygon.translate(-left, -bottom)
     for item in top.references + top.labels:
         item.origin = (round(item.origin[0] - left, 3), round(item.origin[1] - bottom, 3))
-    pins = {pin: channel.x[pin] - left for pin in PINS}
+    pins = {pin: (x0 - left, x1 - left) for pin, (x0, x1) in pins.items()}
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
@@ -174,22 +270,28 @@ def build(path, lef_path):
     for name in offsets:
         (x0, y0), (x1, y1) = blocks[name].bounding_box()
         print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
-    for pin, x in pins.items():
-        print(f"  pin {pin}: x = {x:.2f} um on the upper edge, {width_of(pin):.2f} um wide, Metal3")
-    write_lef(lef_path, width, height, pins)
+    for pin, (x0, x1) in pins.items():
+        print(f"  pin {pin}: x = {(x0 + x1) / 2:.2f} um on the upper edge, {x1 - x0:.2f} um wide, Metal3")
+    cells = netlists()
+    antenna = {pin: gate_area(cells, "wenlo", pin) for pin in GATE_PINS}
+    for pin, area in antenna.items():
+        print(f"  pin {pin}: {area:.3f} um2 of gate")
+    write_lef(lef_path, width, height, pins, antenna)
 
 
-def write_lef(path, width, height, pins):
+def write_lef(path, width, height, pins, antenna):
     """Abstract of the top: its size, the pins on Metal3 at its upper edge, every layer obstructed below them."""
     pin_bottom = height - PIN_DEPTH
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO wenlo",
              "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN wenlo 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;"]
-    for pin, x in pins.items():
-        half = width_of(pin) / 2
+    for pin, (x0, x1) in pins.items():
         use = {"VIN": "POWER", "VOUT": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
         direction = {"VIN": "INOUT", "VSS": "INOUT", "VOUT": "OUTPUT"}.get(pin, "INPUT")
-        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
-                  "      LAYER Metal3 ;", f"        RECT {x - half:.3f} {pin_bottom:.3f} {x + half:.3f} {height:.3f} ;",
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if pin in antenna:
+            lines += [f"    ANTENNAGATEAREA {antenna[pin]:.3f} ;"]
+        lines += ["    PORT",
+                  "      LAYER Metal3 ;", f"        RECT {x0:.3f} {pin_bottom:.3f} {x1:.3f} {height:.3f} ;",
                   "    END", f"  END {pin}"]
     lines += ["  OBS"]
     for layer in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"]:
