@@ -706,3 +706,14 @@ Bias start-up slower on the extracted block
 
 Supply current density inside the core
    The top's VIN, VSS and VOUT wires are 2 um wide, with three vias at each stub. Inside the core, the pass row's VIN and VOUT tracks (0.24 um Metal2), their trunks (0.24 um Metal3) and the single Via2 at each join still carry the whole 1 mA load, against 2 mA/um for Metal2 and Metal3 wider than 0.3 um and 0.4 mA a via in the process specification. This is listed in ``signoff/pending`` and is mended when the core is redrawn.
+
+Supply path
+-----------
+
+The pass row's VIN and VOUT tracks are 1 um Metal2 rails. A Metal3 plate covers each half of the row, VIN on the left and VOUT on the right, joins its rail through 66 Via2s and rises straight to its pin on the top's upper edge, so the load current never enters a trunk. Each contact column still takes its own fingers' current through one Via1 and two contacts, which is most of the drop. ``layout/wenlo_core.py`` sums the drop from each pin to the farthest finger at 1 mA with the process specification's high-resistance figures (103 mohm/sq for Metal2 and Metal3, 135 for Metal1, 20 ohm a via, 22 ohm a contact) and stops if a path is over 10 ohm or any track, via or contact carries more than half of its current limit. It prints ``vin_path_ohm = 2.037`` and ``vout_path_ohm = 2.072``, with the Metal2 rail at 0.25 of its 2 mA/um as the highest share.
+
+Pin marker outside the plate
+   The first plates ended at the core's top edge, where the port's pin marker sits, and the kit's deck flagged Pin.f_M3 twice (core.toml). A plate now ends 0.145 um above its label, as a trunk does.
+
+Dropout read on a fast ramp
+   The dropout deck first ramped the supply from 1.32 V to 0.90 V at 1 mV/us and read 75.8 mV at slow, against 69.1 mV from a descending DC sweep of the same netlist, because VOUT lags the supply by about 7 us there. At 0.5 mV/us it read 72.8 mV. A first leg at 7.5 mV/us down to 1.02 V disturbed VOUT by more than 1% on its own and read 175 mV. The ramp now falls at 1 mV/us to 1.10 V and at 0.2 mV/us below, and reads 69.5 mV (path bench, slow). Without the wiring the same deck reads 65.4 mV, so the path's 4.1 ohm adds 4.1 mV.
