@@ -27,6 +27,18 @@ let last = length(v(pd)) - 1
 let idle_run_na = -1e9*i(VSUP)[0]
 let idle_down_na = -1e9*i(VSUP)[last]
 let crowbar_ua = 1e6*vecmax(-i(VSUP))
-print trip_ratio trip_v idle_run_na idle_down_na crowbar_ua
+
+* read the draw with PD high at 0.1 V below VIN and at 0.9 V
+let high_level = v(vin)[0] - 0.1
+set high_text = "$&high_level"
+meas dc idle_high find i(VSUP) at=$high_text
+meas dc idle_09 find i(VSUP) at=0.9
+let idle_high_na = -1e9*idle_high
+let idle_09_na = -1e9*idle_09
+
+* lowest PD high level, below VIN, at which the draw is back under 10 nA
+meas dc level_10na when i(VSUP)=-10n rise=last
+let drop_10na_v = v(vin)[0] - level_10na
+print trip_ratio trip_v idle_run_na idle_down_na crowbar_ua idle_high_na idle_09_na drop_10na_v
 .endc
 .end
