@@ -50,12 +50,15 @@ meas tran pdh_high_s integ above from=$start_text to=$stop_text
 let pdh_high_ns = 1e9*pdh_high_s
 print vout_before_v vout_min_v vout_max_v vout_dev_mv pdh_max_ratio pdh_high_ns
 
-* entry delay, from PD's rise through half of VIN until PDH first stands above it
+* entry and release delays, PD through half of VIN to PDH through half of VIN
 if pdh_high_ns > 0
   let pd_up = vecmin(time + 1e3*((v(pd) lt half) + (time lt v(tpulsen))))
   let pdh_up = vecmin(time + 1e3*(1 - above))
   let entry_ns = 1e9*(pdh_up - pd_up)
-  print entry_ns
+  let pd_down = vecmin(time + 1e3*((v(pd) gt half) + (time lt v(tendn))))
+  let pdh_down = vecmin(time + 1e3*(above + (time lt pdh_up)))
+  let release_ns = 1e9*(pdh_down - pd_down)
+  print entry_ns release_ns
 end
 .endc
 .end
