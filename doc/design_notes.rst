@@ -660,6 +660,21 @@ Benches that include the blocks
 Core ports without labels
    The first LVS of the core after the new ports were added refused the old layout, because PDH, PDL and SUP had no labels in its top cell. They are now in the layout script's port list, and the drawn core passes DRC and LVS (``signoff run signoff/core.toml``).
 
+Rail lost on a short PD pulse
+   The first buffer passed PD to PDH in about 3 ns, so a 200 ns PD pulse at 1 mA and 100 pF turned MP off for the whole pulse, and VOUT fell to 0.039 V, 0.166 V and 0.043 V at typical, slow and fast (pd_pulse bench, schematic). The buffer now filters PD's entry. Its input inverter drives XPR, which charges PDF through a 0.76 Mohm rhigh resistor into the gate capacitor XCF, and XNR empties PDF at once when PD falls, so the wake is not delayed. A detector inverter and the output inverter follow. PDH now rises 239 ns (ff_lo) to 427 ns (slow) after PD and falls 16 ns after PD's release at typical (pd_pulse bench, every block extracted). A 200 ns pulse moves VOUT by 0.94 mV at worst (fast), and a 0.5 us pulse takes VOUT at 1 mA below 0.25 V at every corner.
+
+Filter delay spread with a MIM capacitor
+   An rhigh resistor into a 0.5 pF cap_cmim gave an entry delay of 239 ns at fast and 593 ns at slow, 2.48 to 1, which leaves no margin between the 200 ns that must be ignored and the 0.5 us that must power down (the buffer alone with a 1 us PD pulse, schematic). The MIM's corner moves with the resistor's, bcs with bcs and wcs with wcs, so the two spreads multiply. XCF, a 10/4 um PMOS with its gate on PDF and its source, drain and well on VIN, follows the gate oxide instead and stays in inversion while PDF rises to the detector's trip point, which brought the spread to 1.97 to 1. Its gate leaks about 15 nA at fast in run mode, where PDF sits at VSS, and nothing in power-down, where PDF sits at VIN.
+
+Detector trip point over corners
+   A detector of short devices tripped at 0.42 of VIN at fast and 0.53 at slow, the wrong way for the resistor's spread, and the entry delay spread grew to 2.39 to 1 (the buffer alone, schematic). Long devices hold the trip point at 0.46 to 0.52 of VIN over the fifteen corners, which gives 1.81 to 1.
+
+Buffer current in power-down at fast
+   A 0.5/2 um detector NMOS, whose gate sits at VIN in power-down, drew 4.7 nA of gate current at fast, and the buffer drew 6.4 nA with PD at 0.1 V below VIN (pd bench, schematic). XN3 is now 0.3/1 um. The devices that are off in power-down are chosen for low leakage as well. The sg13_lv NMOS leaks less when short at fast and 70 C (0.29 nA for 0.15/0.13 um, 4.3 nA for 0.5/0.5 um and 10.4 nA for 2/2 um at 1.32 V, single devices, schematic), so XNR and XN2 are 0.5/0.13 um, while the PMOS leaks less when long. The buffer now draws 3.41 nA at worst (fast) with PD at 0.1 V below VIN (pd bench, extracted).
+
+PD driven below VIN
+   The first buffer's input, XP1 2/1 um and XN1 0.5/1 um, drew 2.06 uA at fast with PD at 0.9 V and 6.96 nA with PD at 0.1 V below VIN, and its draw returned under 10 nA only 0.13 V below VIN (pd bench, schematic). XP1 is now 0.5/4 um and XN1 0.15/6 um, which keeps the trip point at 0.43 to 0.51 of VIN and draws under 10 nA down to 0.22 V below VIN at every corner (pd bench, extracted). Two inputs that would accept a 0.9 V high level were tried on the buffer alone (schematic). A 0.3/10 um XP1 with a 0.15/8 um XN1 still drew 48.7 nA at 0.9 V at fast, and its trip point fell to 0.347 of VIN at fs_lo_hot. A diode-connected PMOS in series with XP1 cut the draw at 0.9 V to 5.9 nA at fast, but moved the trip point to 0.20 to 0.31 of VIN, outside the 0.35 to 0.65 window. PD must therefore come from logic on VIN, with its high level at most 0.1 V below VIN. A PD derived from VOUT is not allowed, since power-down removes VOUT.
+
 Whole IP drawn
 --------------
 
