@@ -667,7 +667,7 @@ Filter delay spread with a MIM capacitor
    An rhigh resistor into a 0.5 pF cap_cmim gave an entry delay of 239 ns at fast and 593 ns at slow, 2.48 to 1, which leaves no margin between the 200 ns that must be ignored and the 0.5 us that must power down (the buffer alone with a 1 us PD pulse, schematic). The MIM's corner moves with the resistor's, bcs with bcs and wcs with wcs, so the two spreads multiply. XCF, a 10/4 um PMOS with its gate on PDF and its source, drain and well on VIN, follows the gate oxide instead and stays in inversion while PDF rises to the detector's trip point, which brought the spread to 1.97 to 1. Its gate leaks about 15 nA at fast in run mode, where PDF sits at VSS, and nothing in power-down, where PDF sits at VIN.
 
 Detector trip point over corners
-   A detector of short devices tripped at 0.42 of VIN at fast and 0.53 at slow, the wrong way for the resistor's spread, and the entry delay spread grew to 2.39 to 1 (the buffer alone, schematic). Long devices hold the trip point at 0.46 to 0.52 of VIN over the fifteen corners, which gives 1.81 to 1.
+   A detector with a short NMOS against a long PMOS (0.5/0.13 um and 2/2 um) tripped at 0.42 of VIN at fast and 0.53 at slow, the wrong way for the resistor's spread, and the entry delay spread grew to 2.39 to 1 (the buffer alone, schematic). Devices of equal length track each other. XP3 must be long to leak little in power-down, so XN3 is long too, and the pair holds the trip point at 0.46 to 0.52 of VIN over the fifteen corners, which gives 1.81 to 1.
 
 Buffer current in power-down at fast
    A 0.5/2 um detector NMOS, whose gate sits at VIN in power-down, drew 4.7 nA of gate current at fast, and the buffer drew 6.4 nA with PD at 0.1 V below VIN (pd bench, schematic). XN3 is now 0.3/1 um. The devices that are off in power-down are chosen for low leakage as well. The sg13_lv NMOS leaks less when short at fast and 70 C (0.29 nA for 0.15/0.13 um, 4.3 nA for 0.5/0.5 um and 10.4 nA for 2/2 um at 1.32 V, single devices, schematic), so XNR and XN2 are 0.5/0.13 um, while the PMOS leaks less when long. The buffer now draws 3.41 nA at worst (fast) with PD at 0.1 V below VIN (pd bench, extracted).
