@@ -13,9 +13,20 @@ from core import report
 VDD = {"typ": 1.20, "slow": 1.08, "fast": 1.32}
 TRIP_WINDOW = (0.35, 0.65)
 
-# buffer input inverter, W/L in um
-INVERTER_N = (0.5, 1.0)
-INVERTER_P = (2.0, 1.0)
+# buffer input inverter, W/L in um, with the table length that each is read at
+INVERTER_N = (0.15, 6.0, "8u")
+INVERTER_P = (0.5, 4.0, "4u")
+
+# entry filter: ignore a PD pulse under 200 ns, power down on one of 0.5 us
+FILTER_WINDOW = (200e-9, 500e-9)
+TEMP = {"typ": 27.0, "slow": 0.0, "fast": 70.0}
+RHIGH_SHEET = {"typ": 1360.0, "slow": 1700.0, "fast": 1020.0}   # ohm/sq, wcs at slow and bcs at fast
+RHIGH_TC = (-2300e-6, 2.1e-6)
+BARS, BAR_WIDTH, BAR_LENGTH = 16, 0.5, 16.0
+# XCF in inversion, effective, from the entry delay of the buffer alone at typical (schematic)
+GATE_CAP_DENSITY = 13.6e-15            # F/um2
+GATE_CAP = (10.0, 4.0)
+DETECTOR_TRIP = 0.49                   # of VIN
 
 # charge that power-down leaves between VG and VOUT
 PASS_GATE_CAP = 1.7e-12 + 8.0e-12      # XCM and XCZ
@@ -36,25 +47,55 @@ VOUT_RISE = 0.25e6                     # V/s, fastest rise at a wake (wake bench
 def trip_point(corner):
     """PD level where the input inverter's two devices carry equal current."""
     vdd = VDD[corner]
-    nmos = gmid.table("nmos", corner, "1u")
-    pmos = gmid.table("pmos", corner, "1u")
-    current = lambda table, size, vgs: size[0] / size[1] * np.interp(vgs, table.vgs, table.id_w)
+    nmos = gmid.table("nmos", corner, INVERTER_N[2])
+    pmos = gmid.table("pmos", corner, INVERTER_P[2])
+
+    # scale each table's current per um by its length over the device's
+    def current(table, size, vgs):
+        width, length, table_length = size
+        return width * float(table_length[:-1]) / length * np.interp(vgs, table.vgs, table.id_w)
+
     balance = lambda vin: np.log(current(nmos, INVERTER_N, vin)) - np.log(current(pmos, INVERTER_P, vdd - vin))
     return brentq(balance, 0.2 * vdd, 0.8 * vdd)
 
 
+def filter_delay(corner):
+    """Entry delay of the RC filter alone, from PDN's fall to PDF at the detector's trip point."""
+    delta = TEMP[corner] - 27.0
+    squares = BARS * BAR_LENGTH / (BAR_WIDTH - 0.04)
+    resistance = RHIGH_SHEET[corner] * squares * (1 + RHIGH_TC[0] * delta + RHIGH_TC[1] * delta ** 2)
+    capacitance = GATE_CAP_DENSITY * GATE_CAP[0] * GATE_CAP[1]
+    return resistance, resistance * capacitance * np.log(1 / (1 - DETECTOR_TRIP))
+
+
 def main():
     # Size the buffer's input inverter for a trip point near half of VIN
-    print("power-down buffer, trip point from the 1 um tables", flush=True)
+    print("power-down buffer, trip point from the gm/ID tables", flush=True)
     for corner in ("typ", "slow", "fast"):
         trip = trip_point(corner)
         ratio = trip / VDD[corner]
         print(f"  {corner:4} trip {trip:.3f} V, {ratio:.2f} of VIN", flush=True)
         if not TRIP_WINDOW[0] <= ratio <= TRIP_WINDOW[1]:
             sys.exit("buffer trip point outside 0.35 to 0.65 of VIN")
-    report("XN1", *INVERTER_N, "input inverter, long for a trip point that holds over process")
-    report("XP1", *INVERTER_P, "four times XN1 against the PMOS's lower mobility")
-    report("XN2", 0.5, 0.5, "output inverter, drives the switches' gates only")
+    report("XN1", *INVERTER_N[:2], "input inverter, weak enough to balance the long XP1")
+    report("XP1", *INVERTER_P[:2], "long, so PD at 0.2 V below VIN leaves it a few nA at fast")
+
+    # Size the entry filter for the centre of the window
+    centre = np.sqrt(FILTER_WINDOW[0] * FILTER_WINDOW[1])
+    print(f"entry filter, window {FILTER_WINDOW[0] * 1e9:.0f} ns to {FILTER_WINDOW[1] * 1e9:.0f} ns, "
+          f"centre {centre * 1e9:.0f} ns", flush=True)
+    for corner in ("typ", "slow", "fast"):
+        resistance, delay = filter_delay(corner)
+        print(f"  {corner:4} R {resistance / 1e3:5.0f} kohm, RC delay {delay * 1e9:5.0f} ns", flush=True)
+    print("  the stages, the detector's own gate and the drawn wiring add about a fifth, so the RC delay sits under the centre",
+          flush=True)
+    report("XPR", 0.5, 1.0, "charges PDF through the resistor, small against it")
+    report("XNR", 0.5, 0.13, "empties PDF at release, short since a long sg13_lv NMOS leaks more at fast")
+    report(f"XRF1-{BARS}", BAR_WIDTH, BAR_LENGTH, "rhigh bars in series")
+    report("XCF", *GATE_CAP, "PMOS gate capacitor to VIN, its spread set by the oxide, not the MIM corner")
+    report("XN3", 0.3, 1.0, "detector, small gate for little leakage with PDF at VIN")
+    report("XP3", 1.2, 1.0, "as long as XN3, so the trip point tracks over corners")
+    report("XN2", 0.5, 0.13, "output inverter, short for low leakage in power-down")
     report("XP2", 1.0, 0.5, "")
 
     # Size the wake-up sink for the charge between VG and VOUT at slow
