@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/wenlo.toml
-BENCHES := load iq loop step start psrr noise bias ea pd wake pd_ramp pd_pulse start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive model
+BENCHES := load iq loop step start psrr noise bias ea pd wake pd_ramp pd_pulse start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive path model
 TABLES := build/gmid/typ/nmos.npz
 
 .PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings mismatch test signoff clean
