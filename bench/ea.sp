@@ -113,14 +113,21 @@ option reltol=1e-6 vntol=1e-9 abstol=1e-15
 dc vlevel 0.25 0.85 0.01
 option reltol=1e-4 vntol=1e-6 abstol=1e-12
 let levels = v(out)
-let gains = db(abs(deriv(v(out))/deriv(v(inn)))*2/3)
 let points = length(levels)
+
+* Keep only the levels where the servo holds OUT
+* The starved-MC clamp stops OUT near VOUT less one weak-inversion VSG, and above that
+* the servo rails INN, so INN's slope can be exactly zero there (mismatch sample 8 at slow).
+* Those levels, and any other that OUT does not follow, are printed at -200 dB, left out of
+* the peak search, and stop the walk down at the lowest level held.
+let slope_inn = deriv(v(inn))
+let held = (abs(v(out) - v(level)) lt 0.005)*(abs(slope_inn) gt 0)
+let held_any = vecmax(held)
+let slope_safe = slope_inn + (slope_inn eq 0)
+let gains = held*db(abs(deriv(v(out))/slope_safe)*2/3 + 1e-30) - (1 - held)*200
 print levels gains
 
 * Find the peak where the servo holds OUT
-* The starved-MC clamp stops OUT near VOUT less one weak-inversion VSG, and above that
-* the slope of a held OUT against INN is noise, so those levels are left out.
-let held = abs(v(out) - v(level)) lt 0.005
 let peak_index = 0
 let index = 0
 repeat $&points
@@ -142,10 +149,17 @@ repeat $&points
   if searching > 0
     if index > 0
       let below = index - 1
-      if gains[below] < limit
-        let floor_v = levels[below] + (levels[index] - levels[below])*(limit - gains[below])/(gains[index] - gains[below])
+      if held[below] < 1
+        let floor_v = levels[index]
         let searching = 0
-      else
+      end
+      if searching > 0
+        if gains[below] < limit
+          let floor_v = levels[below] + (levels[index] - levels[below])*(limit - gains[below])/(gains[index] - gains[below])
+          let searching = 0
+        end
+      end
+      if searching > 0
         let index = below
       end
     else
@@ -155,7 +169,13 @@ repeat $&points
 end
 let peak_gain_db = gains[peak_index]
 let peak_level_v = levels[peak_index]
-print peak_gain_db peak_level_v floor_v top_v
+
+* print the sweep's figures only if some level was held
+if held_any > 0
+  print peak_gain_db peak_level_v floor_v top_v
+else
+  echo "ea: OUT followed the servo at no level, so the gain sweep gives no figure"
+end
 
 * Sweep INN with OUT held
 echo "ea: start-up current against INN"
