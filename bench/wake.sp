@@ -28,8 +28,19 @@ VIB ibr ibm 0
 XRB1 ibm ibm 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XRB2 ibm ibm 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
+* replicas of the SUP diode XMWD and the reset's pull-up XMRU
+* They run from copies of SUP, NDB and VIN, so they draw nothing from the IP or VSUP. XMRU's drain sits
+* at half VIN, where RST trips, and both are read by channel current, without their junction leakage.
+ESUP supr 0 xdut.sup 0 1
+XRSUP supr supr 0 0 sg13_lv_nmos w=1u l=4u ng=1
+EVIN vinr 0 vin 0 1
+ERST rstr 0 vin 0 0.5
+ENDB ndbr 0 xdut.xcore.ndb 0 1
+XRRU rstr ndbr vinr vinr sg13_lv_pmos w=1u l=2u ng=1
+
 .control
 save v(vout) v(xdut.vg) v(xdut.vctrl) v(xdut.xbias.su) v(tupn) v(tdownn) i(VSUP) i(VIB)
++ @n.xrsup.nsg13_lv_nmos[ids] @n.xrru.nsg13_lv_pmos[ids]
 
 * start settled, run 100 us past the wake
 op
@@ -63,6 +74,14 @@ meas tran ib_core_end avg i(VIB) from=$end_text to=$stop_text
 let ib_core_2us_ua = 1e6*ib_core_2us
 let ib_core_end_ua = 1e6*ib_core_end
 
+* SUP current and the reset's pull-up current once the IP runs settled
+let isup = @n.xrsup.nsg13_lv_nmos[ids]
+let ipullup = @n.xrru.nsg13_lv_pmos[ids]
+meas tran isup_run avg isup from=$end_text to=$stop_text
+meas tran reset_pullup avg ipullup from=$end_text to=$stop_text
+let isup_run_na = 1e9*isup_run
+let reset_pullup_na = 1e9*reset_pullup
+
 * time from the release until VG stays within 50 mV above its final level, searched over 20 us
 meas tran vg_final avg v(xdut.vg) from=$end_text to=$stop_text
 let vg_outside = v(xdut.vg) gt (vg_final + 0.05)
@@ -76,5 +95,6 @@ if wake_us < 0
   let wake_us = 0
 end
 print wake_us vout_before_v vout_pd_v ipd_na su_release_v vg_vout_release_v vg_fall_us ib_core_2us_ua ib_core_end_ua
+print isup_run_na reset_pullup_na
 .endc
 .end
