@@ -14,11 +14,23 @@ VPD pdsrc 0 0
 RPD pdsrc pd 1k
 XDUT vin vout vref 0 pd wenlo
 
+* step pacing
+* ngspice keeps one tmax for a whole run. The run therefore takes a tmax of 10 us, and three sines
+* on 1 pF, offset so that their charge never nears zero, hold gear's step under 1 us by truncation
+* error in the first 20 us and from 9.9 ms to the end, around the ramp's end.
+VPACE pacing 0 pwl(0 1 20u 1 20.01u 0 9.9m 0 9.90001m 1)
+BPACE1 pace1 0 V = 1 + 0.1*v(pacing)*sin(2*pi*105e3*time)
+BPACE2 pace2 0 V = 1 + 0.1*v(pacing)*sin(2*pi*105e3*time + 2*pi/3)
+BPACE3 pace3 0 V = 1 + 0.1*v(pacing)*sin(2*pi*105e3*time + 4*pi/3)
+CPACE1 pace1 0 1p
+CPACE2 pace2 0 1p
+CPACE3 pace3 0 1p
+
 .control
 save v(vout)
 
 * every node starts at 0 V
-tran 1u 10.1m 0 1u uic
+tran 1u 10.1m 0 10u uic
 
 * settle time from the ramp's end, last exit from a 3% band
 let error = abs(v(vout) - 0.9)

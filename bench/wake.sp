@@ -22,6 +22,23 @@ XDUT vin vout vref 0 pd wenlo
 VTDOWN tdownn 0 {tdown}
 VTUP tupn 0 {tup}
 
+* step pacing for a long hold
+* ngspice keeps one tmax for a whole run. A hold longer than 100 us therefore runs at a tmax of 5 us,
+* and three sines on 1 pF, offset so that their charge never nears zero, hold gear's step under 48 ns
+* by truncation error up to 20 us after PD rises and from 10 us before the wake to the end.
+* Shorter holds keep a tmax of 50 ns throughout.
+.param paced = {pd_us > 100 ? 1 : 0}
+.param coarse_from = {tdown + 20u}
+.param coarse_to = {max(tup - 10u, coarse_from + 10u)}
+VPACE pacing 0 pwl(0 {paced} {coarse_from} {paced} {coarse_from + 10n} 0 {coarse_to} 0 {coarse_to + 10n} {paced})
+BPACE1 pace1 0 V = 1 + 0.1*v(pacing)*sin(2*pi*2.1e6*time)
+BPACE2 pace2 0 V = 1 + 0.1*v(pacing)*sin(2*pi*2.1e6*time + 2*pi/3)
+BPACE3 pace3 0 V = 1 + 0.1*v(pacing)*sin(2*pi*2.1e6*time + 4*pi/3)
+CPACE1 pace1 0 1p
+CPACE2 pace2 0 1p
+CPACE3 pace3 0 1p
+VPACED pacedn 0 {paced}
+
 * two units of the core's summing diode at its level read the core's bias current
 EIB ibr 0 xdut.ibcore 0 1
 VIB ibr ibm 0
@@ -39,7 +56,7 @@ ENDB ndbr 0 xdut.xcore.ndb 0 1
 XRRU rstr ndbr vinr vinr sg13_lv_pmos w=1u l=2u ng=1
 
 .control
-save v(vout) v(xdut.vg) v(xdut.vctrl) v(xdut.xbias.su) v(tupn) v(tdownn) i(VSUP) i(VIB)
+save v(vout) v(xdut.vg) v(xdut.vctrl) v(xdut.xbias.su) v(tupn) v(tdownn) v(pacedn) i(VSUP) i(VIB)
 + @n.xrsup.nsg13_lv_nmos[ids] @n.xrru.nsg13_lv_pmos[ids]
 
 * start settled, run 100 us past the wake
@@ -56,7 +73,10 @@ set down_text = "$&down"
 set hold_text = "$&hold_from"
 set ib_text = "$&ib_2us"
 set end_text = "$&end_from"
-tran 10n $stop_text 0 50n
+* run a long hold at a coarse tmax
+let tmax = 50e-9 + v(pacedn)*(5e-6 - 50e-9)
+set tmax_text = "$&tmax"
+tran 10n $stop_text 0 $tmax_text
 wrdata wake_wave.dat v(vout) v(xdut.vg) v(xdut.vctrl)
 
 * state before PD rises and at the end of the hold
