@@ -14,6 +14,9 @@ VPD pdsrc 0 0
 RPD pdsrc pd 1k
 XDUT vin vout vref 0 pd wenlo
 
+* Sparse for this run, because KLU breaks .noise
+.option sparse
+
 .control
 * integrate from 10 Hz to 100 kHz
 noise v(vout) VREFS dec 20 10 100k 1
