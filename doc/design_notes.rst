@@ -179,6 +179,9 @@ Overload recovery
 Floor sweep past the clamp
    With the starved-MC clamp in place, the bench's servo could no longer raise OUT above VOUT less a starved VSG (0.616 V at slow), and the gain computed on the held points was noise, so a false peak of 53.8 dB set ea_floor to 0.616 V at slow (ea bench, schematic). The peak search now takes only the levels at which OUT follows the servo within 5 mV, and the bench prints the highest level reached as top_v. The floor reads 0.384 V at slow, and top_v lies at least 0.12 V above vctrl_v at every corner and crossing.
 
+Gain sweep with the servo railed
+   Above the clamp the servo drives INN to its lower rail, and in mismatch sample 8 of 20 at slow INN then settled to exactly the same value at neighbouring levels, so its slope was zero and ngspice stopped with "argument out of range for divide". The floor and every later figure of that run were lost (``signoff sim signoff/wenlo.toml ea --corner slow --samples 20``). The bench now keeps a level only if OUT follows the servo within 5 mV and INN's slope is not zero, prints the others at -200 dB, leaves them out of the peak search and ends the walk down at the lowest level held. If no level is held, it says so and prints none of the sweep's figures, so the row fails. All 20 samples now give their figures, with the floor at 0.381 V to 0.386 V (0.386 V in sample 8) against 0.383 V without mismatch, and every figure of the bench at typ, slow and fast is unchanged to the last printed digit (ea bench, every block extracted).
+
 Bias
 ----
 
@@ -654,6 +657,77 @@ Dynamic sink's bias line pumped above VIN at the wake
 Wake-up sink too large
    A wake-up sink of ten start-up copies slowed the wake to 15.4 us at slow, against 13.5 us with four, 12.4 us with two and 19.4 us with one (wake bench, slow). A larger sink makes MC carry more current, so FB reaches the start-up release at a lower VCTRL, and the amplifier's own slew must then cover the rest. Two copies are used.
 
+Reset margin in run mode
+   RST falls once XMRD, one SUP unit, draws more than XMRU can source, so the SUP current that flows once the IP runs must stay well under XMRU's current. The wake bench reads both from bench-side replicas driven from copies of the nets, by channel current: a unit of the SUP diode XMWD at v(xdut.sup) gives isup_run_na, and a copy of XMRU (1/2 um) with its gate at v(xdut.xcore.ndb), its source at VIN and its drain at half VIN, where RST trips, gives reset_pullup_na. Both are averaged over the last 10 us of each run, 90 us to 100 us after the wake. The table gives the range over the six cases at each corner (wake bench, every block extracted). XMRU sources about twice IB_CORE/24, the estimate from its W/L alone, and the SUP current stays at least 225 times smaller, at ff with wcs passives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - SUP current, isup_run_na
+        - XMRU's current, reset_pullup_na
+        - IB_CORE/24
+      * - typ
+        - 0.026 to 0.028 nA
+        - 34.0 nA
+        - 16.4 nA
+      * - slow
+        - 0.052 to 0.054 nA
+        - 22.0 nA
+        - 10.4 nA
+      * - fast
+        - 0.139 to 0.159 nA
+        - 57.2 nA
+        - 29.3 nA
+      * - ss_hi
+        - 0.052 to 0.053 nA
+        - 25.6 nA
+        - 11.3 nA
+      * - ff_lo
+        - 0.121 to 0.130 nA
+        - 51.4 to 51.5 nA
+        - 27.5 nA
+      * - fs_lo_hot
+        - 0.019 to 0.022 nA
+        - 37.1 nA
+        - 19.8 nA
+      * - fs_lo_cold
+        - 0.033 to 0.035 nA
+        - 28.8 nA
+        - 13.4 nA
+      * - fs_hi_hot
+        - 0.027 to 0.034 nA
+        - 41.7 nA
+        - 21.3 nA
+      * - fs_hi_cold
+        - 0.035 to 0.038 nA
+        - 33.0 to 33.1 nA
+        - 14.5 nA
+      * - sf_lo_hot
+        - 0.057 to 0.059 nA
+        - 37.4 nA
+        - 20.2 nA
+      * - sf_lo_cold
+        - 0.050 to 0.051 nA
+        - 29.2 to 29.3 nA
+        - 13.5 nA
+      * - sf_hi_hot
+        - 0.063 to 0.066 nA
+        - 42.0 nA
+        - 21.6 nA
+      * - sf_hi_cold
+        - 0.050 to 0.051 nA
+        - 33.5 to 33.6 nA
+        - 14.5 nA
+      * - ss_bcs
+        - 0.050 to 0.051 nA
+        - 34.7 nA
+        - 17.4 nA
+      * - ff_wcs
+        - 0.139 to 0.162 nA
+        - 36.4 nA
+        - 17.1 nA
+
 Benches that include the blocks
    The load deck included every block but the new buffer, so the core configuration, which supplies only the core's netlist, could not find ``wenlo_pd``. The deck now includes it. The planted fault ``dead_startup`` no longer applied once the injector gained its switch, and its hunk was written again for the new line.
 
@@ -706,3 +780,230 @@ Bias start-up slower on the extracted block
 
 Supply current density inside the core
    The top's VIN, VSS and VOUT wires are 2 um wide, with three vias at each stub. Inside the core, the pass row's VIN and VOUT tracks (0.24 um Metal2), their trunks (0.24 um Metal3) and the single Via2 at each join still carry the whole 1 mA load, against 2 mA/um for Metal2 and Metal3 wider than 0.3 um and 0.4 mA a via in the process specification. This is listed in ``signoff/pending`` and is mended when the core is redrawn.
+
+Simulation time
+---------------
+
+CI runs ``signoff run`` on every configuration, and ``signoff/wenlo.toml`` takes most of its time. The table gives each bench's runs on that configuration, every block extracted, before and after the changes below: before from ``signoff run signoff/wenlo.toml -j 2`` on commit 0983295, after from ``signoff run signoff/wenlo.toml -j 3`` with the changes. A bench's seconds are the durations of its runs summed, each one ngspice process on one thread, as ``python3 doc/tools/bench_times.py build/signoff/wenlo`` prints them. ``/usr/bin/time`` read 15,025 CPU seconds for the whole run before (14,872 s summed over the runs) and 5,704 s after (5,570 s), and the planted faults took 89 s and 46 s of it. A run's time varies by up to about 1.5 times with the machine's load, which is why start_step and pd_ramp, whose decks did not change, read longer after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before, s
+     - After, s
+     - Longest run before / after, s
+   * - wake
+     - 90
+     - 5,203 (35.0%)
+     - 1,080
+     - 422.6 / 17.7
+   * - loop
+     - 195
+     - 2,336
+     - 995
+     - 62.0 / 11.5
+   * - wake_step
+     - 15
+     - 1,697
+     - 312
+     - 155.9 / 26.8
+   * - bias_ramp
+     - 15
+     - 1,060
+     - 60
+     - 83.8 / 5.4
+   * - model
+     - 15
+     - 870
+     - 662
+     - 69.7 / 52.0
+   * - step
+     - 15
+     - 609
+     - 272
+     - 59.8 / 19.5
+   * - start_ramp
+     - 15
+     - 538
+     - 139
+     - 43.5 / 10.8
+   * - recover
+     - 15
+     - 454
+     - 295
+     - 36.6 / 23.7
+   * - start
+     - 30
+     - 419
+     - 304
+     - 17.8 / 11.2
+   * - start_step
+     - 15
+     - 403
+     - 504
+     - 39.5 / 39.9
+   * - adaptive
+     - 75
+     - 357
+     - 231
+     - 21.6 / 5.0
+   * - load
+     - 135
+     - 355
+     - 229
+     - 12.1 / 3.2
+   * - pd_ramp
+     - 15
+     - 160
+     - 189
+     - 16.8 / 16.7
+   * - ea
+     - 15
+     - 136
+     - 93
+     - 30.0 / 10.9
+   * - shift
+     - 15
+     - 121
+     - 81
+     - 23.4 / 7.7
+   * - bias, bias_held, noise, psrr, pd, iq
+     - 76
+     - 154
+     - 126
+     - 4.1 / 3.3
+   * - all
+     - 751
+     - 14,872
+     - 5,570
+     -
+
+Before the changes, the wake bench's thirty 1 ms holds alone took 4,004 s (27%), and the 10 ms ramps of bias_ramp and start_ramp 1,598 s (10.7%). The last CI took 36 minutes on 8 cores. With about 31 minutes of that being the main configuration (15,025 s over 8 cores), the other configurations take about 5 minutes, and the main configuration's 5,704 s should bring a whole CI run to about 17 minutes. The supply-path bench (about 5 corners of 4 short runs) and the PD-pulse bench (15 corners of 2 short runs) add about 800 s, or 2 minutes. This estimate was not checked with a CI run on 8 cores.
+
+Step pacing
+   A held or slowly ramped phase needs no fine step, but ngspice takes one tmax for a whole transient and reads it again from the analysis at every resume, so a run stopped and resumed cannot change it. The wake bench's holds longer than 100 us, the wake_step bench and the two ramp benches therefore run at a coarse tmax (5 us for the holds, 10 us for the ramps) and pace the step themselves where the circuit moves. Three sines of 0.1 V on 1 V, 120 deg apart, each across 1 pF, make gear's truncation-error control keep the step under a set length, because the charge's offset keeps the error bound nearly constant and the three phases leave no instant free. A PWL window starts and stops the sines, so the hold or ramp between runs at the coarse step. A sine of 2.1 MHz keeps the step under 48 ns (45 ns typical, against 50 ns before), 1.05 MHz under 100 ns and 105 kHz under 1 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Coarse tmax
+        - Paced windows
+      * - wake, holds longer than 100 us
+        - 5 us
+        - to 20 us after PD rises, and from 10 us before the wake to the end, at under 48 ns. Shorter holds keep 50 ns throughout.
+      * - wake_step
+        - 5 us
+        - to 30 us, and from 1000 us to the end, at under 48 ns
+      * - bias_ramp
+        - 10 us
+        - the first 20 us, and 9.9 ms to 10.2 ms, at under 100 ns
+      * - start_ramp
+        - 10 us
+        - the first 20 us, and 9.9 ms to the end, at under 1 us
+
+   A paced 1 ms wake run at typ has 3,517 time points against 22,380.
+
+KLU
+   Every run of ``signoff/wenlo.toml`` now solves with KLU (``[spice] options``), except the noise bench, which selects Sparse itself because KLU breaks ``.noise``. Back to back on one machine, KLU ran a paced 1 ms wake at typ in 18.8 s against 27.7 s and a loop run at typ in 5.0 s against 11.6 s, with the same figures to six digits. ``signoff/pd.toml`` still runs the wake bench on Sparse.
+
+Figures before and after
+   ``python3 doc/tools/compare_figures.py build/signoff/base build/signoff/wenlo BENCH...`` compares every printed figure of every run between the two whole runs above, and flags a move larger than 1% or, for a time in us, 0.1 us, whichever is larger. The figures of the paced benches moved by at most the amounts below, every run within that bound. The largest moves come from the changed time points, not from the coarse phases: in the paced 1 ms wake runs alone, wake_us moved at most 0.034 us (ff_wcs, zero load) and vout_pd_v at most 0.006%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Figure
+        - Runs
+        - Largest move
+        - Value before
+        - Where
+      * - wake
+        - wake_us
+        - 90
+        - 0.048 us
+        - 8.116 us
+        - sf_lo_hot, 0 mA, 5 us
+      * - wake
+        - vout_before_v
+        - 90
+        - 0.1 uV
+        - 0.8998 V
+        - fast, 1 mA, 0.5 us
+      * - wake
+        - vout_pd_v
+        - 90
+        - 2.2 uV
+        - 0.0992 V
+        - fast, 0 mA, 0.5 us
+      * - wake
+        - ipd_na
+        - 90
+        - 0.61 nA
+        - 20,186 nA
+        - fast, 0 mA, 0.5 us
+      * - wake
+        - su_release_v
+        - 90
+        - 37 nV
+        - 0.598 mV
+        - fast, 0 mA, 0.5 us
+      * - wake
+        - vg_vout_release_v
+        - 90
+        - 1.2 uV
+        - 1.1895 V
+        - fast, 0 mA, 0.5 us
+      * - wake
+        - vg_fall_us
+        - 90
+        - 0.042 us
+        - 7.392 us
+        - slow, 1 mA, 1 ms
+      * - wake
+        - ib_core_2us_ua
+        - 90
+        - 0.0007 uA
+        - 1.3146 uA
+        - fast, 1 mA, 1 ms
+      * - wake
+        - ib_core_end_ua
+        - 90
+        - 0.3 pA
+        - 0.7032 uA
+        - fast, 0 mA, 1 ms
+      * - wake_step
+        - undershoot_mv
+        - 15
+        - 0.30 mV
+        - 118.56 mV
+        - fs_hi_cold
+      * - wake_step
+        - settle_us
+        - 15
+        - 0.001 us
+        - 5.146 us
+        - fs_hi_hot
+      * - bias_ramp
+        - settle_us
+        - 15
+        - 0
+        - 0 us at every corner
+        -
+      * - start_ramp
+        - settle_us
+        - 15
+        - 0
+        - 0 us at every corner
+        -
+      * - start_ramp
+        - vout_end_v
+        - 15
+        - 0.1 uV
+        - 0.8995 V
+        - ff_lo
+
+   Both ramp benches settle well before the ramp ends (the bias current last crosses its 5% band 8.0 ms to 8.6 ms into the ramp, and VOUT its 3% band 6.6 ms to 8.1 ms, over the fifteen corners), so the coarse step in the ramp leaves those times within 30 ns. Every figure of the other benches moved by less than 0.4 of that bound with KLU, the largest being the accuracy row's 1.419 mV to 1.414 mV in sample 39 at typ (load bench). Three printed figures that no row reads moved by more, each for a reason of its own. ea's top_v at fs_lo_cold comes from one sweep level at which the DC solution jumps to a second point above the clamp (0.774 V before, 0.787 V after, with OUT held at 0.645 V at the levels around it). bias_held's pg_hold_start_na is zero by construction, because the hold sits at PG's own level, and reads solver residue of -0.03 pA to 0.18 pA. The model bench prints vos_sys_mv to four decimals, and at ss_bcs it went from -0.0054 mV to -0.0055 mV.
