@@ -8,7 +8,7 @@ It is a flipped-voltage-follower regulator with a single control transistor. The
 How the figures were made
 -------------------------
 
-Every figure in the tables comes from one run of each configuration on this revision's sources (run F): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run P, ``signoff sim`` with no mismatch, same netlists). The Source column says which netlists each figure comes from. A figure from the model says so.
+Every figure in the tables comes from one run of each configuration on this revision's sources (run G, the CI's run): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run P, ``signoff sim`` with no mismatch) on the revision before the supply path's plates and the power-down buffer's filter, and were not made again for this revision, so a curve can differ a little from the tables (the start-up at slow reads 11.38 us in run F and 10.83 us in run G). The Source column says which netlists each figure comes from. A figure from the model says so.
 
 Pins
 ----
@@ -25,29 +25,40 @@ Pins
      - supply
      - 1.08 V to 1.32 V
      - supply of every block, and the pass device's source
-     - x = 104.26 um, 2.0 um wide
+     - x = 38.83 um to 54.82 um
    * - VOUT
      - output
      - 0.90 V, 0 to 1 mA, up to 100 pF
      - the regulated rail
-     - x = 107.06 um, 2.0 um wide
+     - x = 55.82 um to 71.81 um
    * - VREF
      - input
      - 0.60 V, through 10 kohm or less
-     - reference; a MOS gate, so it draws no DC current
-     - x = 117.80 um, 0.3 um wide
+     - reference, a MOS gate with 29.0 um2 of gate area, so it draws no DC current
+     - x = 117.655 um to 117.955 um
    * - VSS
      - ground
      - 0 V
      - ground and substrate
-     - x = 120.85 um, 2.0 um wide
+     - x = 119.855 um to 121.855 um
    * - PD
      - input
-     - 0 V (run) or VIN (power-down)
-     - power-down; a MOS gate whose switching point lies at 0.44 to 0.50 of VIN at every corner
-     - x = 118.90 um, 0.3 um wide
+     - 0 V (run), or VIN - 0.1 V to VIN (power-down), from VIN-domain logic
+     - power-down, a MOS gate with 2.9 um2 of gate area and a switching point at 0.43 to 0.51 of VIN at every corner
+     - x = 118.755 um to 119.055 um
 
-Every pin is a Metal3 bar that ends on the cell's upper edge, 1 um deep in the LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``). The position is the bar's centre from the cell's lower-left corner, which is the GDS cell's origin. The cell is 230.07 um wide and 273.36 um high, so the pins lie at y = 272.36 um to 273.36 um. VSS also ties the substrate inside every block.
+Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 230.07 um wide and 273.36 um high, so the pins lie at y = 272.36 um to 273.36 um. VSS also ties the substrate inside every block.
+
+VIN and VOUT are 16 um wide because each is the top of a Metal3 plate that runs straight down to the pass device's rail. Connect them with wires that carry 1 mA within your own current-density rules and add no more drop than you can spare.
+
+Integration
+-----------
+
+The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 2.04 ohm (VIN) and 2.07 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 69.5 mV (65.4 mV without the wiring), 52 mV to 65 mV at the 1.08 V fs and sf crossings (path bench, run G, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
+
+PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run G). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
+
+PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 239 ns to 427 ns, depending on the corner, before the block powers down (pd_pulse bench, run G, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 0.94 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
 
 Operating conditions
 --------------------
@@ -78,15 +89,15 @@ Using it
 - Drop the block next to its load. VOUT needs no capacitor of its own, and up to 100 pF of load capacitance is covered.
 - Feed VREF from a 0.60 V reference. The block does not trim the reference; the untrimmed output error in the tables excludes the reference's own error.
 - The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. At fast it overshoots to 0.929 V during that start-up before it settles (run P, start bench, no load).
-- A load step from 0 to 1 mA in 1 us dips the output by at most 149 mV at any corner (run F, step bench, ff_wcs), and it recovers with an overshoot to at most 0.950 V (run P, step bench, ss_hi).
-- After an overload of 5 mA, the output returns within 3% in 5.88 us at typical and takes up to 9.07 us at slow and 9.75 us at ss_hi (recover bench, run F), which is beyond the project's 5 us row. Keep overloads out of the retention window.
-- Supply rejection at 100 kHz with 1 mA is 4.4 dB to 10.5 dB (psrr bench, run F), under the specification's 20 dB stretch row. Keep supply ripple near 100 kHz off VIN.
-- Drive PD to VIN to power the block down. The supply current then falls to 20.6 nA at typical (wake bench, run F), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.56 us at typical, 11.96 us at slow and 5.57 us at fast, 9.87 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run F, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 7.89 us (wake_step bench, run F). Held high through a supply ramp, PD keeps VOUT under 0.067 V. The block has no logic.
+- A load step from 0 to 1 mA in 1 us dips the output by at most 149 mV at any corner (run G, step bench, ff_wcs), and it recovers with an overshoot to at most 0.950 V (run P, step bench, ss_hi).
+- After an overload of 5 mA, the output returns within 3% in 5.88 us at typical and takes up to 9.07 us at slow and 9.75 us at ss_hi (recover bench, run G), which is beyond the project's 5 us row. Keep overloads out of the retention window.
+- Supply rejection at 100 kHz with 1 mA is 4.4 dB to 10.5 dB (psrr bench, run G), under the specification's 20 dB stretch row. Keep supply ripple near 100 kHz off VIN.
+- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run G), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.58 us at typical, 11.59 us at slow and 5.76 us at fast, 10.76 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run G, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 7.89 us (wake_step bench, run G). Held high through a supply ramp, PD keeps VOUT under 0.067 V. The block has no logic.
 
 Specification rows
 ------------------
 
-One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run F's ``values.csv``.
+One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run G's ``values.csv``.
 
 Whole regulator, ``signoff/wenlo.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,7 +118,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - Source
    * - function_typ
      - at most 30 mV
-     - 0.2217
+     - 0.2216
      - not judged
      - not judged
      - not judged
@@ -116,38 +127,38 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - function
      - at most 30 mV
-     - 0.2217
+     - 0.2216
      - 0.1513
-     - 0.6305
-     - 0.7409 (ff_wcs)
+     - 0.6304
+     - 0.7408 (ff_wcs)
      - 29.26 mV
      - met
      - every block extracted
    * - accuracy
      - at most 30 mV
-     - 5.925
-     - 5.577
-     - 6.49
+     - 7.53
+     - 7.307
+     - 7.706
      - not judged
-     - 23.51 mV
+     - 22.29 mV
      - met
      - every block extracted
    * - iq
      - at most 6 uA
-     - 5.302
+     - 5.305
      - not judged
      - not judged
      - not judged
-     - 0.6982 uA
+     - 0.6952 uA
      - met
      - every block extracted
    * - pm_inner
      - at least 45 deg
-     - 57.42
-     - 58.92
-     - 57
-     - 55.4 (ss_bcs)
-     - 10.4 deg
+     - 57.41
+     - 58.91
+     - 56.96
+     - 55.39 (ss_bcs)
+     - 10.39 deg
      - met
      - every block extracted
    * - pm_outer
@@ -161,11 +172,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - undershoot
      - at most 200 mV
-     - 132.5
+     - 132.6
      - 144.3
      - 112.3
      - 149 (ff_wcs)
-     - 51 mV
+     - 50.98 mV
      - met
      - every block extracted
    * - settling
@@ -179,46 +190,46 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - startup
      - at most 20 us
-     - 5.769
-     - 11.38
-     - 6.671
-     - 11.15 (ss_hi)
-     - 8.618 us
+     - 5.746
+     - 10.83
+     - 6.267
+     - 10.69 (ss_hi)
+     - 9.175 us
      - met
      - every block extracted
    * - bias_startup
      - at most 20 us
-     - 1.182
-     - 4.743
+     - 1.257
+     - 4.586
      - 0
-     - 4.011 (ss_hi)
-     - 15.26 us
+     - 3.915 (ss_hi)
+     - 15.41 us
      - met
      - extracted bias block alone
    * - wakeup
      - at most 20 us
-     - 7.563
-     - 11.96
-     - 5.565
-     - 9.868 (ss_hi)
-     - 8.042 us
+     - 7.577
+     - 11.59
+     - 5.761
+     - 10.76 (ss_hi)
+     - 8.413 us
      - met
      - every block extracted
    * - model_dc
      - at most 5 mV
-     - 0.0383
-     - 0.025
-     - 0.0769
+     - 0.0382
+     - 0.0249
+     - 0.0775
      - 0.081 (ff_wcs)
      - 4.919 mV
      - met
      - model against the extracted blocks
    * - psrr
      - at least 20 dB
-     - 9.02
-     - 4.411
-     - 10.46
-     - 5.371 (fs_lo_cold)
+     - 9.018
+     - 4.41
+     - 10.45
+     - 5.369 (fs_lo_cold)
      - -15.59 dB
      - stretch, missed
      - every block extracted
@@ -228,7 +239,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - 125
      - 142.2
      - 143.3 (sf_lo_hot)
-     - 6.678 uV
+     - 6.679 uV
      - stretch, met
      - every block extracted
    * - inner_shift
@@ -260,11 +271,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pm_inner_zero_load_mismatch
      - at least 45 deg
-     - 55.94
-     - 56.95
-     - 58.03
+     - 54
+     - 54.52
+     - 57.23
      - not judged
-     - 10.94 deg
+     - 9.003 deg
      - met
      - every block extracted
    * - outer_gain
@@ -287,11 +298,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted amplifier block alone
    * - vctrl_startup_slew
      - at least 0.04 V/us
-     - 0.125
-     - 0.07733
-     - 0.1655
-     - 0.08904 (ss_hi)
-     - 0.03733 V/us
+     - 0.1365
+     - 0.0809
+     - 0.1933
+     - 0.0935 (ss_hi)
+     - 0.0409 V/us
      - met
      - extracted amplifier block alone
    * - vctrl_startup_release
@@ -332,11 +343,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted amplifier block alone
    * - overload_recovery
      - at most 5 us
-     - 5.881
+     - 5.885
      - 9.072
-     - 5.404
-     - 9.75 (ss_hi)
-     - -4.75 us
+     - 5.405
+     - 9.753 (ss_hi)
+     - -4.753 us
      - missed, out of reach
      - every block extracted
    * - bias_startup_held
@@ -344,7 +355,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - 4.859
      - 7.35
      - 2.289
-     - 7.198 (ss_hi)
+     - 7.197 (ss_hi)
      - 12.65 us
      - met
      - extracted bias block alone
@@ -375,67 +386,148 @@ Whole regulator, ``signoff/wenlo.toml``
      - 20 us
      - met
      - every block extracted
+   * - path_boost
+     - 1 to 2
+     - not judged
+     - 1.219
+     - not judged
+     - 1.092 (fs_lo_hot)
+     - 0.0924
+     - met
+     - every block extracted
+   * - path_pm_inner
+     - at least 45 deg
+     - not judged
+     - 103.6
+     - not judged
+     - 96.54 (sf_lo_cold)
+     - 51.54 deg
+     - met
+     - every block extracted
+   * - path_pm_outer
+     - at least 45 deg
+     - not judged
+     - 64.22
+     - not judged
+     - 64.07 (fs_lo_cold)
+     - 19.07 deg
+     - met
+     - every block extracted
+   * - path_undershoot
+     - at most 200 mV
+     - not judged
+     - 144.8
+     - not judged
+     - 145.4 (sf_lo_hot)
+     - 54.62 mV
+     - met
+     - every block extracted
+   * - path_settling
+     - at most 10 us
+     - not judged
+     - 7.348
+     - not judged
+     - 5.972 (fs_lo_hot)
+     - 2.652 us
+     - met
+     - every block extracted
+   * - path_dropout
+     - at most 120 mV
+     - not judged
+     - 69.53
+     - not judged
+     - 65 (fs_lo_hot)
+     - 50.47 mV
+     - met
+     - every block extracted
    * - pd_threshold
      - 0.35 to 0.65
-     - 0.4652
-     - 0.4644
-     - 0.4726
-     - 0.4357 (fs_lo_cold)
-     - 0.08568
+     - 0.4671
+     - 0.4616
+     - 0.4852
+     - 0.4264 (fs_lo_cold)
+     - 0.07639
      - met
      - every block extracted
    * - pd_current
      - at most 100 nA
-     - 20.55
+     - 20.7
      - not judged
      - not judged
      - not judged
-     - 79.45 nA
+     - 79.3 nA
      - met
      - every block extracted
    * - pd_ramp_vout
      - at most 0.1 V
-     - 0.03483
-     - 0.01572
-     - 0.06632
-     - 0.06622 (ff_wcs)
-     - 0.03368 V
+     - 0.03568
+     - 0.01728
+     - 0.06667
+     - 0.06656 (ff_wcs)
+     - 0.03333 V
      - met
      - every block extracted
    * - start_step_undershoot
      - at most 200 mV
      - 134.4
-     - 155.1
+     - 154.6
      - 112.6
-     - 150.4 (ff_wcs)
-     - 44.93 mV
+     - 150.9 (ff_wcs)
+     - 45.45 mV
      - met
      - every block extracted
    * - start_step_settling
      - at most 10 us
-     - 5.451
-     - 8.419
-     - 3.989
-     - 7.092 (ss_hi)
-     - 1.581 us
+     - 5.45
+     - 8.32
+     - 3.987
+     - 7.043 (ss_hi)
+     - 1.68 us
      - met
      - every block extracted
    * - wake_step_undershoot
      - at most 200 mV
-     - 133.2
-     - 151.7
-     - 112.5
-     - 149.9 (ff_wcs)
-     - 48.35 mV
+     - 133.3
+     - 151.9
+     - 112
+     - 149.7 (ff_wcs)
+     - 48.11 mV
      - met
      - every block extracted
    * - wake_step_settling
      - at most 10 us
      - 5.378
-     - 7.893
+     - 7.894
      - 3.968
-     - 6.724 (ss_hi)
-     - 2.107 us
+     - 6.722 (ss_hi)
+     - 2.106 us
+     - met
+     - every block extracted
+   * - pd_high_current
+     - at most 10 nA
+     - 0.3109
+     - 0.03877
+     - 3.41
+     - 3.406 (ff_wcs)
+     - 6.59 nA
+     - met
+     - every block extracted
+   * - pd_glitch_vout
+     - at most 27 mV
+     - 0.232
+     - 0.1529
+     - 0.9397
+     - 0.6754 (ff_lo)
+     - 26.06 mV
+     - met
+     - every block extracted
+   * - pd_pulse_entry
+     - at most 0.45 V
+     - 0.04786
+     - 0.2495
+     - 0.01827
+     - 0.1916 (ss_hi)
+     - 0.2005 V
      - met
      - every block extracted
 
@@ -462,25 +554,25 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.1309
      - 0.555
      - 0.3116
-     - 0.26
-     - 0.1583
+     - 0.2601
+     - 0.1584
      - 0.251
      - 0.3285
-     - 0.09201
-     - 0.7409
+     - 0.09204
+     - 0.7408
    * - pm_inner
-     - 56.26
-     - 58.09
+     - 56.22
+     - 58.08
      - 58.55
-     - 56.93
-     - 59
-     - 57.33
-     - 58.3
-     - 56.36
-     - 58.97
-     - 57.06
-     - 55.4
-     - 58.05
+     - 56.92
+     - 58.99
+     - 57.28
+     - 58.29
+     - 56.35
+     - 58.95
+     - 57.05
+     - 55.39
+     - 58.02
    * - pm_outer
      - 63.21
      - 63.99
@@ -491,13 +583,13 @@ Whole regulator, ``signoff/wenlo.toml``
      - 64.31
      - 62.88
      - 64.17
-     - 62.81
+     - 62.8
      - 63.63
      - 63.48
    * - undershoot
      - 133.6
      - 121.5
-     - 140
+     - 140.1
      - 131
      - 129.7
      - 120.2
@@ -505,7 +597,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - 135.7
      - 135
      - 125.5
-     - 114.6
+     - 114.7
      - 149
    * - settling
      - 6.601
@@ -521,47 +613,47 @@ Whole regulator, ``signoff/wenlo.toml``
      - 4.702
      - 6.211
    * - startup
-     - 11.15
-     - 3.43
-     - 5.913
-     - 6.277
-     - 6.242
-     - 5.4
-     - 6.09
-     - 6.948
-     - 6.277
-     - 6.29
-     - 6.141
-     - 6.47
+     - 10.69
+     - 3.499
+     - 5.945
+     - 6.11
+     - 6.121
+     - 5.216
+     - 6.23
+     - 6.745
+     - 6.131
+     - 5.888
+     - 5.73
+     - 6.4
    * - bias_startup
-     - 4.011
+     - 3.915
      - 0
      - 0
-     - 2.807
+     - 2.74
      - 0
-     - 2.103
+     - 2.037
      - 0
-     - 2.085
+     - 2.088
      - 0
-     - 1.35
-     - 2.469
+     - 1.354
+     - 2.16
      - 0
    * - wakeup
-     - 9.868
-     - 6.181
-     - 8.676
-     - 7.68
-     - 7.739
-     - 8.906
-     - 8.888
-     - 8.501
-     - 8.24
-     - 6.774
-     - 7.411
-     - 8.259
+     - 10.76
+     - 6.112
+     - 8.715
+     - 7.89
+     - 8.134
+     - 8.929
+     - 8.726
+     - 8.505
+     - 8.454
+     - 7.032
+     - 7.474
+     - 9.475
    * - model_dc
      - 0.0249
-     - 0.0672
+     - 0.0671
      - 0.0377
      - 0.0387
      - 0.0457
@@ -573,18 +665,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.0146
      - 0.081
    * - psrr
-     - 10.28
-     - 7.049
-     - 5.396
-     - 5.371
-     - 9.803
-     - 10.31
-     - 5.716
-     - 5.656
-     - 10.01
+     - 10.27
+     - 7.048
+     - 5.395
+     - 5.369
+     - 9.802
+     - 10.3
+     - 5.715
+     - 5.654
+     - 10
      - 10.47
-     - 5.947
-     - 9.945
+     - 5.946
+     - 9.942
    * - noise
      - 122.8
      - 142.8
@@ -651,18 +743,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 32.35
      - 31.45
    * - vctrl_startup_slew
-     - 0.08904
-     - 0.1568
-     - 0.1329
-     - 0.1101
-     - 0.1407
-     - 0.1204
-     - 0.1308
-     - 0.1071
-     - 0.1387
-     - 0.1168
-     - 0.132
-     - 0.1162
+     - 0.0935
+     - 0.1846
+     - 0.1473
+     - 0.1182
+     - 0.1557
+     - 0.13
+     - 0.1472
+     - 0.1165
+     - 0.1551
+     - 0.128
+     - 0.1483
+     - 0.1258
    * - vctrl_startup_release
      - 0.7518
      - 0.7458
@@ -716,20 +808,20 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.002382
      - 0.637
    * - overload_recovery
-     - 9.75
-     - 7.597
-     - 4.64
+     - 9.753
+     - 7.598
+     - 4.641
      - 5.222
-     - 7.211
-     - 7.506
+     - 7.213
+     - 7.508
      - 4.37
      - 2.598
-     - 7.282
-     - 7.328
-     - 4.5
-     - 9.227
+     - 7.284
+     - 7.331
+     - 4.502
+     - 9.23
    * - bias_startup_held
-     - 7.198
+     - 7.197
      - 2.178
      - 4.31
      - 5.746
@@ -780,77 +872,155 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0
      - 0
      - 0
+   * - path_boost
+     - -
+     - -
+     - 1.092
+     - 1.2
+     - -
+     - -
+     - 1.095
+     - 1.213
+     - -
+     - -
+     - -
+     - -
+   * - path_pm_inner
+     - -
+     - -
+     - 103.6
+     - 98.76
+     - -
+     - -
+     - 100.6
+     - 96.54
+     - -
+     - -
+     - -
+     - -
+   * - path_pm_outer
+     - -
+     - -
+     - 65.57
+     - 64.07
+     - -
+     - -
+     - 65.9
+     - 64.59
+     - -
+     - -
+     - -
+     - -
+   * - path_undershoot
+     - -
+     - -
+     - 140.6
+     - 131.5
+     - -
+     - -
+     - 145.4
+     - 136.1
+     - -
+     - -
+     - -
+     - -
+   * - path_settling
+     - -
+     - -
+     - 5.972
+     - 5.888
+     - -
+     - -
+     - 5.917
+     - 5.942
+     - -
+     - -
+     - -
+     - -
+   * - path_dropout
+     - -
+     - -
+     - 65
+     - 62.27
+     - -
+     - -
+     - 52.57
+     - 50.36
+     - -
+     - -
+     - -
+     - -
    * - pd_threshold
-     - 0.4713
-     - 0.4643
-     - 0.4396
-     - 0.4357
-     - 0.4525
-     - 0.4461
-     - 0.4903
-     - 0.4856
-     - 0.4952
+     - 0.4777
+     - 0.4625
+     - 0.4319
+     - 0.4264
+     - 0.4557
+     - 0.4473
+     - 0.494
+     - 0.4875
+     - 0.5072
+     - 0.4989
+     - 0.4616
      - 0.4883
-     - 0.4644
-     - 0.4726
    * - pd_ramp_vout
-     - 0.01683
-     - 0.06546
-     - 0.03558
-     - 0.01842
-     - 0.0375
-     - 0.01977
-     - 0.06028
-     - 0.03626
-     - 0.06091
-     - 0.03665
-     - 0.01519
-     - 0.06622
+     - 0.01854
+     - 0.06574
+     - 0.03575
+     - 0.01862
+     - 0.03772
+     - 0.01999
+     - 0.06244
+     - 0.04017
+     - 0.06335
+     - 0.04097
+     - 0.01692
+     - 0.06656
    * - start_step_undershoot
-     - 142.4
-     - 121.7
      - 141.5
-     - 133.2
-     - 130.6
-     - 122
-     - 146.4
-     - 138.3
-     - 136
-     - 127.9
-     - 115.4
-     - 150.4
+     - 121.7
+     - 141.6
+     - 133.1
+     - 130.7
+     - 121.9
+     - 146.6
+     - 138.1
+     - 136.2
+     - 127.6
+     - 115.3
+     - 150.9
    * - start_step_settling
-     - 7.092
-     - 4.484
-     - 5.998
-     - 5.943
-     - 5.229
-     - 5.274
-     - 5.953
-     - 6.058
+     - 7.043
+     - 4.481
+     - 5.999
+     - 5.936
      - 5.224
-     - 5.373
-     - 4.683
-     - 6.362
+     - 5.27
+     - 5.959
+     - 6.046
+     - 5.218
+     - 5.361
+     - 4.679
+     - 6.367
    * - wake_step_undershoot
-     - 138.6
-     - 121.5
-     - 140.2
-     - 130.9
-     - 129.9
-     - 118.6
-     - 146.7
+     - 138.7
+     - 121.9
+     - 140.4
+     - 131
+     - 130
+     - 118.8
+     - 146.9
      - 137.6
      - 135.8
-     - 125.7
-     - 114.1
-     - 149.9
+     - 125.8
+     - 114.2
+     - 149.7
    * - wake_step_settling
-     - 6.724
-     - 4.469
+     - 6.722
+     - 4.468
      - 5.943
      - 5.674
-     - 5.146
+     - 5.145
      - 5.092
      - 6.067
      - 6.028
@@ -858,6 +1028,45 @@ Whole regulator, ``signoff/wenlo.toml``
      - 5.281
      - 4.647
      - 6.195
+   * - pd_high_current
+     - 0.1095
+     - 1.965
+     - 0.7256
+     - 0.2167
+     - 1.417
+     - 0.6089
+     - 0.3939
+     - 0.1299
+     - 0.6975
+     - 0.3217
+     - 0.03876
+     - 3.406
+   * - pd_glitch_vout
+     - 0.39
+     - 0.6754
+     - 0.3548
+     - 0.1155
+     - 0.1256
+     - 0.3251
+     - 0.0312
+     - 0.1601
+     - 0.1914
+     - 0.3341
+     - 0.0845
+     - 0.2138
+   * - pd_pulse_entry
+     - 0.1916
+     - 0.02392
+     - 0.0631
+     - 0.1414
+     - 0.02563
+     - 0.02804
+     - 0.07554
+     - 0.1167
+     - 0.05048
+     - 0.0727
+     - 0.1551
+     - 0.09484
 
 .. end of wenlo table
 
@@ -885,8 +1094,8 @@ Drawn core, ``signoff/core.toml``:
    * - function
      - at most 30 mV
      - 0.2234
-     - 0.1519
-     - 0.6254
+     - 0.1518
+     - 0.6253
      - no crossing in this configuration
      - 29.37 mV
      - met
@@ -913,11 +1122,11 @@ Drawn bias block, ``signoff/bias.toml``:
      - Source
    * - bias_startup
      - at most 20 us
-     - 1.182
-     - 4.744
+     - 1.228
+     - 4.581
      - 0
      - no crossing in this configuration
-     - 15.26 us
+     - 15.42 us
      - met
      - wenlo_bias extracted, other blocks schematic
 
@@ -942,9 +1151,9 @@ Drawn amplifier, ``signoff/ea.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.2231
+     - 0.2232
      - 0.1519
-     - 0.6323
+     - 0.6321
      - no crossing in this configuration
      - 29.37 mV
      - met
@@ -973,7 +1182,7 @@ Drawn divider, ``signoff/div.toml``:
      - at most 30 mV
      - 0.2249
      - 0.1524
-     - 0.6271
+     - 0.627
      - no crossing in this configuration
      - 29.37 mV
      - met
@@ -1000,11 +1209,11 @@ Drawn power-down buffer, ``signoff/pd.toml``:
      - Source
    * - wakeup
      - at most 20 us
-     - 8.222
-     - 12.21
-     - 5.975
+     - 8.313
+     - 12.35
+     - 6.091
      - no crossing in this configuration
-     - 7.792 us
+     - 7.649 us
      - met
      - wenlo_pd extracted, other blocks schematic
 
@@ -1031,7 +1240,7 @@ Whole IP assembled and extracted, ``signoff/top.toml``:
      - at most 30 mV
      - 0.2216
      - 0.1513
-     - 0.6306
+     - 0.6304
      - no crossing in this configuration
      - 29.37 mV
      - met
@@ -1086,7 +1295,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - Area
      - Source
    * - wenlo_core
-     - 23,555 um2
+     - 23,709 um2
      - drawn layout, bounding box, signoff/core.toml
    * - wenlo_bias
      - 4,348 um2
@@ -1098,7 +1307,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - 4,632 um2
      - drawn layout, bounding box, signoff/div.toml
    * - wenlo_pd
-     - 258 um2
+     - 1,660 um2
      - drawn layout, bounding box, signoff/pd.toml
    * - wenlo
      - 62,892 um2
@@ -1109,13 +1318,13 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
 Not met or not built
 --------------------
 
-These items stand in ``signoff/pending``, with their best figures (run F unless named):
+These items stand in ``signoff/pending``, with their best figures (run G unless named):
 
 - outer_gain, the project's outer DC loop gain row, at least 42 dB: 30.98 dB worst (fast), 32.26 dB typical. A five-transistor amplifier on sg13_lv stops near 35.9 dB. Three attempts are recorded.
 - overload_recovery, the project's 5 us row: 5.88 us typical, 9.07 us slow and 5.40 us fast, 9.75 us worst (ss_hi), missed at eleven of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
 - The specification's supply rejection stretch row, at least 20 dB: 4.41 dB worst (slow), 9.02 dB typical.
 - The plan's outer unity-gain budget of 25 kHz at slow: 23.95 kHz (loop bench, slow, zero load, every block extracted).
-- The plan's 10 us design target for the wake-up time: 11.96 us at slow (wake bench); the 20 us limit is met.
+- The plan's 10 us design target for the wake-up time: 11.59 us at slow (wake bench); the 20 us limit is met.
 - The plan's area of under 35,000 um2: the top is 62,892 um2.
-- The core's VIN and VOUT tracks inside the drawn core are narrower than the process's current density allows for 1 mA.
-- The power-down build's departures from the reviewed plan (XMOD, XMWN with the shorter XRB, XNPM) have not had a review of their own.
+- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, and the power-down buffer's input and entry filter) have not had a review of their own.
+- The antenna rules are not run by the sign-off's DRC. ``make antenna`` runs the kit's antenna deck on the whole IP in CI instead, and it reads no violation.

@@ -1033,3 +1033,6 @@ Figures before and after
         - ff_lo
 
    Both ramp benches settle well before the ramp ends (the bias current last crosses its 5% band 8.0 ms to 8.6 ms into the ramp, and VOUT its 3% band 6.6 ms to 8.1 ms, over the fifteen corners), so the coarse step in the ramp leaves those times within 30 ns. Every figure of the other benches moved by less than 0.4 of that bound with KLU, the largest being the accuracy row's 1.419 mV to 1.414 mV in sample 39 at typ (load bench). Three printed figures that no row reads moved by more, each for a reason of its own. ea's top_v at fs_lo_cold comes from one sweep level at which the DC solution jumps to a second point above the clamp (0.774 V before, 0.787 V after, with OUT held at 0.645 V at the levels around it). bias_held's pg_hold_start_na is zero by construction, because the hold sits at PG's own level, and reads solver residue of -0.03 pA to 0.18 pA. The model bench prints vos_sys_mv to four decimals, and at ss_bcs it went from -0.0054 mV to -0.0055 mV.
+
+Mismatch rows after the buffer's filter
+   The worst output error over the 40 fixed-seed samples at typical reads 5.93 mV in run F, 5.68 mV with the supply path's plates alone, and 7.53 mV in run G with the power-down buffer's filter as well (load bench, every block extracted), against the specification's 30 mV. The inner margin at zero load over its 40 samples moved from 55.9 deg to 54.0 deg at typical in the same step. Without mismatch the output error agrees within 0.01 mV at every corner. The buffer adds 21 devices, and ngspice draws every device's mismatch in netlist order from the fixed seed, so the other devices' samples change too. This is the likely cause, but it was not shown by a run that keeps the old draws. The model's 3-sigma accuracy at typical, 6.47 mV over 1,000 draws, lies between the two worst samples.

@@ -161,7 +161,52 @@ The third review covered the changes made after the second review and the plan f
 
 Two moderate cases of the same review are covered as well. On entering power-down the dynamic sink drives the VG sink while MC discharges VOUT, so the pass gate's pull-up XMPU is 2/0.5 um, many times the sink's peak. The power-down supply current is a project row at typical, and the wake bench prints it at every corner: 20.1 nA at typical (run D), and 378 nA at fast, where MN2's and MP's leakage with their gates off dominate (schematic).
 
-The build departs from the reviewed plan in three places that have not had a review of their own: the output discharge XMOD, which holds VOUT below 0.1 V while PD is high through a supply ramp, the hold on ND's bias line (XMWN) and the shorter dynamic-sink time constant, and the off device XNPM, which matches the leakage of the amplifier's output switch on its mirror node. That review is listed in ``signoff/pending``.
+Fourth review, power-down and the whole IP as built
+----------------------------------------------------
+
+The fourth review covered the power-down mode as built (the buffer, the switches in every block, the output discharge XMOD, the wake-up sink on SUP, the ND reset with XMWN and the shorter XRB, XNPM), the whole IP drawn with its LEF abstract, and the supply-rejection plan. R23 and R24 were confirmed by simulation with every block extracted, R28 by a run of a short PD pulse, and R25 to R27 are paper analysis. The figures of the fix come from run G, ``signoff run signoff/wenlo.toml`` on this revision with every block extracted, at all fifteen corners, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - R23
+     - PD held at 0.9 V left the buffer's input PMOS with 0.42 V of VSG, and the buffer drew 2.06 uA at fast, a hundred times the power-down current.
+     - Serious
+     - PD must come from VIN-domain logic, high at VIN - 0.1 V or above, and a PD derived from VOUT is not allowed (datasheet). The input devices are long (XP1 0.5/4 um, XN1 0.15/6 um), so the buffer stays within 10 nA down to VIN - 0.22 V at every corner. An input that tolerates 0.9 V was tried and moved the switching point out of its window (design notes).
+     - Run G, pd bench: pd_high_current 0.31 / 0.039 / 3.41 nA at typ / slow / fast, 3.41 nA worst (ff_wcs), limit 10 nA. At PD = 0.9 V the buffer draws 4.8 / 0.044 / 174 nA (printed). pd_threshold 0.426 to 0.507 of VIN.
+   * - R24
+     - The pass row's VIN and VOUT tracks were 0.24 um Metal2 with single Via2 joins, over the process's current density, with about 85 ohm in all at the high-resistance corner and no run that saw it.
+     - Serious
+     - 1 um Metal2 rails under two Metal3 plates, one over each half of the pass row, each joined through 66 Via2s and carried straight up to its pin. ``layout/wenlo_core.py`` prints the path's resistance from its drawn geometry and stops above 10 ohm or half of any current limit. The path bench lumps that resistance into VIN and VOUT.
+     - ``vin_path_ohm`` 2.037 ohm, ``vout_path_ohm`` 2.072 ohm, highest current 0.25 of its limit. Run G, path bench at slow and the four 1.08 V fs and sf crossings: boost 1.092 to 1.219, undershoot 145.4 mV, settling 7.35 us, dropout 69.5 mV at slow (65.4 mV without the wiring), margins 96.5 deg and 64.1 deg at 1 mA.
+   * - R25
+     - A capacitor from ND to VIN that lifts the dynamic sink's entry path to 32 dB cuts the dip's coupling to a sixth, and the undershoot at slow would reach 186 mV to 245 mV.
+     - Serious (plan)
+     - The form is dropped from the supply-rejection plan. It belongs to the supply-rejection work, which is not built yet.
+     - None yet. The stretch row is listed in ``signoff/pending``.
+   * - R26
+     - The LEF carried no antenna data for PD and VREF, which reach only gates.
+     - Minor
+     - ``layout/wenlo.py`` traces each gate-only pin through the netlists and writes its ANTENNAGATEAREA into the LEF. The datasheet says that every pin is reached on Metal3 from the upper edge. The kit's antenna deck runs on the whole IP in CI (``make antenna``), since the sign-off's DRC leaves antennas out.
+     - ``make layout``: VREF 29.0 um2, PD 2.9 um2. ``signoff run signoff/top.toml`` LEF check passed. ``make antenna``: no violation.
+   * - R27
+     - The ND reset trips once the SUP current exceeds XMRU's, so a start-up current left flowing in run mode could hold ND on its bias line.
+     - Minor
+     - The wake bench prints both currents in run mode, from bench-side replicas of XMWD and XMRU.
+     - Run G, wake bench: isup_run_na at most 0.16 nA (ff_wcs), reset_pullup_na at least 22.0 nA (slow), a margin of 225 or more at every corner (design notes).
+   * - R28
+     - A 200 ns PD pulse at 1 mA and 100 pF emptied the rail to 0.03 V to 0.15 V, because power-down turns MP off at once.
+     - Serious
+     - PD's entry is filtered in ``wenlo_pd``: the input inverter charges a 0.55 pF gate capacitor through about 0.76 Mohm of rhigh and discharges it at once, so only a pulse that outlasts the delay powers down and the wake is delayed by 20 ns at most. The filter is drawn in the buffer's layout (signoff/pd.toml).
+     - Run G, pd_pulse bench: 150 ns and 200 ns pulses move VOUT by 0.94 mV at most (fast), limit 27 mV. A 0.5 us pulse takes VOUT to 0.018 V to 0.249 V at every corner, limit 0.45 V. Entry delay 239 ns to 427 ns. wakeup 11.59 us worst (slow), its 0.5 us case entering power-down.
+
+The same review found the kit's rhigh noise, the leakage of XMOD, XMRD, XMRP, XMWK, XNPD and XNPM in run mode, the SUP copy during a 200 mV dip, XMNR's polarity and well, PD asserted at 1 mA, PD pulses under 0.5 us and the top's 2 um supply wires sound. It did not review PD toggled during the supply ramp or the wake rows at the crossings. The wake rows run at every crossing in CI.
 
 Changes since the reviewed plan
 -------------------------------
@@ -170,4 +215,4 @@ The second review covered the three changes that the first cut made to the plan:
 
 The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 23.95 kHz at slow and zero load with every block extracted (run F), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
 
-The drawing of the whole IP (every block drawn and the top assembled) has not had a review of its own. Its failures and the figures that it moved are in the design notes, and run F repeats every row on the extracted blocks: the wake-up reads 11.96 us at slow against run D's 12.55 us, and the overload recovery at slow 9.07 us against 1.76 us.
+The fixes of R23, R24, R26 and R28 were built after the fourth review and have not had a review of their own: the pass row's plates that rise straight to the VIN and VOUT pins, the long input devices of the power-down buffer, and its entry filter with a gate capacitor in place of a MIM. That review is listed in ``signoff/pending``.
