@@ -906,7 +906,7 @@ CI runs ``signoff run`` on every configuration, and ``signoff/wenlo.toml`` takes
      - 5,570
      -
 
-Before the changes, the wake bench's thirty 1 ms holds alone took 4,004 s (27%), and the 10 ms ramps of bias_ramp and start_ramp 1,598 s (10.7%). The last CI took 36 minutes on 8 cores. With about 31 minutes of that being the main configuration (15,025 s over 8 cores), the other configurations take about 5 minutes, and the main configuration's 5,704 s should bring a whole CI run to about 17 minutes. The supply-path bench (about 5 corners of 4 short runs) and the PD-pulse bench (15 corners of 2 short runs) add about 800 s, or 2 minutes. This estimate was not checked with a CI run on 8 cores.
+Before the changes, the wake bench's thirty 1 ms holds alone took 4,004 s (27%), and the 10 ms ramps of bias_ramp and start_ramp 1,598 s (10.7%). The last CI took 36 minutes on 8 cores. With about 31 minutes of that being the main configuration (15,025 s over 8 cores), the other configurations take about 5 minutes, and the main configuration's 5,704 s should bring a whole CI run to about 17 minutes. A whole ``.ci/run`` on a clean clone, with the supply-path bench (5 corners) and the PD-pulse bench (15 corners, 3 pulse lengths) added, then took 13 minutes 47 seconds on 8 cores, of which ``signoff/wenlo.toml`` took 12 minutes 12 seconds of simulation (its spec check reports 732 s).
 
 Step pacing
    A held or slowly ramped phase needs no fine step, but ngspice takes one tmax for a whole transient and reads it again from the analysis at every resume, so a run stopped and resumed cannot change it. The wake bench's holds longer than 100 us, the wake_step bench and the two ramp benches therefore run at a coarse tmax (5 us for the holds, 10 us for the ramps) and pace the step themselves where the circuit moves. Three sines of 0.1 V on 1 V, 120 deg apart, each across 1 pF, make gear's truncation-error control keep the step under a set length, because the charge's offset keeps the error bound nearly constant and the three phases leave no instant free. A PWL window starts and stops the sines, so the hold or ramp between runs at the coarse step. A sine of 2.1 MHz keeps the step under 48 ns (45 ns typical, against 50 ns before), 1.05 MHz under 100 ns and 105 kHz under 1 us.
@@ -1035,4 +1035,4 @@ Figures before and after
    Both ramp benches settle well before the ramp ends (the bias current last crosses its 5% band 8.0 ms to 8.6 ms into the ramp, and VOUT its 3% band 6.6 ms to 8.1 ms, over the fifteen corners), so the coarse step in the ramp leaves those times within 30 ns. Every figure of the other benches moved by less than 0.4 of that bound with KLU, the largest being the accuracy row's 1.419 mV to 1.414 mV in sample 39 at typ (load bench). Three printed figures that no row reads moved by more, each for a reason of its own. ea's top_v at fs_lo_cold comes from one sweep level at which the DC solution jumps to a second point above the clamp (0.774 V before, 0.787 V after, with OUT held at 0.645 V at the levels around it). bias_held's pg_hold_start_na is zero by construction, because the hold sits at PG's own level, and reads solver residue of -0.03 pA to 0.18 pA. The model bench prints vos_sys_mv to four decimals, and at ss_bcs it went from -0.0054 mV to -0.0055 mV.
 
 Mismatch rows after the buffer's filter
-   The worst output error over the 40 fixed-seed samples at typical reads 5.93 mV in run F, 5.68 mV with the supply path's plates alone, and 7.53 mV in run G with the power-down buffer's filter as well (load bench, every block extracted), against the specification's 30 mV. The inner margin at zero load over its 40 samples moved from 55.9 deg to 54.0 deg at typical in the same step. Without mismatch the output error agrees within 0.01 mV at every corner. The buffer adds 21 devices, and ngspice draws every device's mismatch in netlist order from the fixed seed, so the other devices' samples change too. This is the likely cause, but it was not shown by a run that keeps the old draws. The model's 3-sigma accuracy at typical, 6.47 mV over 1,000 draws, lies between the two worst samples.
+   The worst output error over the 40 fixed-seed samples at typical reads 5.93 mV in run F, 5.68 mV with the supply path's plates alone, and 7.53 mV in run G with the power-down buffer's filter as well (load bench, every block extracted), against the specification's 30 mV. The inner margin at zero load over its 40 samples moved from 55.9 deg to 54.0 deg at typical in the same step. Without mismatch the output error agrees within 0.01 mV at every corner. The buffer adds 21 devices to the netlists that the samples are drawn over, which can change the draw that every other device takes from the fixed seed. This is the likely cause, but it was not shown by a run that keeps the old draws. The model's 3-sigma accuracy at typical, 6.47 mV over 1,000 draws, lies between the two worst samples.
