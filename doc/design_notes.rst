@@ -906,7 +906,7 @@ CI runs ``signoff run`` on every configuration, and ``signoff/wenlo.toml`` takes
      - 5,570
      -
 
-Before the changes, the wake bench's thirty 1 ms holds alone took 4,004 s (27%), and the 10 ms ramps of bias_ramp and start_ramp 1,598 s (10.7%). The last CI took 36 minutes on 8 cores. With about 31 minutes of that being the main configuration (15,025 s over 8 cores), the other configurations take about 5 minutes, and the main configuration's 5,704 s should bring a whole CI run to about 17 minutes. A whole ``.ci/run`` on a clean clone, with the supply-path bench (5 corners) and the PD-pulse bench (15 corners, 3 pulse lengths) added, then took 13 minutes 47 seconds on 8 cores, of which ``signoff/wenlo.toml`` took 12 minutes 12 seconds of simulation (its spec check reports 732 s).
+Before the changes, the wake bench's thirty 1 ms holds alone took 4,004 s (27%), and the 10 ms ramps of bias_ramp and start_ramp 1,598 s (10.7%). The last CI took 36 minutes on 8 cores. With about 31 minutes of that being the main configuration (15,025 s over 8 cores), the other configurations take about 5 minutes, and the main configuration's 5,704 s should bring a whole CI run to about 17 minutes. A whole ``.ci/run`` on a clean clone, with the supply-path bench (5 corners) and the PD-pulse bench (15 corners, 3 pulse lengths) added, then took 13 minutes 47 seconds on 8 cores, of which the spec check of ``signoff/wenlo.toml`` took 732 s.
 
 Step pacing
    A held or slowly ramped phase needs no fine step, but ngspice takes one tmax for a whole transient and reads it again from the analysis at every resume, so a run stopped and resumed cannot change it. The wake bench's holds longer than 100 us, the wake_step bench and the two ramp benches therefore run at a coarse tmax (5 us for the holds, 10 us for the ramps) and pace the step themselves where the circuit moves. Three sines of 0.1 V on 1 V, 120 deg apart, each across 1 pF, make gear's truncation-error control keep the step under a set length, because the charge's offset keeps the error bound nearly constant and the three phases leave no instant free. A PWL window starts and stops the sines, so the hold or ramp between runs at the coarse step. A sine of 2.1 MHz keeps the step under 48 ns (45 ns typical, against 50 ns before), 1.05 MHz under 100 ns and 105 kHz under 1 us.
