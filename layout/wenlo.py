@@ -35,24 +35,10 @@ GAP = 2.0
 PIN_DEPTH = 1.0
 
 
-def subckt_ports(path, name):
-    """Port names of a subcircuit, in order."""
-    text = Path(path).read_text().replace("\n+", " ")
-    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.M | re.I)
-    return match.group(1).split()
-
-
 def instances():
     """(block, {block port: top net}) for every instance of the top netlist."""
-    found = []
-    text = Path(NETLISTS, "wenlo.spice").read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("X"):
-            block = words[-1]
-            ports = subckt_ports(Path(NETLISTS, f"{block}.spice"), block)
-            found.append((block, dict(zip(ports, words[1:-1]))))
-    return found
+    cells = netlists()
+    return [(words[-1], dict(zip(cells[words[-1]][0], words[1:-1]))) for words in cells["wenlo"][1]]
 
 
 # pins that reach only gates, for the router's antenna check
