@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/wenlo.toml
-BENCHES := load iq loop step start psrr noise bias ea pd wake pd_ramp pd_pulse start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive path model
+BENCHES := load iq loop step start psrr entry noise bias ea pd wake pd_ramp pd_pulse start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive path model
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings mismatch test signoff clean
+.PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings entry mismatch test signoff clean
 
 all: sizing layout
 
@@ -70,6 +70,10 @@ typ: $(TABLES) layout
 # run the block benches once at the crossings, outside CI, and write their table into the design notes
 crossings: $(TABLES) layout
 	$(PYTHON) doc/tools/crossings.py
+
+# supply rejection by entry path at typical, slow and fast, written into the design notes, outside CI
+entry: $(TABLES) layout
+	$(PYTHON) doc/tools/entry.py
 
 # predict the accuracy distribution from the block spreads and compare it with the transistors, outside CI
 mismatch: $(TABLES) layout

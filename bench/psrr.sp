@@ -18,8 +18,11 @@ XDUT vin vout vref 0 pd wenlo
 .control
 ac dec 20 10 10meg
 let rejection = -db(v(vout)/v(vin))
-meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k
-print psrr_100k_db psrr_1k_db
+meas ac psrr_10k_db find rejection at=10k
+meas ac psrr_100k_db find rejection at=100k
+meas ac psrr_1meg_db find rejection at=1meg
+print psrr_1k_db psrr_10k_db psrr_100k_db psrr_1meg_db
+wrdata psrr_curve.dat rejection
 .endc
 .end

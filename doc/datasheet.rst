@@ -8,7 +8,7 @@ It is a flipped-voltage-follower regulator with a single control transistor. The
 How the figures were made
 -------------------------
 
-Every figure in the tables comes from one run of each configuration on this revision's sources (run G, the CI's run): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run P, ``signoff sim`` with no mismatch) on the revision before the supply path's plates and the power-down buffer's filter, and were not made again for this revision, so a curve can differ a little from the tables (the start-up at slow reads 11.38 us in run F and 10.83 us in run G). The Source column says which netlists each figure comes from. A figure from the model says so.
+Every figure in the tables comes from one run of each configuration on this revision's circuits (run H; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The Source column says which netlists each figure comes from. A figure from the model says so.
 
 Pins
 ----
@@ -35,30 +35,30 @@ Pins
      - input
      - 0.60 V, through 10 kohm or less
      - reference, a MOS gate with 29.0 um2 of gate area, so it draws no DC current
-     - x = 117.655 um to 117.955 um
+     - x = 121.255 um to 121.555 um
    * - VSS
      - ground
      - 0 V
      - ground and substrate
-     - x = 119.855 um to 121.855 um
+     - x = 123.455 um to 125.455 um
    * - PD
      - input
      - 0 V (run), or VIN - 0.1 V to VIN (power-down), from VIN-domain logic
      - power-down, a MOS gate with 2.9 um2 of gate area and a switching point at 0.43 to 0.51 of VIN at every corner
-     - x = 118.755 um to 119.055 um
+     - x = 122.355 um to 122.655 um
 
-Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 230.07 um wide and 273.36 um high, so the pins lie at y = 272.36 um to 273.36 um. VSS also ties the substrate inside every block.
+Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 233.67 um wide and 273.36 um high, so the pins lie at y = 272.36 um to 273.36 um. VSS also ties the substrate inside every block.
 
 VIN and VOUT are 16 um wide because each is the top of a Metal3 plate that runs straight down to the pass device's rail. Connect them with wires that carry 1 mA within your own current-density rules and add no more drop than you can spare.
 
 Integration
 -----------
 
-The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 2.04 ohm (VIN) and 2.07 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 69.5 mV (65.4 mV without the wiring), 52 mV to 65 mV at the 1.08 V fs and sf crossings (path bench, run G, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
+The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 2.04 ohm (VIN) and 2.07 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 83.5 mV, 58.7 mV to 75.5 mV at the 1.08 V fs and sf crossings (path bench, run H, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
 
-PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run G). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
+PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run H). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
 
-PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 239 ns to 427 ns, depending on the corner, before the block powers down (pd_pulse bench, run G, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 0.94 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
+PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 237 ns to 427 ns, depending on the corner, before the block powers down (pd_pulse bench, run H, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 1.37 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
 
 Operating conditions
 --------------------
@@ -88,16 +88,16 @@ Using it
 
 - Drop the block next to its load. VOUT needs no capacitor of its own, and up to 100 pF of load capacitance is covered.
 - Feed VREF from a 0.60 V reference. The block does not trim the reference; the untrimmed output error in the tables excludes the reference's own error.
-- The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. At fast it overshoots to 0.929 V during that start-up before it settles (run P, start bench, no load).
-- A load step from 0 to 1 mA in 1 us dips the output by at most 149 mV at any corner (run G, step bench, ff_wcs), and it recovers with an overshoot to at most 0.950 V (run P, step bench, ss_hi).
-- After an overload of 5 mA, the output returns within 3% in 5.88 us at typical and takes up to 9.07 us at slow and 9.75 us at ss_hi (recover bench, run G), which is beyond the project's 5 us row. Keep overloads out of the retention window.
-- Supply rejection at 100 kHz with 1 mA is 4.4 dB to 10.5 dB (psrr bench, run G), under the specification's 20 dB stretch row. Keep supply ripple near 100 kHz off VIN.
-- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run G), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.58 us at typical, 11.59 us at slow and 5.76 us at fast, 10.76 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run G, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 7.89 us (wake_step bench, run G). Held high through a supply ramp, PD keeps VOUT under 0.067 V. The block has no logic.
+- The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. It overshoots to at most 0.905 V during that start-up before it settles (run Q, start bench, no load, slow).
+- A load step from 0 to 1 mA in 1 us dips the output by at most 149 mV at any corner (run H, step bench, ff_wcs), and it recovers with an overshoot to at most 0.956 V (run Q, step bench, slow).
+- After an overload of 5 mA, the output returns within 3% in 2.76 us at typical and takes up to 13.01 us at slow and 9.09 us at the crossings (fs_lo_cold) (recover bench, run H), which is beyond the project's 5 us row. Keep overloads out of the retention window.
+- Supply rejection at 100 kHz with 1 mA is 11.1 dB to 13.5 dB at every corner and crossing (psrr bench, run H), under the specification's 20 dB stretch row; it is 32.9 dB to 44.6 dB at 10 kHz and 4.4 dB to 7.4 dB at 1 MHz (see Curves). Keep supply ripple near 100 kHz and above off VIN.
+- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run H), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.52 us at typical, 11.13 us at slow and 5.54 us at fast, 10.72 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run H, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 6.58 us (wake_step bench, run H). Held high through a supply ramp, PD keeps VOUT under 0.059 V. The block has no logic.
 
 Specification rows
 ------------------
 
-One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run G's ``values.csv``.
+One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run H's ``values.csv``.
 
 Whole regulator, ``signoff/wenlo.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -118,83 +118,83 @@ Whole regulator, ``signoff/wenlo.toml``
      - Source
    * - function_typ
      - at most 30 mV
-     - 0.2216
+     - 0.3018
      - not judged
      - not judged
      - not judged
-     - 29.78 mV
+     - 29.7 mV
      - met
      - every block extracted
    * - function
      - at most 30 mV
-     - 0.2216
-     - 0.1513
-     - 0.6304
-     - 0.7408 (ff_wcs)
-     - 29.26 mV
+     - 0.3018
+     - 0.2038
+     - 0.8367
+     - 0.9254 (ff_wcs)
+     - 29.07 mV
      - met
      - every block extracted
    * - accuracy
      - at most 30 mV
-     - 7.53
-     - 7.307
-     - 7.706
+     - 6.854
+     - 6.589
+     - 7.891
      - not judged
-     - 22.29 mV
+     - 22.11 mV
      - met
      - every block extracted
    * - iq
      - at most 6 uA
-     - 5.305
+     - 4.935
      - not judged
      - not judged
      - not judged
-     - 0.6952 uA
+     - 1.065 uA
      - met
      - every block extracted
    * - pm_inner
      - at least 45 deg
-     - 57.41
-     - 58.91
-     - 56.96
-     - 55.39 (ss_bcs)
-     - 10.39 deg
+     - 58.73
+     - 60.26
+     - 57.59
+     - 55.85 (sf_hi_cold)
+     - 10.85 deg
      - met
      - every block extracted
    * - pm_outer
      - at least 45 deg
-     - 63.19
-     - 63.27
-     - 63.78
-     - 62.55 (fs_hi_cold)
-     - 17.55 deg
+     - 62.53
+     - 62.56
+     - 63.3
+     - 61.78 (fs_hi_cold)
+     - 16.78 deg
      - met
      - every block extracted
    * - undershoot
      - at most 200 mV
-     - 132.6
-     - 144.3
-     - 112.3
-     - 149 (ff_wcs)
-     - 50.98 mV
+     - 132.1
+     - 143.1
+     - 112.5
+     - 148.7 (ff_wcs)
+     - 51.3 mV
      - met
      - every block extracted
    * - settling
      - at most 10 us
-     - 5.404
-     - 7.302
-     - 3.973
-     - 6.601 (ss_hi)
-     - 2.698 us
+     - 4.858
+     - 6.345
+     - 3.54
+     - 6.106 (ss_hi)
+     - 3.655 us
      - met
      - every block extracted
    * - startup
      - at most 20 us
-     - 5.746
-     - 10.83
-     - 6.267
-     - 10.69 (ss_hi)
-     - 9.175 us
+     - 5.424
+     - 10.12
+     - 0
+     - 8.144 (ss_hi)
+     - 9.883 us
      - met
      - every block extracted
    * - bias_startup
@@ -208,74 +208,92 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted bias block alone
    * - wakeup
      - at most 20 us
-     - 7.577
-     - 11.59
-     - 5.761
-     - 10.76 (ss_hi)
-     - 8.413 us
+     - 7.517
+     - 11.13
+     - 5.541
+     - 10.72 (ss_hi)
+     - 8.869 us
      - met
      - every block extracted
    * - model_dc
      - at most 5 mV
-     - 0.0382
-     - 0.0249
-     - 0.0775
-     - 0.081 (ff_wcs)
-     - 4.919 mV
+     - 0.0226
+     - 0.0179
+     - 0.0574
+     - 0.0557 (ff_wcs)
+     - 4.943 mV
      - met
      - model against the extracted blocks
    * - psrr
      - at least 20 dB
-     - 9.018
-     - 4.41
-     - 10.45
-     - 5.369 (fs_lo_cold)
-     - -15.59 dB
+     - 12.7
+     - 11.12
+     - 13.47
+     - 11.07 (fs_lo_hot)
+     - -8.931 dB
      - stretch, missed
      - every block extracted
    * - noise
      - at most 150 uV
-     - 131.6
-     - 125
-     - 142.2
-     - 143.3 (sf_lo_hot)
-     - 6.679 uV
+     - 134.9
+     - 128.6
+     - 144.5
+     - 146.6 (sf_lo_hot)
+     - 3.4 uV
      - stretch, met
      - every block extracted
    * - inner_shift
      - at most 25 mV
-     - 11.77
-     - 6.348
-     - 7.937
-     - 16.43 (ss_hi)
-     - 8.571 mV
+     - 12.17
+     - 13.73
+     - 6.988
+     - 15.95 (ss_hi)
+     - 9.046 mV
      - met
      - every block extracted
    * - adaptive_loop
      - at most 0.5
-     - 0.0683
-     - 0.1145
-     - 0.04455
-     - 0.1038 (fs_lo_cold)
-     - 0.3855
+     - 0.02083
+     - 0.0923
+     - 0.0103
+     - 0.09773 (fs_lo_hot)
+     - 0.4023
      - met
      - every block extracted
    * - mc_boost
      - 1 to 2
-     - 1.344
-     - 1.228
-     - 1.17
-     - 1.064 (ff_lo)
-     - 0.06415
+     - 1.361
+     - 1.502
+     - 1.153
+     - 1.145 (ff_lo)
+     - 0.1451
+     - met
+     - every block extracted
+   * - mc_boost_mismatch
+     - 1 to 2
+     - not judged
+     - 0.9236
+     - not judged
+     - 0.9625 (ff_lo)
+     - -0.07636
+     - missed, out of reach
+     - every block extracted
+   * - inner_shift_mismatch
+     - at most 25 mV
+     - not judged
+     - 18.42
+     - not judged
+     - 10.02 (ff_lo)
+     - 6.583 mV
      - met
      - every block extracted
    * - pm_inner_zero_load_mismatch
      - at least 45 deg
-     - 54
-     - 54.52
-     - 57.23
+     - 54.32
+     - 54.63
+     - 57.58
      - not judged
-     - 9.003 deg
+     - 9.321 deg
      - met
      - every block extracted
    * - outer_gain
@@ -343,11 +361,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted amplifier block alone
    * - overload_recovery
      - at most 5 us
-     - 5.885
-     - 9.072
-     - 5.405
-     - 9.753 (ss_hi)
-     - -4.753 us
+     - 2.756
+     - 13.01
+     - 4.685
+     - 9.093 (fs_lo_cold)
+     - -8.015 us
      - missed, out of reach
      - every block extracted
    * - bias_startup_held
@@ -389,55 +407,55 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_boost
      - 1 to 2
      - not judged
-     - 1.219
+     - 1.499
      - not judged
-     - 1.092 (fs_lo_hot)
-     - 0.0924
+     - 1.241 (fs_lo_hot)
+     - 0.2413
      - met
      - every block extracted
    * - path_pm_inner
      - at least 45 deg
      - not judged
-     - 103.6
+     - 102.8
      - not judged
-     - 96.54 (sf_lo_cold)
-     - 51.54 deg
+     - 95.7 (sf_lo_cold)
+     - 50.7 deg
      - met
      - every block extracted
    * - path_pm_outer
      - at least 45 deg
      - not judged
-     - 64.22
+     - 66.7
      - not judged
-     - 64.07 (fs_lo_cold)
-     - 19.07 deg
+     - 65.69 (fs_lo_cold)
+     - 20.69 deg
      - met
      - every block extracted
    * - path_undershoot
      - at most 200 mV
      - not judged
-     - 144.8
+     - 143.6
      - not judged
-     - 145.4 (sf_lo_hot)
-     - 54.62 mV
+     - 144.4 (sf_lo_hot)
+     - 55.59 mV
      - met
      - every block extracted
    * - path_settling
      - at most 10 us
      - not judged
-     - 7.348
+     - 6.356
      - not judged
-     - 5.972 (fs_lo_hot)
-     - 2.652 us
+     - 5.134 (sf_lo_cold)
+     - 3.644 us
      - met
      - every block extracted
    * - path_dropout
      - at most 120 mV
      - not judged
-     - 69.53
+     - 83.47
      - not judged
-     - 65 (fs_lo_hot)
-     - 50.47 mV
+     - 75.5 (fs_lo_hot)
+     - 36.53 mV
      - met
      - every block extracted
    * - pd_threshold
@@ -451,56 +469,56 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_current
      - at most 100 nA
-     - 20.7
+     - 20.68
      - not judged
      - not judged
      - not judged
-     - 79.3 nA
+     - 79.32 nA
      - met
      - every block extracted
    * - pd_ramp_vout
      - at most 0.1 V
-     - 0.03568
-     - 0.01728
-     - 0.06667
-     - 0.06656 (ff_wcs)
-     - 0.03333 V
+     - 0.0295
+     - 0.0136
+     - 0.05851
+     - 0.05857 (ff_lo)
+     - 0.04143 V
      - met
      - every block extracted
    * - start_step_undershoot
      - at most 200 mV
-     - 134.4
-     - 154.6
+     - 133.1
+     - 152.8
      - 112.6
      - 150.9 (ff_wcs)
-     - 45.45 mV
+     - 47.23 mV
      - met
      - every block extracted
    * - start_step_settling
      - at most 10 us
-     - 5.45
-     - 8.32
-     - 3.987
-     - 7.043 (ss_hi)
-     - 1.68 us
+     - 4.865
+     - 6.603
+     - 3.54
+     - 6.287 (ss_hi)
+     - 3.397 us
      - met
      - every block extracted
    * - wake_step_undershoot
      - at most 200 mV
-     - 133.3
-     - 151.9
-     - 112
-     - 149.7 (ff_wcs)
-     - 48.11 mV
+     - 132.7
+     - 152.1
+     - 112.6
+     - 149.5 (ff_wcs)
+     - 47.89 mV
      - met
      - every block extracted
    * - wake_step_settling
      - at most 10 us
-     - 5.378
-     - 7.894
-     - 3.968
-     - 6.722 (ss_hi)
-     - 2.106 us
+     - 4.825
+     - 6.581
+     - 3.537
+     - 6.184 (ss_hi)
+     - 3.419 us
      - met
      - every block extracted
    * - pd_high_current
@@ -514,20 +532,20 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_glitch_vout
      - at most 27 mV
-     - 0.232
-     - 0.1529
-     - 0.9397
-     - 0.6754 (ff_lo)
-     - 26.06 mV
+     - 0.0955
+     - 0.2053
+     - 1.372
+     - 0.8521 (ff_lo)
+     - 25.63 mV
      - met
      - every block extracted
    * - pd_pulse_entry
      - at most 0.45 V
-     - 0.04786
-     - 0.2495
-     - 0.01827
-     - 0.1916 (ss_hi)
-     - 0.2005 V
+     - 0.04305
+     - 0.2366
+     - 0.01789
+     - 0.1757 (ss_hi)
+     - 0.2134 V
      - met
      - every block extracted
 
@@ -548,83 +566,83 @@ Whole regulator, ``signoff/wenlo.toml``
      - ss_bcs
      - ff_wcs
    * - function
-     - 0.3879
-     - 0.6512
-     - 0.5741
-     - 0.1309
-     - 0.555
-     - 0.3116
-     - 0.2601
-     - 0.1584
-     - 0.251
-     - 0.3285
-     - 0.09204
-     - 0.7408
+     - 0.2553
+     - 0.8426
+     - 0.7484
+     - 0.2482
+     - 0.7437
+     - 0.2495
+     - 0.4166
+     - 0.187
+     - 0.4206
+     - 0.1899
+     - 0.2048
+     - 0.9254
    * - pm_inner
-     - 56.22
-     - 58.08
+     - 59.72
+     - 59.2
+     - 59.83
+     - 58.22
      - 58.55
-     - 56.92
-     - 58.99
-     - 57.28
-     - 58.29
-     - 56.35
-     - 58.95
-     - 57.05
-     - 55.39
-     - 58.02
+     - 56.25
+     - 59.4
+     - 57.52
+     - 58.11
+     - 55.85
+     - 56.73
+     - 56.5
    * - pm_outer
-     - 63.21
-     - 63.99
-     - 64.27
-     - 62.59
-     - 64.16
-     - 62.55
-     - 64.31
-     - 62.88
-     - 64.17
-     - 62.8
-     - 63.63
-     - 63.48
+     - 62.48
+     - 63.54
+     - 63.73
+     - 61.85
+     - 63.6
+     - 61.78
+     - 63.78
+     - 62.18
+     - 63.62
+     - 62.09
+     - 63.14
+     - 62.77
    * - undershoot
-     - 133.6
-     - 121.5
-     - 140.1
-     - 131
-     - 129.7
-     - 120.2
-     - 144.9
-     - 135.7
-     - 135
-     - 125.5
-     - 114.7
-     - 149
+     - 133.4
+     - 120.8
+     - 138.6
+     - 129.9
+     - 129.3
+     - 120.1
+     - 143.9
+     - 134.7
+     - 134.4
+     - 124.9
+     - 113.8
+     - 148.7
    * - settling
-     - 6.601
-     - 4.478
-     - 5.911
-     - 5.846
-     - 5.169
-     - 5.238
-     - 5.861
-     - 5.9
-     - 5.167
-     - 5.302
-     - 4.702
-     - 6.211
+     - 6.106
+     - 3.838
+     - 4.918
+     - 5.041
+     - 4.626
+     - 4.804
+     - 4.944
+     - 5.122
+     - 4.645
+     - 4.876
+     - 4.064
+     - 5.62
    * - startup
-     - 10.69
-     - 3.499
-     - 5.945
-     - 6.11
-     - 6.121
-     - 5.216
-     - 6.23
-     - 6.745
-     - 6.131
-     - 5.888
-     - 5.73
-     - 6.4
+     - 8.144
+     - 2.759
+     - 5.572
+     - 5.763
+     - 5.32
+     - 4.726
+     - 5.948
+     - 6.426
+     - 5.581
+     - 5.365
+     - 5.323
+     - 6.111
    * - bias_startup
      - 3.915
      - 0
@@ -639,96 +657,122 @@ Whole regulator, ``signoff/wenlo.toml``
      - 2.16
      - 0
    * - wakeup
-     - 10.76
-     - 6.112
-     - 8.715
-     - 7.89
-     - 8.134
-     - 8.929
-     - 8.726
-     - 8.505
-     - 8.454
-     - 7.032
-     - 7.474
-     - 9.475
+     - 10.72
+     - 5.993
+     - 8.468
+     - 7.368
+     - 7.969
+     - 9.679
+     - 8.62
+     - 8.422
+     - 8.325
+     - 6.986
+     - 6.974
+     - 9.379
    * - model_dc
-     - 0.0249
-     - 0.0671
-     - 0.0377
-     - 0.0387
-     - 0.0457
-     - 0.0419
-     - 0.0288
-     - 0.0313
-     - 0.0356
-     - 0.0316
-     - 0.0146
-     - 0.081
+     - 0.0188
+     - 0.0538
+     - 0.0322
+     - 0.0277
+     - 0.0352
+     - 0.0292
+     - 0.0169
+     - 0.0182
+     - 0.0181
+     - 0.0191
+     - 0.0148
+     - 0.0557
    * - psrr
-     - 10.27
-     - 7.048
-     - 5.395
-     - 5.369
-     - 9.802
-     - 10.3
-     - 5.715
-     - 5.654
-     - 10
-     - 10.47
-     - 5.946
-     - 9.942
+     - 13.12
+     - 12.27
+     - 11.07
+     - 11.64
+     - 12.66
+     - 13.28
+     - 11.48
+     - 12.01
+     - 12.89
+     - 13.47
+     - 11.51
+     - 12.73
    * - noise
-     - 122.8
-     - 142.8
-     - 142.7
-     - 125.5
-     - 141.6
-     - 123.7
-     - 143.3
-     - 125.9
-     - 142.3
-     - 124.3
-     - 126.9
-     - 138.3
+     - 126.4
+     - 145.2
+     - 145.9
+     - 128.9
+     - 144.8
+     - 127
+     - 146.6
+     - 129.4
+     - 145.5
+     - 127.6
+     - 129.4
+     - 142
    * - inner_shift
-     - 16.43
-     - 5.241
-     - 4.209
-     - 6.176
-     - 12.19
-     - 14.14
-     - 4.758
-     - 6.559
-     - 11.5
-     - 13.88
-     - 3.538
-     - 14.44
+     - 15.95
+     - 6.565
+     - 9.939
+     - 11.46
+     - 11.27
+     - 13.15
+     - 10.09
+     - 12.12
+     - 10.89
+     - 13.3
+     - 7.92
+     - 13.61
    * - adaptive_loop
-     - 0.06219
-     - 0.09037
-     - 0.1007
-     - 0.1038
-     - 0.05202
-     - 0.05524
-     - 0.09858
-     - 0.1013
-     - 0.05141
-     - 0.05473
-     - 0.09968
-     - 0.05416
+     - 0.01232
+     - 0.07236
+     - 0.09773
+     - 0.08287
+     - 0.0118
+     - 0.01138
+     - 0.08656
+     - 0.07306
+     - 0.01151
+     - 0.01128
+     - 0.07431
+     - 0.0114
    * - mc_boost
-     - 1.595
-     - 1.064
-     - 1.098
-     - 1.207
-     - 1.291
-     - 1.472
-     - 1.1
-     - 1.22
-     - 1.272
-     - 1.46
-     - 1.107
-     - 1.37
+     - 1.588
+     - 1.145
+     - 1.243
+     - 1.388
+     - 1.274
+     - 1.446
+     - 1.245
+     - 1.411
+     - 1.263
+     - 1.45
+     - 1.243
+     - 1.355
+   * - mc_boost_mismatch
+     - -
+     - 0.9625
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - inner_shift_mismatch
+     - -
+     - 10.02
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
    * - outer_gain
      - 32.73
      - 31.03
@@ -808,18 +852,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.002382
      - 0.637
    * - overload_recovery
-     - 9.753
-     - 7.598
-     - 4.641
-     - 5.222
-     - 7.213
-     - 7.508
-     - 4.37
-     - 2.598
-     - 7.284
-     - 7.331
-     - 4.502
-     - 9.23
+     - 8.6
+     - 3.863
+     - 2.32
+     - 9.093
+     - 6.187
+     - 6.604
+     - 1.017
+     - 4.279
+     - 6.253
+     - 6.273
+     - 6.907
+     - 7.992
    * - bias_startup_held
      - 7.197
      - 2.178
@@ -875,12 +919,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_boost
      - -
      - -
-     - 1.092
-     - 1.2
+     - 1.241
+     - 1.386
      - -
      - -
-     - 1.095
-     - 1.213
+     - 1.244
+     - 1.409
      - -
      - -
      - -
@@ -888,12 +932,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_inner
      - -
      - -
-     - 103.6
-     - 98.76
+     - 105.3
+     - 98.94
      - -
      - -
-     - 100.6
-     - 96.54
+     - 101.2
+     - 95.7
      - -
      - -
      - -
@@ -901,12 +945,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_outer
      - -
      - -
-     - 65.57
-     - 64.07
+     - 66.74
+     - 65.69
      - -
      - -
-     - 65.9
-     - 64.59
+     - 67
+     - 66.1
      - -
      - -
      - -
@@ -914,12 +958,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_undershoot
      - -
      - -
-     - 140.6
-     - 131.5
+     - 139.2
+     - 130.4
      - -
      - -
-     - 145.4
-     - 136.1
+     - 144.4
+     - 135.1
      - -
      - -
      - -
@@ -927,12 +971,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_settling
      - -
      - -
-     - 5.972
-     - 5.888
+     - 4.934
+     - 5.053
      - -
      - -
-     - 5.917
-     - 5.942
+     - 4.96
+     - 5.134
      - -
      - -
      - -
@@ -940,12 +984,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_dropout
      - -
      - -
-     - 65
-     - 62.27
+     - 75.5
+     - 73.24
      - -
      - -
-     - 52.57
-     - 50.36
+     - 60.61
+     - 58.66
      - -
      - -
      - -
@@ -964,70 +1008,70 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.4616
      - 0.4883
    * - pd_ramp_vout
-     - 0.01854
-     - 0.06574
-     - 0.03575
-     - 0.01862
-     - 0.03772
-     - 0.01999
-     - 0.06244
-     - 0.04017
-     - 0.06335
-     - 0.04097
-     - 0.01692
-     - 0.06656
+     - 0.01402
+     - 0.05857
+     - 0.02905
+     - 0.01472
+     - 0.02976
+     - 0.01514
+     - 0.05476
+     - 0.03558
+     - 0.0546
+     - 0.03573
+     - 0.01455
+     - 0.05567
    * - start_step_undershoot
-     - 141.5
-     - 121.7
-     - 141.6
-     - 133.1
-     - 130.7
-     - 121.9
-     - 146.6
-     - 138.1
-     - 136.2
-     - 127.6
-     - 115.3
+     - 140
+     - 120.9
+     - 139.7
+     - 131.4
+     - 130.2
+     - 121.1
+     - 145.2
+     - 136.7
+     - 135.5
+     - 126.3
+     - 114.2
      - 150.9
    * - start_step_settling
-     - 7.043
-     - 4.481
-     - 5.999
-     - 5.936
-     - 5.224
-     - 5.27
-     - 5.959
-     - 6.046
-     - 5.218
-     - 5.361
-     - 4.679
-     - 6.367
+     - 6.287
+     - 3.835
+     - 4.927
+     - 5.049
+     - 4.634
+     - 4.805
+     - 4.957
+     - 5.147
+     - 4.651
+     - 4.889
+     - 4.052
+     - 5.705
    * - wake_step_undershoot
      - 138.7
-     - 121.9
-     - 140.4
-     - 131
-     - 130
-     - 118.8
-     - 146.9
-     - 137.6
+     - 121.4
+     - 140.1
+     - 130.3
+     - 129.3
+     - 118.5
+     - 145.8
+     - 136.3
      - 135.8
-     - 125.8
-     - 114.2
-     - 149.7
+     - 125.3
+     - 113.5
+     - 149.5
    * - wake_step_settling
-     - 6.722
-     - 4.468
-     - 5.943
-     - 5.674
-     - 5.145
-     - 5.092
-     - 6.067
-     - 6.028
-     - 5.225
-     - 5.281
-     - 4.647
-     - 6.195
+     - 6.184
+     - 3.832
+     - 4.917
+     - 4.973
+     - 4.599
+     - 4.689
+     - 4.992
+     - 5.146
+     - 4.663
+     - 4.837
+     - 4.042
+     - 5.568
    * - pd_high_current
      - 0.1095
      - 1.965
@@ -1042,31 +1086,31 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.03876
      - 3.406
    * - pd_glitch_vout
-     - 0.39
-     - 0.6754
-     - 0.3548
+     - 0.2573
+     - 0.8521
+     - 0.3854
      - 0.1155
-     - 0.1256
-     - 0.3251
-     - 0.0312
-     - 0.1601
-     - 0.1914
-     - 0.3341
-     - 0.0845
-     - 0.2138
+     - 0.3662
+     - 0.1659
+     - 0.0569
+     - 0.1603
+     - 0.0515
+     - 0.1918
+     - 0.0735
+     - 0.4537
    * - pd_pulse_entry
-     - 0.1916
-     - 0.02392
-     - 0.0631
-     - 0.1414
-     - 0.02563
-     - 0.02804
-     - 0.07554
-     - 0.1167
-     - 0.05048
-     - 0.0727
-     - 0.1551
-     - 0.09484
+     - 0.1757
+     - 0.02196
+     - 0.03481
+     - 0.06417
+     - 0.02474
+     - 0.02612
+     - 0.06594
+     - 0.1061
+     - 0.04745
+     - 0.06659
+     - 0.09632
+     - 0.08504
 
 .. end of wenlo table
 
@@ -1093,11 +1137,11 @@ Drawn core, ``signoff/core.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.2234
-     - 0.1518
-     - 0.6253
+     - 0.3004
+     - 0.2044
+     - 0.8319
      - no crossing in this configuration
-     - 29.37 mV
+     - 29.17 mV
      - met
      - wenlo_core extracted, other blocks schematic
 
@@ -1238,11 +1282,11 @@ Whole IP assembled and extracted, ``signoff/top.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.2216
-     - 0.1513
-     - 0.6304
+     - 0.3018
+     - 0.2039
+     - 0.8367
      - no crossing in this configuration
-     - 29.37 mV
+     - 29.16 mV
      - met
      - whole IP extracted from the assembled top
 
@@ -1257,21 +1301,25 @@ The model row (model_dc) compares the Python error-budget model, whose parameter
 Curves
 ------
 
-Output against load at every corner (run P, load bench):
+Output against load at every corner (run Q, load bench):
 
 .. image:: plots/vout_load.png
 
-Load step from 0 to 1 mA in 1 us at every corner (run P, step bench):
+Load step from 0 to 1 mA in 1 us at every corner (run Q, step bench):
 
 .. image:: plots/load_step.png
 
-Inner and outer loop gains at zero load and at 1 mA, typical, slow and fast (run P, loop bench, Tian probes at the pass gate and the control gate):
+Inner and outer loop gains at zero load and at 1 mA, typical, slow and fast (run Q, loop bench, Tian probes at the pass gate and the control gate):
 
 .. image:: plots/loop_gain.png
 
-Start-up after a 10 us supply ramp, every corner (run P, start bench):
+Start-up after a 10 us supply ramp, every corner (run Q, start bench):
 
 .. image:: plots/startup.png
+
+Supply rejection against frequency with 1 mA and 100 pF, typical, slow and fast (run Q, psrr bench; the triangle marks the specification's 20 dB stretch row at 100 kHz, which is missed):
+
+.. image:: plots/psrr.png
 
 Layout of the assembled top (``make layout-png``). The core is on the left, the channel of trunks in the middle, and the amplifier with the power-down buffer and the bias block with the divider in two tiers on the right:
 
@@ -1295,7 +1343,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - Area
      - Source
    * - wenlo_core
-     - 23,709 um2
+     - 25,189 um2
      - drawn layout, bounding box, signoff/core.toml
    * - wenlo_bias
      - 4,348 um2
@@ -1310,7 +1358,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - 1,660 um2
      - drawn layout, bounding box, signoff/pd.toml
    * - wenlo
-     - 62,892 um2
+     - 63,876 um2
      - assembled top, bounding box, signoff/top.toml
 
 .. end of area table
@@ -1318,13 +1366,14 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
 Not met or not built
 --------------------
 
-These items stand in ``signoff/pending``, with their best figures (run G unless named):
+These items stand in ``signoff/pending``, with their best figures (run H unless named):
 
 - outer_gain, the project's outer DC loop gain row, at least 42 dB: 30.98 dB worst (fast), 32.26 dB typical. A five-transistor amplifier on sg13_lv stops near 35.9 dB. Three attempts are recorded.
-- overload_recovery, the project's 5 us row: 5.88 us typical, 9.07 us slow and 5.40 us fast, 9.75 us worst (ss_hi), missed at eleven of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
-- The specification's supply rejection stretch row, at least 20 dB: 4.41 dB worst (slow), 9.02 dB typical.
-- The plan's outer unity-gain budget of 25 kHz at slow: 23.95 kHz (loop bench, slow, zero load, every block extracted).
-- The plan's 10 us design target for the wake-up time: 11.59 us at slow (wake bench); the 20 us limit is met.
-- The plan's area of under 35,000 um2: the top is 62,892 um2.
-- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, and the power-down buffer's input and entry filter) have not had a review of their own.
+- overload_recovery, the project's 5 us row: 2.76 us typical, 13.01 us slow and 4.68 us fast, missed at nine of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
+- mc_boost_mismatch, the project's boost row over 40 mismatch samples at slow and at ff, 1.08 V, 70 C, 1 to 2: 0.924 to 1.701 at slow and 0.962 to 1.228 at ff_lo, two samples below 1. Three attempts are recorded.
+- The specification's supply rejection stretch row, at least 20 dB: 11.1 dB worst (slow and fs_lo_hot), 12.7 dB typical. Ending the 8 pF branch on VIN reached 22.4 dB at slow but broke the inner margin at light load; three attempts are recorded.
+- The plan's outer unity-gain budget of 25 kHz at slow: 24.43 kHz (loop bench, slow, zero load, every block extracted).
+- The plan's 10 us design target for the wake-up time: 11.13 us at slow (wake bench); the 20 us limit is met.
+- The plan's area of under 35,000 um2: the top is 63,876 um2.
+- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, the power-down buffer's input and entry filter, and the supply-rejection changes to the core) have not had a review of their own.
 - The antenna rules are not run by the sign-off's DRC. ``make antenna`` runs the kit's antenna deck on the whole IP in CI instead, and it reads no violation.

@@ -807,6 +807,228 @@ Pin marker outside the plate
 Dropout read on a fast ramp
    The dropout deck first ramped the supply from 1.32 V to 0.90 V at 1 mV/us and read 75.8 mV at slow, against 69.1 mV from a descending DC sweep of the same netlist, because VOUT lags the supply by about 7 us there. At 0.5 mV/us it read 72.8 mV. A first leg at 7.5 mV/us down to 1.02 V disturbed VOUT by more than 1% on its own and read 175 mV. The ramp now falls at 1 mV/us to 1.10 V and at 0.2 mV/us below, and reads 69.5 mV (path bench, slow). Without the wiring the same deck reads 65.4 mV, so the path's 4.1 ohm adds 4.1 mV.
 
+Supply rejection
+----------------
+
+The stretch row asks for 20 dB of rejection at 100 kHz with 1 mA and 100 pF. The entry bench (``bench/entry.py``, ``make entry``) gives each group of devices its own VIN node and puts the ripple on one group at a time under the psrr bench's conditions. The regulator is linear there, so the groups' phasors add up to the whole rejection, and the bench prints that sum's error against a run with the ripple on every group (0.00000 in every run below). It splits the core by each device's gate net, so it reads the extracted core as well as the schematic.
+
+Runs named in this section: run R, ``signoff sim`` on a copy of the configuration with the core's schematic in place of its layout and every other block extracted, used to compare options; run H1, ``signoff run signoff/wenlo.toml`` with every block extracted and the 8 pF branch on VIN; run H1b, the same with the branch back on VOUT and the whole twin current taken back; and run H, the same on the built design, which the README's results come from.
+
+Before the change, on run G's netlists with every block extracted (entry bench, the rejection of each path alone with its phase; a fraction of the ripple is 10^(-dB/20)):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry path
+     - typ
+     - slow
+     - fast
+   * - pass device MP
+     - 12.7 dB at 177 deg
+     - 15.3 dB at 100 deg
+     - 14.5 dB at -167 deg
+   * - sense finger XMS
+     - 7.8 dB at 25 deg
+     - 6.4 dB at 9 deg
+     - 10.8 dB at 39 deg
+   * - dynamic sink XMD
+     - 14.3 dB at -7 deg
+     - 16.5 dB at -19 deg
+     - 12.1 dB at 5 deg
+   * - dynamic sink's bias diodes and the reset's pull-up
+     - 20.5 dB at 111 deg
+     - 24.6 dB at 90 deg
+     - 15.8 dB at 135 deg
+   * - level-shift pull-up XMU
+     - 26.7 dB at -173 deg
+     - 26.4 dB at 176 deg
+     - 28.0 dB at -161 deg
+   * - bias block
+     - 44.1 dB
+     - 40.5 dB
+     - 46.5 dB
+   * - error amplifier, replica, wiring, power-down buffer and switches
+     - 57.9 dB or more
+     - 58.2 dB or more
+     - 53.2 dB or more
+   * - all paths together
+     - 9.0 dB at 45 deg
+     - 4.4 dB at 27 deg
+     - 10.5 dB at 63 deg
+
+Where the ripple goes
+   A probe of the schematic core at slow with every VIN rippled (each of VG's devices behind its own zero-volt source, exploration only) showed how VG is held. To keep MP's current still, VG must follow the ripple, by 1.18 of it at slow, since MP sits near triode at 0.18 V of VSD. The only current that can move VG against its loads is the level shift's, that is MC's current change, so VOUT must carry an error of that current over MC's transconductance (about 66 uS at slow). The level shift supplied 18.2 uA per volt of ripple: 11.9 uA/V went into the fast sense share, 3.2 uA/V into the VG sink driven by the dynamic sink, 3.4 uA/V into the 8 pF branch and 0.9 uA/V into Cm, both of which end on VOUT, which stands still while VG moves.
+
+   - The sense finger: XMSC, gated from VCTRL, held XS still at 100 kHz, while VOUT and MP's drain carried the ripple's remainder, so XMS saw a VSD ripple that MP did not see, and near triode its output conductance is large. The fast share (5.25/24 of the sense current) put that into the sink.
+   - The dynamic sink: XMD's VSG is VIN - ND, and ND follows VOUT through XC1 above about 70 kHz, so XMD's current follows the ripple and the sink triples it.
+   - The 8 pF branch and Cm: a capacitor from VG to VOUT needs a current of 2 pi f C times VG's ripple.
+   - MP's own entry is its output conductance, which sets how far VG must follow; it is the smallest of the four at slow once the others are gone.
+
+Budget
+   Design target 26 dB (0.050 of the ripple) at every corner, the row 20 dB (0.100). In VG's terms at slow: at most about 3.5 uA per volt of ripple from the level shift, with MC's transconductance as it is. By path, that leaves at most 0.6 uA/V each to the fast sense share and the dynamic sink, and the rest to the capacitors from VG to VOUT, which need 2 pi f C times VG's ripple: 7 uA/V for 9.7 pF at slow, twice the whole budget, so the capacitors have to leave VOUT. MP's own entry sets how far VG must follow (1.18 to 1.37 of the ripple at slow) and is paid through them. Each option below was run on the schematic core with every other block extracted (run R: ``signoff sim`` with the core's schematic in place of its layout, typ / slow / fast, entry, step, load and loop benches) before it was built, with its cost:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Option
+        - Rejection at 100 kHz, dB
+        - Cost, run R
+      * - none (schematic)
+        - 8.8 / 4.3 / 10.3
+        - undershoot 112.6 / 125.2 / 94.7 mV, settling 5.26 / 6.80 / 4.00 us, inner margin at zero load 59.6 / 61.0 / 61.4 deg
+      * - 8 pF branch to VIN alone
+        - 11.6 / 5.7 / 13.0
+        - inner margin at zero load down by about 10 deg
+      * - 8 pF branch and Cm to VIN
+        - 12.1 / 6.1 / 13.6
+        - undershoot 223 / 237 / 189 mV with the twin below, over the 200 mV limit
+      * - pass device at twice its length
+        - 9.2 / 4.8 / 10.6
+        - none that matters; no gain
+      * - XMSC gated from a diode on VOUT, so XS follows VOUT
+        - 9.9 / 8.1 / 10.5
+        - one diode and its bias, a few tens of nA at zero load
+      * - and the dynamic sink's twin
+        - 14.0 / 10.6 / 16.3
+        - undershoot 124 / 133 / 107 mV, settling 5.57 / 7.26 / 4.41 us, about 0.1 uA
+      * - and the 8 pF branch to VIN
+        - 22.9 / 15.6 / 26.6
+        - undershoot 152 / 157 / 138 mV, inner margin at zero load 50.0 / 50.1 / 51.3 deg, 44.9 deg in one of 40 mismatch samples
+      * - and the pass device twice as wide
+        - 24.3 / 19.7 / 27.1
+        - a pass row twice as long; undershoot 145 / 148 / 133 mV
+      * - and XRZ from 75 kohm to 150 kohm
+        - 24.8 / 20.6 / 27.3
+        - undershoot 128 / 135 / 112 mV, settling 4.60 / 6.16 / 3.51 us, inner margin at zero load 60.1 / 59.5 / 65.5 deg (57.4 deg worst of 40 samples)
+      * - pass device back to one width, XRZ 220 kohm, XS 27 mV below VOUT, Cm 1.2 pF
+        - 26.7 / 24.0 / 28.9
+        - undershoot 117 / 128 / 97 mV, settling 3.77 / 4.98 / 2.56 us; boost at slow 1.87 (1.52 to 2.34 over 40 samples)
+      * - and five fast units, not 5.25, and a slow share of 1.02 units
+        - 26.2 / 23.4 / 28.4
+        - undershoot 117 / 128 / 97 mV, settling 3.33 / 4.52 / 2.08 us; boost 1.46 at slow (1.18 to 1.95 over 40 samples) and 1.15 at ff, 1.08 V, 70 C (1.06 to 1.31)
+      * - the 8 pF branch back on VOUT at 75 kohm, keeping the sense drain, the twin, Cm 1.26 pF and the shares
+        - 13.8 / 11.1 / 16.1
+        - inner margin 59.0 / 60.4 / 61.0 deg at zero load and 68.0 deg or more at 10 uA to 1 mA (typ, slow, fast and ss_hi); output noise 150.7 uV at sf_lo_hot, over the 150 uV stretch row
+      * - and half of the twin's current taken back, not all of it
+        - 11.9 / 10.1 / 13.0
+        - output noise 146.5 uV at sf_lo_hot; without the twin 9.8 / 8.9 / 10.3 dB and 143.0 uV
+
+   The option with the branch on VIN was built and run with every block extracted (run H1, ``signoff run signoff/wenlo.toml``): psrr 25.73 / 22.40 / 28.46 dB, 23.97 dB worst at the crossings, every corner over 20 dB. It broke a binding row: pm_inner at 10 uA and 100 uA read 25.5 deg at worst (fast, 100 uA), under 45 deg in 31 of its 75 points. Run R had checked the inner margin only at zero load and 1 mA, which was the design failure; the schematic read 31 deg to 43 deg there too. With the branch on VIN, VG's dominant pole is to AC ground rather than a Miller pole, and the output's pole at light load lies near the inner loop's unity gain. Smaller resistors, a capacitor from VG to VIN and a branch split between VIN and VOUT were tried on the schematic, and none kept 45 deg at every load with the rejection over 20 dB at slow; the three attempts are in ``doc/attempts/psrr_1_branch_to_vin.rst``, ``psrr_2_resistor.rst`` and ``psrr_3_split_branch.rst``. The built design therefore keeps the whole branch on VOUT, with the sense drain at VOUT's level, the dynamic sink's twin with half of its current taken back, Cm at 1.26 pF, five fast units and the slow share at one unit; its figures with every block extracted are below and in the README. Moving Cm to VIN costs the undershoot row, and a filter or capacitor on ND was not tried (R25).
+
+Pass device and sense finger after the change
+   In the table below, the pass device's own entry and the sense finger's look larger than before (5.9 dB and 2.7 dB at slow), but they enter at nearly opposite phases (180 deg and 17 deg): with XS at VOUT's level, the sense finger alone carries MP's VSD ripple into the sense share, which the pass device's entry then answers through VG. Only their sum has a meaning; the dynamic sink and its twin do the same by design.
+
+Sense drain at the wrong level
+   With XMSC gated from a diode on VOUT at XMSC's own current density, XS sat 5.5 mV above VOUT at slow and 1 mA, and the fast share still took 2.3 uA per volt of ripple (probe, slow): near triode, a few millivolts of VSD change the output conductance by more than the ripple current that MP carries. A narrower diode puts XS 14 mV below VOUT, where XMS is a little further from triode than MP, and the share fell to 0.8 uA/V (run R, 22.4 dB at slow against 20.6 dB). The built diode (0.84/0.5 um on two units) puts XS 27 mV below VOUT at slow; the sense share at DC then reads a little high at slow, which the boost below absorbs.
+
+Boost above two with the sense drain at VOUT
+   XS had sat 89 mV above VOUT at slow (see "Sense finger in triode at low supply"), which starved the sense share at slow and only there. With XS at VOUT the share is whole at every corner, and the boost read 2.08 at slow (run R, load bench, limit 2), while the bias current, and so MC's zero-load current, is lowest at slow. Five fast units and a slow share of one unit bring it to 1.50 at slow and 1.15 at ff, 1.08 V, 70 C (load bench, every block extracted).
+
+Boost over mismatch
+   The boost stays between 1 and 2 at every corner and crossing without mismatch, but not over 40 samples: with every block extracted it reads 0.92 to 1.70 at slow and 0.96 to 1.23 at ff, 1.08 V, 70 C (load bench, the new mc_boost_mismatch row). MC's zero-load current follows the bias current and the sink's units, while the sense share follows the load, so the boost's nominal moves about three times as far from slow to ff_lo as the window allows for its spread. Centring the shares, a larger pull-up and a larger slow-share unit are the row's three recorded attempts (``doc/attempts/mc_boost_*.rst``); the row stays printed as missed and is in ``signoff/pending``.
+
+Slow share as a series pair
+   A slow share of 1.1 units drawn as two 2.2/4 um devices in series, for area, read a boost of 0.85 at slow and 15.2 us of settling (run R), since the pair's upper device sits at a different drain voltage from the diode's units. The share stays one device, 1.02/4 um.
+
+Twin's noise over the noise row
+   With the whole twin current taken back from the summing node, the output noise read 150.91 uV at sf_lo_hot with every block extracted (run H1b, the configuration's run with the branch on VOUT), over the 150 uV stretch row, against 143.3 uV before (run G). The twin's current noise goes the same way as its ripple; neither its resistor's noise (a noiseless resistor in its place read 150.45 uV) nor its devices' size (twice the length, 151.8 uV) changes it (run R, sf_lo_hot). A 2:1 mirror now takes back half of it, so half of the dynamic sink's entry is cancelled, and the noise is 146.5 uV (run R).
+
+Twin starves the sink at start-up
+   The twin's gate capacitor ends on VSS and starts at 0 V, so through start-up the twin conducts hard and its mirror takes most of IB away from the VG sink: start-up at ss_hi with no load took 19.72 us (run H1b, start bench), against 10.69 us before, near the 20 us row. XMNRT ties the twin's gate to NDB while the start-up current flows and in power-down, as XMNR does for ND, and start-up at ss_hi reads 8.34 us (run R).
+
+Compensation capacitor off grid
+   Cm at 28.5 um a side failed LVS: the extracted MIM read 832.9 um2 against 812.25 um2 (signoff/core.toml). At 29 um a side (1.26 pF) the areas agree.
+
+Start-up with the 8 pF branch on VIN
+   With the branch on VIN it starts with VG at VIN, so the VG sink must pull 8 pF down by about 0.8 V before MP conducts, and start-up at slow with no load took 16.2 us (run R, start bench) against 10.83 us before, within the 20 us row. The branch is back on VOUT in the built design.
+
+Inner margin checked at too few loads
+   The options above were judged on the loop bench at zero load and 1 mA only, and the branch on VIN failed pm_inner at 10 uA and 100 uA when the whole configuration ran (run H1). Every option is now judged at iload 0, 10 uA, 100 uA and 1 mA at typ, fast, ss_hi and slow before it is built.
+
+Figures that moved
+   Run G against run H, every block extracted, typ / slow / fast unless named: psrr 9.0 / 4.4 / 10.5 dB to 12.7 / 11.1 / 13.5 dB; quiescent current 5.30 uA to 4.94 uA (typ); undershoot 133 / 144 / 112 mV to 132 / 143 / 112 mV; settling 5.40 / 7.30 / 3.97 us to 4.86 / 6.34 / 3.54 us; start-up 10.83 us to 10.12 us (slow); wake-up 11.59 us to 11.13 us (slow); mc_boost 1.344 / 1.228 / 1.170 to 1.361 / 1.502 / 1.153; inner shift 11.8 / 6.3 / 7.9 mV to 12.2 / 13.7 / 7.0 mV; noise 143.3 uV to 146.6 uV worst (sf_lo_hot); accuracy over 40 samples 7.53 / 7.31 / 7.71 mV to 6.85 / 6.59 / 7.89 mV; core 23,709 um2 to 25,189 um2, top 62,892 um2 to 63,876 um2. Two moved the wrong way by more than their margins and are design failures:
+
+   - Dropout with the supply path at slow, 69.5 mV to 83.5 mV (path bench; limit 120 mV). The sense share is now whole at slow, where XS had sat 89 mV above VOUT and starved it; near dropout the pass device is in triode, where the sense ratio rises, and the larger sink current takes more of VG's range. This is the likely cause, not proven by a run.
+   - Overload recovery at slow, 9.07 us to 13.01 us (recover bench; the row was already missed and out of reach), while it improved at typical (5.88 us to 2.76 us) and is now missed at nine corners instead of eleven. The recovery is a race between MC's return and VG's overshoot, and Cm at 1.26 pF and the five fast units move it.
+
+After the change, with every block extracted (``make entry``, which runs the entry bench at typical, slow and fast with ``signoff sim`` and writes this table; the twin's row is its own entry, opposite in phase to the dynamic sink's and half its size):
+
+.. entry-path table, written by doc/tools/entry.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry path
+     - typ
+     - slow
+     - fast
+   * - pass device MP
+     - 9.2 dB at -165 deg
+     - 5.9 dB at 180 deg
+     - 13.6 dB at -154 deg
+   * - sense finger XMS
+     - 5.7 dB at 32 deg
+     - 2.7 dB at 17 deg
+     - 9.6 dB at 47 deg
+   * - dynamic sink XMD
+     - 14.8 dB at -4 deg
+     - 17.5 dB at -14 deg
+     - 12.5 dB at 8 deg
+   * - dynamic sink's twin XMDT
+     - 19.4 dB at -174 deg
+     - 20.3 dB at -177 deg
+     - 18.0 dB at -167 deg
+   * - dynamic sink's bias diodes and the reset's pull-up
+     - 27.9 dB at 100 deg
+     - 31.6 dB at 77 deg
+     - 23.0 dB at 130 deg
+   * - level-shift pull-up XMU
+     - 25.9 dB at -172 deg
+     - 24.1 dB at 179 deg
+     - 27.4 dB at -161 deg
+   * - replica XMR and VG conductance XMG
+     - 62.1 dB at -123 deg
+     - 59.8 dB at -130 deg
+     - 64.0 dB at -122 deg
+   * - power-down pull-ups
+     - 97.6 dB at -120 deg
+     - 97.2 dB at -100 deg
+     - 74.9 dB at -164 deg
+   * - pass row's dummies
+     - 328.3 dB at 56 deg
+     - 336.2 dB at -130 deg
+     - 338.6 dB at -109 deg
+   * - extracted wiring capacitance to VIN
+     - 63.8 dB at 97 deg
+     - 62.5 dB at 87 deg
+     - 66.0 dB at 112 deg
+   * - bias block
+     - 43.7 dB at 76 deg
+     - 42.3 dB at 69 deg
+     - 45.3 dB at 80 deg
+   * - error amplifier
+     - 57.3 dB at 24 deg
+     - 58.2 dB at 16 deg
+     - 53.1 dB at 34 deg
+   * - power-down buffer
+     - 75.0 dB at -95 deg
+     - 74.1 dB at -111 deg
+     - 71.1 dB at -23 deg
+   * - all paths together
+     - 12.7 dB at 56 deg
+     - 11.1 dB at 50 deg
+     - 13.5 dB at 71 deg
+   * - sum of the paths' magnitudes, a fraction of the ripple
+     - 1.254
+     - 1.570
+     - 1.025
+   * - rejection at 10 kHz / 1 MHz, all paths
+     - 39.0 / 6.7 dB
+     - 32.9 / 4.4 dB
+     - 44.6 / 7.4 dB
+
+.. end of entry-path table
+
 Simulation time
 ---------------
 

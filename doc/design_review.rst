@@ -151,13 +151,13 @@ The third review covered the changes made after the second review and the plan f
    * - R21
      - Supply rejection: the entry paths partly cancel, and removing the sense finger's and the dynamic sink's entries alone leaves about 12.7 dB at typical.
      - Moderate (stretch row)
-     - Not built yet. The rejection is to be budgeted path by path with its phase before the core changes.
-     - Run D: psrr 9.27 / 4.52 / 10.84 dB at typ / slow / fast, 5.53 dB worst at the crossings. Listed in ``signoff/pending``.
+     - An entry-path bench (``bench/entry.py``, ``make entry``) splits VIN by device group and prints each path's rejection with its phase; the budget and each option's cost are in the design notes. Built: XMSC follows a diode on VOUT (XMSG), so the sense finger sees MP's VSD ripple; a twin of the dynamic sink whose filter ends on VSS, half of its current taken back from IB; Cm 1.26 pF; five fast sense units. The 8 pF branch on VIN reached the row but broke the inner margin at light load and is not built; three attempts are recorded (``doc/attempts/psrr_*.rst``).
+     - Run H, psrr bench: 12.7 / 11.1 / 13.5 dB at typ / slow / fast, 11.1 dB worst at the crossings (fs_lo_hot), against 9.0 / 4.4 / 10.5 dB in run G. Run H1 (branch on VIN): 25.7 / 22.4 / 28.5 dB with pm_inner 25.5 deg at 100 uA. The stretch row stays in ``signoff/pending``.
    * - R22
      - MC's boost from 0 to 1 mA fell to 0.92 at slow and 0.98 at ff, 1.08 V, 70 C over 40 mismatch samples.
      - Moderate
-     - Not built yet. Larger units where the two sense shares are set.
-     - Run D: mc_boost 1.344 / 1.228 / 1.172 without mismatch, 1.067 worst at the crossings (ff_lo). The rows over 40 samples are listed in ``signoff/pending``.
+     - Project rows mc_boost_mismatch and inner_shift_mismatch over 40 samples at slow and ff_lo. The shares were centred for the sense drain at VOUT's level (five fast units, one slow unit); larger pull-up and slow-share units narrowed the spread by a fifth at most. The boost row is missed after three recorded attempts (``doc/attempts/mc_boost_*.rst``, its ``out_of_reach``).
+     - Run H, load bench: mc_boost 1.361 / 1.502 / 1.153, 1.145 to 1.588 at the crossings; over 40 samples 0.924 to 1.701 at slow and 0.962 to 1.228 at ff_lo, two samples below 1. Shift bench: inner_shift_mismatch 18.4 mV worst (slow), limit 25 mV.
 
 Two moderate cases of the same review are covered as well. On entering power-down the dynamic sink drives the VG sink while MC discharges VOUT, so the pass gate's pull-up XMPU is 2/0.5 um, many times the sink's peak. The power-down supply current is a project row at typical, and the wake bench prints it at every corner: 20.1 nA at typical (run D), and 378 nA at fast, where MN2's and MP's leakage with their gates off dominate (schematic).
 
@@ -188,8 +188,8 @@ The fourth review covered the power-down mode as built (the buffer, the switches
    * - R25
      - A capacitor from ND to VIN that lifts the dynamic sink's entry path to 32 dB cuts the dip's coupling to a sixth, and the undershoot at slow would reach 186 mV to 245 mV.
      - Serious (plan)
-     - The form is dropped from the supply-rejection plan. It belongs to the supply-rejection work, which is not built yet.
-     - None yet. The stretch row is listed in ``signoff/pending``.
+     - The form is dropped. The dynamic sink's entry is cancelled in part by a twin (XMDT) on the same filter from NDB whose capacitor ends on VSS, so it carries the ripple and not the dip; half of its current is taken back at IB, because the whole current's noise took the output noise over 150 uV. XMNRT resets the twin's gate with ND's.
+     - Run H: undershoot 132 / 143 / 112 mV (step), start_step 153 mV and wake_step 152 mV worst at slow, against 133 / 144 / 112 mV in run G; noise 146.6 uV worst (sf_lo_hot). Entry bench at slow on the same netlists (``make entry``): the dynamic sink 17.5 dB at -14 deg and its twin, at half its current, 20.3 dB at -177 deg (design notes).
    * - R26
      - The LEF carried no antenna data for PD and VREF, which reach only gates.
      - Minor
@@ -213,6 +213,8 @@ Changes since the reviewed plan
 
 The second review covered the three changes that the first cut made to the plan: the saturating VG conductance to a replica node, the cascoded sense drain and the 2 pF filter on FB, which it found harmless to both margins. The third review covered the later ones: the split sense share, the amplifier's overvoltage pull-down and starved-MC clamp, the load mirror on VOUT and the leaker-and-stack bias start-up.
 
-The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 23.95 kHz at slow and zero load with every block extracted (run F), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
+The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 24.43 kHz at slow and zero load with every block extracted (run H), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
 
 The fixes of R23, R24, R26 and R28 were built after the fourth review and have not had a review of their own: the pass row's plates that rise straight to the VIN and VOUT pins, the long input devices of the power-down buffer, and its entry filter with a gate capacitor in place of a MIM. That review is listed in ``signoff/pending``.
+
+The supply-rejection changes to the core, built after the fourth review (the sense drain held by a diode on VOUT, the dynamic sink's twin with its 2:1 take-back and its gate's reset, Cm at 1.26 pF, five fast sense units and one slow unit), have not had a review of their own either. That review is listed in ``signoff/pending``. Run H is ``signoff run signoff/wenlo.toml`` on the revision with these changes, every block extracted, at all fifteen corners.

@@ -20,9 +20,14 @@ XMP13 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
 XMP14 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
 
 * sense finger at the array's centre
-* XMSC, gated like MC, holds XS near VOUT so that XMS sees the pass device's VSD.
+* XMSC follows a diode on VOUT at its own current density, so XS carries VOUT's level and ripple and
+* XMS sees the pass device's VSD. Gated from VCTRL, XS stood still while VOUT moved, and near triode
+* at slow that VSD error gave the sense finger the largest supply entry of all.
 XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ one pass finger, 1/56 of the pass current
-XMSC SD VCTRL XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA and low supply
+XMSC SD NG XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA and low supply
+XMSG NG NG VOUT VOUT sg13_lv_pmos w=0.84u l=0.5u ng=1 $ 1/19 of XMSC at 1/12 of its current, so XS sits about 27 mV below VOUT at slow and 1 mA
+XMSGS1 NG SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two sense-diode units, so the diode tracks the sense current
+XMSGS2 NG SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * sense diode
 XMSD1 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 24 units take the whole sensed current
@@ -50,7 +55,7 @@ XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* fast share into the VG sink, 5.25 units
+* fast share into the VG sink, 5 units
 * XRO and the units' gates put a pole near 1 MHz in the positive sense loop, which keeps pm_inner at 100 uA.
 XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments
 XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
@@ -61,18 +66,16 @@ XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMSO6 SENSE SDO SO6 VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ two half-width units in series, a quarter of a unit
-XMSO7 SO6 SDO VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * slow share into the pull-up, one unit times the level shift's 4
 * The low pass lets the sink take the whole fast share during the step's dip. At DC four of
-* the 5.25 units return through the pull-up, so MC's current rises only 1.09x to 1.60x from 0 to 1 mA.
+* the 5 units return through the pull-up, so MC's current rises only about 1.1x to 1.5x from 0 to 1 mA.
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0
 XRL4 RL3 SDL VSS rhigh w=0.5u l=400u b=0
 XCL SDL VSS cap_cmim w=8u l=8u $ 0.1 pF, about 0.5 us with XRL
-XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one unit; the boost is near 1.5 at slow and 1.15 at ff, 1.08 V, 70 C
 
 * control transistor
 * MC has its own n-well at VOUT, so its VSG carries no body effect
@@ -116,6 +119,21 @@ XRB2 RB1 RB2 VSS rhigh w=0.5u l=100u b=0
 XRB3 RB2 RB3 VSS rhigh w=0.5u l=100u b=0
 XRB4 RB3 ND VSS rhigh w=0.5u l=100u b=0
 
+* dynamic sink's twin
+* XMD's VSG is VIN - ND, and ND follows VOUT through XC1, so XMD injects VIN's ripple into the sink.
+* The twin's gate sits on the same filter from NDB but its capacitor ends on VSS, so it carries the
+* same ripple and no dip; half of its current is taken back out of the summing node, and the dip
+* response stays. The whole current cancelled more ripple but its noise took the output noise over 150 uV.
+XMDT NT NDT VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ matched to XMD
+XCT NDT VSS cap_cmim w=37u l=37u $ 2 pF, as XC1
+XRT1 NDB RT1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments, as XRB
+XRT2 RT1 RT2 VSS rhigh w=0.5u l=100u b=0
+XRT3 RT2 RT3 VSS rhigh w=0.5u l=100u b=0
+XRT4 RT3 NDT VSS rhigh w=0.5u l=100u b=0
+XMTD1 NT NT VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two summing units, so one unit takes back half
+XMTD2 NT NT VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMTM IB NT VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
 * VG conductance
 * XMG ends on VREP, a replica of MP's gate at its zero-load density, so it carries almost no current at zero load.
 * Its gate sits one weak-inversion VSG below VREP, so its current saturates near 0.1 uA as VG falls with load.
@@ -131,7 +149,9 @@ XMG1 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1 $ about 4 uS at zero load
 XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 
 * pole splitting
-XCM VG VOUT cap_cmim w=34u l=34u $ 1.7 pF
+* Both capacitors end on VOUT. Ending the 8 pF branch on VIN lets VG follow the supply's ripple, but
+* then VG's pole is to AC ground and the inner margin at 10 uA to 100 uA falls to 25 deg (design notes).
+XCM VG VOUT cap_cmim w=29u l=29u $ 1.26 pF; the margins hold with it, and it takes less of the ripple than 1.7 pF did
 XCZ VZ VG cap_cmim w=73u l=73u $ 8 pF
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
@@ -161,6 +181,7 @@ XMWK8 VGD SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * XMNR ties ND to its bias line while the start-up current flows and in power-down, and XMWN
 * takes XC1's current meanwhile, so NDB itself is not lifted above VIN.
 XMNR ND RST NDB NDB sg13_lv_pmos w=1u l=0.5u ng=1 $ own well on NDB, so it conducts at slow
+XMNRT NDT RST NDB NDB sg13_lv_pmos w=1u l=0.5u ng=1 $ the twin's gate too, or its current starves the sink at start-up
 XMRU RST NDB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 $ a quarter of a dynamic-bias unit holds RST at VIN
 XMRD RST SUP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one start-up unit outruns it
 XMRP RST PDH VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1

@@ -14,8 +14,8 @@ PASS_ROW = [DUMMY] + REPLICA + PASS + [("VIN", "VG", "XS")] + PASS + REPLICA + [
 # level-shift pull-up, 1:4 around its diode
 PULL_UP = [("VGD", "NL", "VIN"), ("VIN", "NL", "VGD"), ("VIN", "NL", "NL"), ("VGD", "NL", "VIN"), ("VIN", "NL", "VGD")]
 
-# dynamic sink diodes and source
-DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "ND", "IB")]
+# dynamic sink diodes, source and its twin beside it
+DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "ND", "IB"), ("NT", "NDT", "VIN")]
 
 # VG conductance and its bias diode
 CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "VGD")]
@@ -23,10 +23,10 @@ CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "
 # sense diode units around the output and low-pass units
 SENSE_DIODES = repeat([("VSS", "SD", "SD")], 6)
 SENSE_ROW = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 4) + SENSE_DIODES
-SENSE_ROW_2 = SENSE_DIODES + [("VSS", "SDO", "SENSE")] + SENSE_DIODES
+SENSE_ROW_2 = [("NG", "SD", "VSS")] + SENSE_DIODES + [("VSS", "SDO", "SENSE")] + SENSE_DIODES + [("VSS", "SD", "NG")]
 
-# quarter-unit sense share, two half-width units in series, and the reset's power-down unit
-SENSE_QUARTER = [("SENSE", "SDO", "SO6"), ("SO6", "SDO", "VSS"), ("VSS", "PDH", "RST")]
+# the reset's power-down unit
+RESET_DOWN = [("VSS", "PDH", "RST")]
 
 # level-shift mirror 4:1 around its output, then the VG sink around its summing diodes
 SHIFT_ROW = [("NC", "NC", "VSS"), ("VSS", "NC", "NC"), ("VSS", "NC", "NL"), ("NC", "NC", "VSS"), ("VSS", "NC", "NC")]
@@ -49,16 +49,16 @@ GROUPS = [
     ("p", "VIN", [(1.0, 0.13, PASS_ROW, RAILS), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE), (1.0, 1.0, PULL_UP),
                   (2.0, 0.5, [("VG", "PDL", "VIN")]), (0.5, 4.0, [("NDB", "PDL", "VIN")]),
                   (1.0, 2.0, [("RST", "NDB", "VIN")])]),
-    ("p", "XS", [(4.0, 0.5, repeat([("SD", "VCTRL", "XS")], 4))]),
-    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4))]),
-    ("p", "NDB", [(1.0, 0.5, [("ND", "RST", "NDB")])]),
-    ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, STACKS + [("VSS", "SDL", "NL")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, SENSE_QUARTER),
+    ("p", "XS", [(4.0, 0.5, repeat([("SD", "NG", "XS")], 4))]),
+    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4)), (0.84, 0.5, [("VOUT", "NG", "NG")])]),
+    ("p", "NDB", [(1.0, 0.5, [("ND", "RST", "NDB"), ("NDB", "RST", "NDT")])]),
+    ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, STACKS + [("VSS", "SDL", "NL"), ("IB", "NT", "VSS"), ("VSS", "NT", "NT"), ("NT", "NT", "VSS")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, RESET_DOWN),
                   (1.0, 4.0, SINK_ROW), (1.0, 4.0, WAKE_ROW), (2.0, 1.0, [("VOUT", "PDH", "VSS")])]),
 ]
 
 # rhigh, 0.5 um wide: 100 um bars, then the short series branch
 BANKS = [
-    (0.5, 100.0, [("SD", "SDO", 4), ("NDB", "ND", 4), ("SD", "SDL", 16)]),
+    (0.5, 100.0, [("SD", "SDO", 4), ("NDB", "ND", 4), ("NDB", "NDT", 4), ("SD", "SDL", 16)]),
     (0.5, 9.0, [("VZ", "VOUT", 3)]),
 ]
 
@@ -66,7 +66,8 @@ BANKS = [
 CAPACITORS = [
     (73.0, "XCZ", "VZ", "VG"),
     (37.0, "XC1", "ND", "VOUT"),
-    (34.0, "XCM", "VG", "VOUT"),
+    (37.0, "XCT", "NDT", "VSS"),
+    (29.0, "XCM", "VG", "VOUT"),
     (8.0, "XCL", "SDL", "VSS"),
 ]
 
@@ -77,7 +78,7 @@ FEEDS = {"VIN": (0, 0, 0.0, 0.5), "VOUT": (0, 0, 0.5, 1.0)}
 
 # trunk order, quiet nets between the level shift's and the sense path's nodes to keep their coupling low
 TRUNKS = ["NL", "VIN", "NC", "VSS", "SD", "VOUT", "SDO", "VREP", "SDL", "VRB", "SENSE", "NDB", "VG", "VGD",
-          "VCTRL", "IB", "ND", "VZ", "XS", "PDL", "RST", "PDH", "SUP"]
+          "VCTRL", "NT", "IB", "ND", "NDT", "VZ", "XS", "NG", "PDL", "RST", "PDH", "SUP"]
 
 
 # high-resistance corner of the process specification, ohm a square, a contact and a via

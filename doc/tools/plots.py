@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Wenlo datasheet curves.
 
-Runs the load, step and start benches at every corner of signoff/wenlo.toml and the loop bench
-at typical, slow and fast, each with signoff sim, no mismatch and every block extracted, and plots
+Runs the load, step and start benches at every corner of signoff/wenlo.toml and the loop and
+psrr benches at typical, slow and fast, each with signoff sim, no mismatch and every block extracted, and plots
 the waveforms that the benches write into their run folders. Writes small PNGs to doc/plots/.
 Not part of CI.
 """
@@ -118,6 +118,19 @@ def loop_gains():
     save(figure, "loop_gain.png")
 
 
+def rejection():
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for name, colour in zip(LOCKED, ("C0", "C1", "C2")):
+        frequency, (value,) = wave("psrr", name, "psrr_curve.dat")
+        axis.semilogx(frequency, value, color=colour, label=name)
+    axis.plot([1e5], [20], "kv", label="20 dB at 100 kHz")
+    axis.set(xlabel="frequency (Hz)", ylabel="rejection (dB)", ylim=(0, 90),
+             title="supply rejection with 1 mA and 100 pF")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    save(figure, "psrr.png")
+
+
 def main():
     names = corners()
     if sys.argv[1:] == ["--replot"]:
@@ -126,6 +139,7 @@ def main():
         load_step(names)
         start_up(names)
         loop_gains()
+        rejection()
         return
     simulate("load", names)
     vout_against_load(names)
@@ -135,6 +149,8 @@ def main():
     start_up(names)
     simulate("loop", list(LOCKED), "iload=0,1e-3")
     loop_gains()
+    simulate("psrr", list(LOCKED))
+    rejection()
 
 
 if __name__ == "__main__":
