@@ -102,11 +102,11 @@ def split_core(text):
     out = []
     for line in lines[1:-1]:
         tokens = line.split()
-        if not tokens or tokens[0].startswith("*") or tokens[0].startswith("+"):
-            if tokens and tokens[0].startswith("+"):
-                raise ValueError("continuation lines are not read")
+        if not tokens or tokens[0].startswith("*"):
             out.append(line)
             continue
+        if tokens[0].startswith("+"):
+            raise ValueError("continuation lines are not read")
         group = group_of(tokens)
         if group is not None:
             if group not in used:

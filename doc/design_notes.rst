@@ -942,6 +942,9 @@ Compensation capacitor off grid
 Start-up with the 8 pF branch on VIN
    With the branch on VIN it starts with VG at VIN, so the VG sink must pull 8 pF down by about 0.8 V before MP conducts, and start-up at slow with no load took 16.2 us (run R, start bench) against 10.83 us before, within the 20 us row. The branch is back on VOUT in the built design.
 
+Entry table read from the summary line
+   The first ``make entry`` read each corner's figures from the line that ``signoff sim`` prints, which ends in "and 2 more" once a run prints many figures, and it stopped on a missing ``magnitude_sum``. It now reads each run's own log in its run folder, through the same reader as ``doc/tools/compare_figures.py``.
+
 Inner margin checked at too few loads
    The options above were judged on the loop bench at zero load and 1 mA only, and the branch on VIN failed pm_inner at 10 uA and 100 uA when the whole configuration ran (run H1). Every option is now judged at iload 0, 10 uA, 100 uA and 1 mA at typ, fast, ss_hi and slow before it is built.
 

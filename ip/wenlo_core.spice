@@ -69,7 +69,7 @@ XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * slow share into the pull-up, one unit times the level shift's 4
 * The low pass lets the sink take the whole fast share during the step's dip. At DC four of
-* the 5 units return through the pull-up, so MC's current rises only about 1.1x to 1.5x from 0 to 1 mA.
+* the 5 units return through the pull-up, so MC's current rises only about 1.1x to 1.6x from 0 to 1 mA.
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Wenlo supply rejection by entry path, as a table in the design notes"""
-import re
 import subprocess
 from pathlib import Path
 
 import notes
+from compare_figures import figures as logged
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/wenlo.toml"
@@ -32,7 +32,6 @@ GROUPS = [
 ]
 
 RUNS = ROOT / "build" / "signoff" / "wenlo.sim.entry" / "spec" / "entry"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def run():
@@ -47,11 +46,7 @@ def run():
     for corner in CORNERS:
         log = RUNS / corner / "command.log"
         if log.is_file():
-            found = {}
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+            found = logged(log)
             if "psrr_100k_db" in found and "magnitude_sum" in found:
                 figures[corner] = found
     missing = [corner for corner in CORNERS if corner not in figures]
