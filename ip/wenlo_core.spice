@@ -125,7 +125,7 @@ XRB4 RB3 ND VSS rhigh w=0.5u l=100u b=0
 * same ripple and no dip; half of its current is taken back out of the summing node, and the dip
 * response stays. The whole current cancelled more ripple but its noise took the output noise over 150 uV.
 XMDT NT NDT VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ matched to XMD
-XCT NDT VSS cap_cmim w=37u l=37u $ 2 pF, as XC1
+XCT NDT VSS cap_cmim w=34.4u l=39.8u $ 2 pF, as XC1, drawn over the bank
 XRT1 NDB RT1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments, as XRB
 XRT2 RT1 RT2 VSS rhigh w=0.5u l=100u b=0
 XRT3 RT2 RT3 VSS rhigh w=0.5u l=100u b=0
@@ -151,8 +151,8 @@ XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 * pole splitting
 * Both capacitors end on VOUT. Ending the 8 pF branch on VIN lets VG follow the supply's ripple, but
 * then VG's pole is to AC ground and the inner margin at 10 uA to 100 uA falls to 25 deg (design notes).
-XCM VG VOUT cap_cmim w=29u l=29u $ 1.26 pF; the margins hold with it, and it takes less of the ripple than 1.7 pF did
-XCZ VZ VG cap_cmim w=73u l=73u $ 8 pF
+XCM VG VOUT cap_cmim w=23.1u l=36.41u $ 1.26 pF; the margins hold with it, and it takes less of the ripple than 1.7 pF did
+XCZ VZ VG cap_cmim w=75u l=71.05u $ 8 pF, drawn over the whole NMOS group
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0

@@ -261,17 +261,20 @@ def resistor(cell, x, y, width, length):
     box(cell, METAL1, x + 0.02, y + length + 0.15, x + width - 0.02, y + length + 0.41)
 
 
-def capacitor(cell, x, y, side):
-    """cap_cmim of side x side um, bottom plate on Metal5 and top plate on TopMetal1."""
-    box(cell, METAL5, x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
-    box(cell, MIM, x, y, x + side, y + side)
-    box(cell, TOPMETAL1, x - 0.04, y - 0.04, x + side + 0.04, y + side + 0.04)
-    count = int((side - 0.76) / 1.26) + 1
-    start = (side - ((count - 1) * 1.26 + 0.42)) / 2
-    for column in range(count):
-        for row in range(count):
-            vx = x + start + column * 1.26
-            vy = y + start + row * 1.26
+def capacitor(cell, x, y, side, length=None):
+    """cap_cmim of side x length um (square unless given), bottom plate on Metal5 and top plate on TopMetal1."""
+    length = side if length is None else length
+    box(cell, METAL5, x - 0.6, y - 0.6, x + side + 0.6, y + length + 0.6)
+    box(cell, MIM, x, y, x + side, y + length)
+    box(cell, TOPMETAL1, x - 0.04, y - 0.04, x + side + 0.04, y + length + 0.04)
+    columns = int((side - 0.76) / 1.26) + 1
+    rows = int((length - 0.76) / 1.26) + 1
+    left = (side - ((columns - 1) * 1.26 + 0.42)) / 2
+    bottom = (length - ((rows - 1) * 1.26 + 0.42)) / 2
+    for column in range(columns):
+        for row in range(rows):
+            vx = x + left + column * 1.26
+            vy = y + bottom + row * 1.26
             box(cell, VMIM, vx, vy, vx + 0.42, vy + 0.42)
 
 
@@ -435,14 +438,38 @@ class Channel:
                     self.x[net] + TRACK / 2, max(levels) + 0.145)
 
 
-def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net):
-    """cap_cmim with its bottom plate and top plate strapped to their trunks on Metal4."""
-    capacitor(cell, x, y, side)
+def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net, length=None, joint="left"):
+    """cap_cmim with its bottom plate and top plate strapped to their trunks on Metal4.
 
-    # bottom plate, through a lip of Metal5 left of the plate
-    box(cell, METAL5, x - 2.6, y, x - 0.6, y + 2.0)
-    via(cell, x - 1.6, y + 1.0, 4)
-    channel.drop(bottom_net, y + 1.0, x - 1.6)
+    The joint says where the plates' connections sit: the lip left and the tab below (left), both
+    below the plate (below), or both right of it near its lower edge (right).
+    """
+    capacitor(cell, x, y, side, length)
+    if joint == "right":
+        edge = x + side
+
+        # bottom plate, through a lip of Metal5 right of the plate
+        box(cell, METAL5, edge + 0.6, y, edge + 2.6, y + 2.0)
+        via(cell, edge + 1.6, y + 1.0, 4)
+        channel.drop(bottom_net, y + 1.0, edge + 1.6)
+
+        # top plate, through a TopMetal1 tab out to a Metal5 island right of the plate
+        box(cell, TOPMETAL1, edge, y + 4.0, edge + 4.0, y + 6.0)
+        box(cell, METAL5, edge + 2.2, y + 4.2, edge + 3.8, y + 5.8)
+        box(cell, TOPVIA1, edge + 2.79, y + 4.79, edge + 3.21, y + 5.21)
+        via(cell, edge + 3.0, y + 5.0, 4)
+        channel.drop(top_net, y + 5.0, edge + 3.0)
+        return
+
+    # bottom plate, through a lip of Metal5 left of the plate, or below it
+    if joint == "below":
+        box(cell, METAL5, x + 5.0, y - 2.6, x + 7.0, y - 0.6)
+        via(cell, x + 6.0, y - 1.6, 4)
+        channel.drop(bottom_net, y - 1.6, x + 6.0)
+    else:
+        box(cell, METAL5, x - 2.6, y, x - 0.6, y + 2.0)
+        via(cell, x - 1.6, y + 1.0, 4)
+        channel.drop(bottom_net, y + 1.0, x - 1.6)
 
     # top plate, through a TopMetal1 tab down to a Metal5 island below the plate
     box(cell, TOPMETAL1, x + 1.0, y - 4.0, x + 3.0, y)
@@ -493,9 +520,16 @@ class Drawn:
         self.cell, self.groups, self.plates = cell, groups, plates
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None):
-    """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row."""
-    feeds = feeds or {}
+AT = "at"  # in place of a bank's ring net: the bank's lower left corner follows
+
+
+def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, gaps=None):
+    """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row.
+
+    gaps adds room above a group, by its index. A capacitor given a fifth item, (length, x, y, joint),
+    is drawn side x length at (x, y) instead of in the column at the left.
+    """
+    feeds, gaps = feeds or {}, gaps or {}
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
 
@@ -503,14 +537,15 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
     # measure every group and bank on a scratch cell, so each can sit against the trunks
     scratch = gdstk.Cell("scratch")
     widths = [Group(scratch, kind, net, 0.0, 0.0, rows).x1 for kind, net, rows, *_ in groups]
-    widths += [Bank(scratch, 0.0, 0.0, *spec[:3]).right + (RING_SIDE if len(spec) > 3 else 0.0)
+    widths += [Bank(scratch, 0.0, 0.0, *spec[:3]).right + (RING_SIDE if len(spec) > 3 and spec[3] != AT else 0.0)
                for spec in banks]
     right = max(widths)
 
     # transistor groups, stacked downwards
     # A group given a fourth item sits beside the one before it, that far left of the block's right edge.
     placed, top = [], 0.0
-    for (kind, net, rows, *shift), width in zip(groups, widths):
+    for index, ((kind, net, rows, *shift), width) in enumerate(zip(groups, widths)):
+        top -= gaps.get(index, 0.0)
         if shift:
             group = Group(cell, kind, net, right - shift[0] - width, placed[-1].y1, rows)
             top = min(top, group.y0 - 2.4)
@@ -527,6 +562,10 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
             bank = bank_beside(cell, placed[-1], spec)
             connections += [(net, bank.track[net], bank.right) for net in bank.nets]
             continue
+        if spec[3:4] == (AT,):
+            bank = Bank(cell, spec[4], spec[5], width, length, chains)
+            connections += [(net, bank.track[net], bank.right) for net in bank.nets]
+            continue
         if len(spec) > 3:
             top -= BANK_RING
         bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)
@@ -537,10 +576,10 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
             top -= BANK_RING
 
     # trunks, then the capacitors over the rows on Metal5 and TopMetal1
-    nets = list(dict.fromkeys([net for net, _, _ in connections] + [net for cap in capacitors for net in cap[2:]]))
+    nets = list(dict.fromkeys([net for net, _, _ in connections] + [net for cap in capacitors for net in cap[2:4]]))
     # a net met once, and not a port, needs no trunk
     counts = {net: sum(1 for item in connections if item[0] == net) for net in nets}
-    counts.update({net: 2 for cap in capacitors for net in cap[2:]})
+    counts.update({net: 2 for cap in capacitors for net in cap[2:4]})
     nets = [net for net in nets if counts[net] > 1 or net in ports]
     nets.sort(key=lambda net: order.index(net) if net in order else len(order))
     # over the rows when asked, the last trunk that far left of the right edge
@@ -555,7 +594,11 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
         bridge(cell, placed, channel)
     x = 3.0
     y = 0.0
-    for side, _, top_net, bottom_net in capacitors:
+    for side, _, top_net, bottom_net, *placed_at in capacitors:
+        if placed_at:
+            length, cap_x, cap_y, joint = placed_at[0]
+            capacitor_joined(cell, channel, cap_x, cap_y, side, top_net, bottom_net, length, joint)
+            continue
         y -= side + 0.6
         capacitor_joined(cell, channel, x, y, side, top_net, bottom_net)
         y -= 6.0

@@ -1,38 +1,41 @@
 #!/usr/bin/env python3
 """Wenlo top assembly"""
+import math
 import re
 import sys
 from pathlib import Path
 
 import gdstk
 
-from prims import EDGE, METAL3, METAL4, TRACK, box, label, via
+from prims import EDGE, METAL3, METAL4, box, label, via
 
 BLOCKS = "build/gds"
 NETLISTS = "ip"
 
-# the core on the left, the other blocks in tiers right of the channel, each tier left to right
+# the core at the upper left with the divider and the power-down buffer below it, each tier left to right
 CORE = "wenlo_core"
-TIERS = [["wenlo_ea", "wenlo_pd"], ["wenlo_bias", "wenlo_div"]]
+LEFT = [[CORE], ["wenlo_div", "wenlo_pd"]]
+
+# the amplifier over the bias block right of the channel, mirrored so that their trunks face it
+RIGHT = [["wenlo_ea"], ["wenlo_bias"]]
 
 PINS = ["VIN", "VSS", "VOUT", "VREF", "PD"]
 
-# the load current's pins rise straight from the core's plates over its pass row
+# the load current's pins are the core's plates over its pass row, which reach the upper edge
 FED = ["VIN", "VOUT"]
 
-# wide nets carry the load current with margin, 2 mA/um on Metal3 and Metal4
-WIDE = {"VIN": 2.0, "VSS": 2.0, "VOUT": 2.0}
-WIDE_VIAS = 3
-STUB = 0.6
+# The supply trunks carry only the blocks' own currents, since the load current stays on the plates.
+WIDE = {"VIN": 1.0, "VSS": 1.0, "VOUT": 1.0}
 
-# channel trunk order, supplies outermost so their wide rows cross the fewest trunks
+# channel trunk order, supplies outermost
 TRUNKS = ["VIN", "VOUT", "VCTRL", "VG", "SUP", "PDH", "PDL", "IBCORE", "IBEA", "FB", "VREF", "PD", "VSS"]
 
 WIRE = 0.30
-ROW_GAP = 0.60
+ROW_CLEAR = 0.40
 TRUNK_GAP = 0.80
 GAP = 2.0
 PIN_DEPTH = 1.0
+STEP = 0.05
 
 
 def instances():
@@ -108,83 +111,99 @@ def width_of(net):
     return WIDE.get(net, WIRE)
 
 
-def plate_of(cell, port):
-    """x extent of the Metal3 plate that a fed port's label sits on, at the block's top edge."""
-    x, y = port_places(cell)[port]
+def metal_under(cell, x, y, layer=METAL3):
+    """Bounding box of the tallest shape of a layer under a point of a block."""
     found = []
     for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) != METAL3:
+        if (polygon.layer, polygon.datatype) != layer:
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        if x0 < x < x1 and y0 < y < y1:
-            found.append((x1 - x0, x0, x1))
+        if x0 <= x <= x1 and y0 <= y <= y1:
+            found.append((y1 - y0, (x0, y0, x1, y1)))
     if not found:
-        raise ValueError(f"no plate under the {port} port")
-    return max(found)[1:]
+        raise ValueError(f"no {layer} shape under ({x:.3f}, {y:.3f})")
+    return max(found)[1]
 
 
-def core_band(core):
-    """Height of the core's row band above its bounding box, to the top's upper edge."""
-    (x0, y0), (x1, y1) = core.bounding_box()
-    nets = dict(instances())[CORE]
-    return Strip(None, [(core, (-x0, -y1), nets)], GAP).top + GAP
+def plate_of(cell, port):
+    """x extent of the Metal3 plate that a fed port's label sits on, at the block's top edge."""
+    x0, _, x1, _ = metal_under(cell, *port_places(cell)[port])
+    return x0, x1
 
 
 def pin_rise(core):
-    """Length of a fed plate from the core's top edge up to the top's pins."""
-    return core_band(core) + core.bounding_box()[1][1] - EDGE
+    """Length of a fed plate above the core's top edge; the core's upper edge is the top's."""
+    return core.bounding_box()[1][1] - EDGE
 
 
-class Strip:
-    """Metal4 rows above one tier of blocks, one a port, from its stub to the net's trunk."""
+class Placed:
+    """A block as placed in the top, mirrored about its vertical axis when it sits right of the channel."""
 
-    def __init__(self, top_cell, tier, base):
-        self.rows, self.cell = [], top_cell
-        level = base
-        for block, offset, nets in tier:
-            places = port_places(block)
-            for port, net in nets.items():
-                x, y = places[port]
-                level += width_of(net) / 2
-                self.rows.append((net, x + offset[0], y + offset[1], level))
-                level += width_of(net) / 2 + ROW_GAP
-        self.top = level
+    def __init__(self, cell, left, top, mirrored):
+        self.cell, self.mirrored = cell, mirrored
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.dy = top - y1
+        self.dx = left + x1 if mirrored else left - x0
+        self.x0, self.x1 = left, left + x1 - x0
+        self.y0, self.y1 = y0 + self.dy, top
 
-    def draw(self, channel):
-        for net, x, y, level in self.rows:
-            # stub up from the port's trunk end to the row, wider above the block for a supply
-            box(self.cell, METAL3, x - TRACK / 2, y, x + TRACK / 2, level)
-            if net in WIDE:
-                box(self.cell, METAL3, x - STUB / 2, y + 0.145, x + STUB / 2, level)
-            via(self.cell, x, level, 3, rows=WIDE_VIAS if net in WIDE else 1)
-            channel.join(net, x, level)
+    def point(self, x, y):
+        return (self.dx - x if self.mirrored else self.dx + x), y + self.dy
 
+    def box(self, x0, y0, x1, y1):
+        (ax, ay), (bx, by) = self.point(x0, y0), self.point(x1, y1)
+        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
-def strip_height(nets):
-    return sum(width_of(net) + ROW_GAP for ports in nets for net in ports.values())
+    def reference(self):
+        if self.mirrored:
+            return gdstk.Reference(self.cell, (self.dx, self.dy), rotation=math.pi, x_reflection=True)
+        return gdstk.Reference(self.cell, (self.dx, self.dy))
+
+    def metal4(self):
+        return [self.box(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in self.cell.polygons
+                if (polygon.layer, polygon.datatype) == METAL4]
 
 
 class Channel:
-    """Vertical Metal3 trunks between the core and the column."""
+    """Vertical Metal3 trunks between the two columns, each joined by Metal4 rows from the blocks' ports."""
 
     def __init__(self, cell, x, nets):
         self.cell, self.x, self.levels = cell, {}, {net: [] for net in nets}
         for net in nets:
             self.x[net] = x + width_of(net) / 2
             x += width_of(net) + TRUNK_GAP
+        self.right = x - TRUNK_GAP
+        self.taken = []
 
-    def join(self, net, start, level):
-        trunk, half = self.x[net], width_of(net) / 2
-        end = trunk + half if start < trunk else trunk - half
-        box(self.cell, METAL4, start, level - half, end, level + half)
-        columns = WIDE_VIAS if net in WIDE else 1
-        via(self.cell, trunk, level, 3, columns=columns, rows=columns)
+    def free(self, x0, y0, x1, y1, obstacles):
+        return all(x1 <= a0 or b1 <= x0 or y1 <= b0 or a1 <= y0
+                   for a0, b0, b1, a1 in ((o[0], o[1], o[2], o[3]) for o in obstacles + self.taken))
+
+    def route(self, block, port, net, obstacles):
+        """Metal4 row from a block's port to its net's trunk, at the highest level clear of every other Metal4."""
+        x, y = port_places(block.cell)[port]
+        x0, y0, x1, y1 = metal_under(block.cell, x, y)
+        start, _ = block.point(x, y)
+        trunk = self.x[net]
+        left, right = min(start, trunk) - 0.2, max(start, trunk) + 0.2
+        level = block.point(x, y1 - 0.4)[1]
+        while level >= block.point(x, y0 + 0.4)[1]:
+            low, high = level - WIRE / 2 - ROW_CLEAR, level + WIRE / 2 + ROW_CLEAR
+            if self.free(left, low, right, high, obstacles):
+                break
+            level = round(level - STEP, 3)
+        else:
+            raise ValueError(f"no free level for {block.cell.name} port {port}")
+        self.taken.append((left, level - WIRE / 2 - 0.05, right, level + WIRE / 2 + 0.05))
+        box(self.cell, METAL4, start, level - WIRE / 2, trunk, level + WIRE / 2)
+        via(self.cell, start, level, 3)
+        via(self.cell, trunk, level, 3)
         self.levels[net].append(level)
 
     def draw(self, top):
         for net, levels in self.levels.items():
-            high = top if net in PINS and net not in FED else max(levels) + width_of(net) / 2
-            box(self.cell, METAL3, self.x[net] - width_of(net) / 2, min(levels) - width_of(net) / 2,
+            high = top if net in PINS and net not in FED else max(levels) + WIRE / 2 + 0.1
+            box(self.cell, METAL3, self.x[net] - width_of(net) / 2, min(levels) - WIRE / 2 - 0.1,
                 self.x[net] + width_of(net) / 2, high)
 
 
@@ -192,53 +211,52 @@ def build(path, lef_path):
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     top = library.new_cell("wenlo")
     blocks = {}
-    for name in [CORE] + [name for tier in TIERS for name in tier]:
+    for name in [name for column in (LEFT, RIGHT) for tier in column for name in tier]:
         source = gdstk.read_gds(str(Path(BLOCKS, f"{name}.gds")))
         blocks[name] = next(cell for cell in source.cells if cell.name == name)
         library.add(blocks[name])
     nets = {block: ports for block, ports in instances()}
 
-    # place the core with its top edge at y = 0
-    (x0, y0), (x1, y1) = blocks[CORE].bounding_box()
-    offsets = {CORE: (-x0, -y1)}
-    core_right = x1 - x0
+    # place the left column against the channel, tiers downwards from the upper edge
+    placed, upper = {}, blocks[CORE].bounding_box()[1][1] - blocks[CORE].bounding_box()[1][1]
+    level = upper
+    for tier in LEFT:
+        right = 0.0
+        for name in reversed(tier):
+            (x0, y0), (x1, y1) = blocks[name].bounding_box()
+            placed[name] = Placed(blocks[name], right - (x1 - x0), level, False)
+            right -= x1 - x0 + GAP
+        level = min(placed[name].y0 for name in tier) - GAP
 
-    # measure the channel, then stack the tiers right of it from the core's top edge down, each below its own rows
-    channel_width = sum(width_of(net) + TRUNK_GAP for net in TRUNKS)
-    column_x = core_right + GAP + channel_width + GAP
-    bottom = 0.0
-    strips = [Strip(top, [(blocks[CORE], offsets[CORE], nets[CORE])], GAP)]
-    for tier in TIERS:
-        base = bottom - GAP - strip_height(nets[name] for name in tier)
-        level = base - GAP
-        x = column_x
+    # place the right column mirrored, right of the channel
+    channel = Channel(top, GAP, TRUNKS)
+    column = channel.right + GAP
+    level = upper
+    for tier in RIGHT:
+        left = column
         for name in tier:
             (x0, y0), (x1, y1) = blocks[name].bounding_box()
-            offsets[name] = (x - x0, level - y1)
-            x += x1 - x0 + GAP
-        strips.append(Strip(top, [(blocks[name], offsets[name], nets[name]) for name in tier], base))
-        bottom = min(offsets[name][1] + blocks[name].bounding_box()[0][1] for name in tier)
-    band_top = strips[0].top
+            placed[name] = Placed(blocks[name], left, level, True)
+            left += x1 - x0 + GAP
+        level = min(placed[name].y0 for name in tier) - GAP
+    for block in placed.values():
+        top.add(block.reference())
 
-    for name, offset in offsets.items():
-        top.add(gdstk.Reference(blocks[name], offset))
+    # join every port to its trunk, on rows clear of the blocks' own Metal4
+    obstacles = [shape for block in placed.values() for shape in block.metal4()]
+    for name, block in placed.items():
+        for port, net in nets[name].items():
+            channel.route(block, port, net, obstacles)
+    channel.draw(upper)
 
-    # wires, trunks and the top's pins on the channel's upper edge
-    channel = Channel(top, core_right + GAP, TRUNKS)
-    for strip in strips:
-        strip.draw(channel)
-    pin_level = band_top + GAP
-    channel.draw(pin_level)
+    # the pins on the upper edge, the fed ones on the core's plates
     pins = {pin: (channel.x[pin] - width_of(pin) / 2, channel.x[pin] + width_of(pin) / 2) for pin in PINS}
-
-    # the fed pins, each the core's plate carried up to the upper edge
-    dx, dy = offsets[CORE]
+    core = placed[CORE]
     for pin in FED:
         x0, x1 = plate_of(blocks[CORE], pin)
-        box(top, METAL3, x0 + dx, EDGE + dy, x1 + dx, pin_level)
-        pins[pin] = (x0 + dx, x1 + dx)
+        pins[pin] = (core.point(x0, 0)[0], core.point(x1, 0)[0])
     for pin, (x0, x1) in pins.items():
-        label(top, 3, (x0 + x1) / 2, pin_level - 0.5, pin)
+        label(top, 3, (x0 + x1) / 2, upper - 0.5, pin)
 
     # move the lower-left corner to the origin, where a user places the cell
     (left, bottom), (right, upper) = top.bounding_box()
@@ -253,9 +271,10 @@ def build(path, lef_path):
     width, height = right - left, upper - bottom
     print(f"layout: wenlo written to {path}", flush=True)
     print(f"area: {width:.1f} x {height:.1f} um = {width * height:.0f} um2")
-    for name in offsets:
+    for name, block in placed.items():
         (x0, y0), (x1, y1) = blocks[name].bounding_box()
-        print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+        print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2"
+              f" at ({block.x0 - left:.1f}, {block.y0 - bottom:.1f}){', mirrored' if block.mirrored else ''}")
     for pin, (x0, x1) in pins.items():
         print(f"  pin {pin}: x = {(x0 + x1) / 2:.2f} um on the upper edge, {x1 - x0:.2f} um wide, Metal3")
     cells = netlists()
@@ -283,6 +302,15 @@ def write_lef(path, width, height, pins, antenna):
     for layer in ["Metal1", "Metal2", "Metal4", "Metal5", "TopMetal1"]:
         lines += [f"    LAYER {layer} ;", f"      RECT 0 0 {width:.3f} {height:.3f} ;"]
     lines += ["    LAYER Metal3 ;", f"      RECT 0 0 {width:.3f} {pin_bottom:.3f} ;"]
+
+    # obstruct the upper band between the pins too, since the core's trunks reach the edge
+    edge = 0.0
+    for x0, x1 in sorted(pins.values()):
+        if x0 > edge:
+            lines += [f"      RECT {edge:.3f} {pin_bottom:.3f} {x0:.3f} {height:.3f} ;"]
+        edge = max(edge, x1)
+    if edge < width:
+        lines += [f"      RECT {edge:.3f} {pin_bottom:.3f} {width:.3f} {height:.3f} ;"]
     lines += ["  END", "END wenlo", "", "END LIBRARY", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

@@ -2,7 +2,7 @@
 """Wenlo core layout"""
 import sys
 
-from prims import ACTIV_OVER_CONT, EDGE, build, contact_count, repeat
+from prims import ACTIV_OVER_CONT, AT, EDGE, build, contact_count, repeat
 from wenlo import pin_rise
 
 # pass array: replica halves and dummies at the ends, the sense finger at the centre
@@ -56,19 +56,24 @@ GROUPS = [
                   (1.0, 4.0, SINK_ROW), (1.0, 4.0, WAKE_ROW), (2.0, 1.0, [("VOUT", "PDH", "VSS")])]),
 ]
 
-# rhigh, 0.5 um wide: 100 um bars, then the short series branch
+# rhigh, 0.5 um wide: a third of 200 um a bar left of the PMOS groups, the short series branch beside them
+# Their tracks pass under the small groups and above the NMOS group, to the trunks.
 BANKS = [
-    (0.5, 100.0, [("SD", "SDO", 4), ("NDB", "ND", 4), ("NDB", "NDT", 4), ("SD", "SDL", 16)]),
-    (0.5, 9.0, [("VZ", "VOUT", 3)]),
+    (0.5, 66.665, [("SD", "SDO", 6), ("NDB", "ND", 6), ("NDB", "NDT", 6), ("SD", "SDL", 24)], AT, -1.14, -69.8),
+    (0.5, 9.0, [("VZ", "VOUT", 3)], AT, 40.0, -61.0),
 ]
 
-# cap_cmim: side, name, top plate, bottom plate
+# room for the bank's tracks above the NMOS group
+GAPS = {4: 2.0}
+
+# cap_cmim over the devices: width, name, top plate, bottom plate, then length, lower left corner and joints
+# XCZ covers the whole NMOS group and XC1 the whole pass array, so no matched set lies half under a plate.
 CAPACITORS = [
-    (73.0, "XCZ", "VZ", "VG"),
-    (37.0, "XC1", "ND", "VOUT"),
-    (37.0, "XCT", "NDT", "VSS"),
-    (29.0, "XCM", "VG", "VOUT"),
-    (8.0, "XCL", "SDL", "VSS"),
+    (75.0, "XCZ", "VZ", "VG", (71.05, -1.5, -118.1, "right")),
+    (37.0, "XC1", "ND", "VOUT", (37.0, 35.6, -36.5, "right")),
+    (34.4, "XCT", "NDT", "VSS", (39.8, -1.0, -39.3, "below")),
+    (23.1, "XCM", "VG", "VOUT", (36.41, 78.5, -83.9, "left")),
+    (8.0, "XCL", "SDL", "VSS", (8.0, 90.0, -100.0, "left")),
 ]
 
 PORTS = ["VIN", "VSS", "VOUT", "VCTRL", "IB", "VGD", "VG", "SENSE", "PDH", "PDL", "SUP"]
@@ -154,7 +159,7 @@ def path(drawn, rise):
 
 if __name__ == "__main__":
     drawn = build("wenlo_core", sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_core.gds", GROUPS, BANKS,
-                  CAPACITORS, PORTS, TRUNKS, feeds=FEEDS)
+                  CAPACITORS, PORTS, TRUNKS, feeds=FEEDS, gaps=GAPS)
 
     # report the load current's path from the top's pins, and stop on a path over its budget
     over = []
