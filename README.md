@@ -158,11 +158,32 @@ The table of `make typ` leaves out a row that is judged only at other corners, w
 
 `make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws every block and the top and writes the top's LEF abstract. `signoff run signoff/wenlo.toml` judges the whole design at every corner with every block extracted. `signoff/core.toml`, `bias.toml`, `ea.toml`, `div.toml` and `pd.toml` each judge one drawn block's DRC, LVS and one row with that block extracted, and `signoff/top.toml` judges the assembled top's DRC, LVS, LEF abstract and DC function with the whole IP extracted in one piece. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make entry` runs the supply-rejection bench by entry path at typical, slow and fast and writes its table there, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
 
+### Placing it in xschem
+
+The symbol `ip/wenlo.sym` places the IP in an xschem schematic. Add the folder that holds it to xschem's library path, for example in your `xschemrc`:
+
+```
+append XSCHEM_LIBRARY_PATH :/path/to/wenlo/ip
+```
+
+Then place `wenlo.sym` as you would any other symbol. Its pins carry the same directions as the LEF abstract, with VIN and VSS inout, VOUT out, and VREF and PD in. The netlister writes each instance as one line with its nets in the subcircuit's port order (VIN VOUT VREF VSS PD) and writes no subcircuit body for it, so your simulation deck must include the IP's own netlists and the kit's sg13_lv models:
+
+```
+.include /path/to/wenlo/ip/wenlo_pd.spice
+.include /path/to/wenlo/ip/wenlo_bias.spice
+.include /path/to/wenlo/ip/wenlo_ea.spice
+.include /path/to/wenlo/ip/wenlo_core.spice
+.include /path/to/wenlo/ip/wenlo_div.spice
+.include /path/to/wenlo/ip/wenlo.spice
+```
+
+`tests/test_symbol.py` netlists a schematic with one instance (`tests/cases/wenlo_instance.sch`) in xschem's batch mode and checks this order against `ip/wenlo.spice`.
+
 ## Contents
 
 | Folder | Content |
 |---|---|
-| `ip/` | one subcircuit a block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`) and the top `wenlo` |
+| `ip/` | one subcircuit a block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core`, `wenlo_div`), the top `wenlo` and its xschem symbol |
 | `bench/` | ngspice decks, one per bench, the loop, shift and adaptive benches, which split the netlist for their probes, and the model bench |
 | `layout/` | one gdstk script a block, the shared device primitives, the top's assembly with its LEF abstract, and the KLayout script for the pictures |
 | `sizing/` | gm/ID sweep and the sizing scripts |
