@@ -5,7 +5,7 @@ CONFIG := signoff/wenlo.toml
 BENCHES := load iq loop step start psrr entry noise bias ea pd wake pd_ramp pd_pulse start_step wake_step shift bias_held bias_ramp start_ramp recover adaptive path model
 TABLES := build/gmid/typ/nmos.npz
 
-.PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings entry mismatch test signoff clean
+.PHONY: all tables sizing layout antenna layout-png plots datasheet typ crossings entry mismatch curves test signoff clean
 
 all: sizing layout
 
@@ -78,6 +78,10 @@ entry: $(TABLES) layout
 # predict the accuracy distribution from the block spreads and compare it with the transistors, outside CI
 mismatch: $(TABLES) layout
 	$(PYTHON) model/mismatch.py
+
+# the step off the specification's edge and capacitance, dropout and regulation, into the datasheet, outside CI
+curves: $(TABLES) layout
+	$(PYTHON) doc/tools/curves.py
 
 test:
 	$(PYTHON) -m pytest -v tests

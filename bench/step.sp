@@ -2,13 +2,15 @@
 
 .include ip/wenlo.spice
 
-* supply, reference, 0 to 1 mA load step with a 1 us edge at 20 us
+* supply, reference, 0 to 1 mA load step at 20 us, 1 us edge into 100 pF unless set
+* signoff sets a row's or --at parameter again after the deck, so it overrides these defaults
+.param edge=1u cload=100p
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1
 VREFS vrefs 0 0.6
 RREF vrefs vref 10k
-ILOAD vout 0 pwl(0 0 20u 0 21u 1m)
-CLOAD vout 0 100p
+ILOAD vout 0 pwl(0 0 20u 0 {20u+edge} 1m)
+CLOAD vout 0 {cload}
 
 * PD held low through 1 kohm
 VPD pdsrc 0 0

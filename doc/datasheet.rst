@@ -8,7 +8,7 @@ It is a flipped-voltage-follower regulator with a single control transistor. The
 How the figures were made
 -------------------------
 
-Every figure in the tables comes from one run of each configuration on this revision's circuits (run H; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The Source column says which netlists each figure comes from. A figure from the model says so.
+Every figure in the tables comes from one run of each configuration on this revision's circuits (run H; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The characterisation off the specification's point comes from ``make curves`` (run C, ``signoff sim`` with no mismatch, every block extracted). The Source column says which netlists each figure comes from. A figure from the model says so.
 
 Pins
 ----
@@ -75,7 +75,7 @@ Operating conditions
    * - Load current
      - 0 to 1 mA
    * - Load capacitance
-     - 0 to 100 pF (characterised at 100 pF)
+     - 0 to 100 pF (judged at 100 pF, the load step also characterised at 10 pF and 30 pF)
    * - Reference VREF
      - 0.60 V
    * - Supply ramp at start-up
@@ -1328,6 +1328,95 @@ Layout of the assembled top (``make layout-png``). The core is on the left, the 
 Layout of the drawn core:
 
 .. image:: layout_core.png
+
+Characterisation off the specification's point
+-----------------------------------------------
+
+The specification judges the load step at one point, 0 to 1 mA in 1 us into 100 pF. These figures show how the step response moves when your load is faster or lighter, and give the DC figures that a regulator's datasheet usually carries. Only the 1 us, 100 pF point is the specification's step row. Every other point is characterisation only and is judged by no row. Loads of 10 pF and 30 pF lie inside the operating range of 0 to 100 pF, while edges faster than 1 us lie outside what the specification covers.
+
+The step bench (``bench/step.sp``) takes its edge and load capacitance from the parameters ``edge`` and ``cload``, which default to the specification's point, and the runs set them with ``--at``. Undershoot is measured from the level before the step, and the settling time runs from the start of the step until VOUT stays within 10 mV of its final value, so a 3 us edge adds its own length to it. The regulation bench (``bench/regulation.sp``) makes DC sweeps at the corner's process and temperature. The line regulation is the change in VOUT over the change in VIN from 1.08 V to 1.32 V, and the load regulation is the change in VOUT from 0 to 1 mA at the corner's supply, so a positive figure means that VOUT rises. The dropout uses the path bench's definition (see Integration), the supply less the output where the output has fallen 1% below its level at 1.32 V with 1 mA. Here it is read from a descending DC sweep at the IP's ports, without the supply path's resistance, which adds about 4 mV at the pins (design notes). Typical, slow and fast are the corners given under Operating conditions.
+
+.. curves table, written by doc/tools/curves.py
+
+These figures come from run C (``make curves``), ``signoff sim`` on ``signoff/wenlo.toml`` at typical, slow and fast with no mismatch, every block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load edge
+     - Load capacitance
+     - Undershoot, typ / slow / fast
+     - Settling, typ / slow / fast
+     - Point
+   * - 0.1 us
+     - 100 pF
+     - 279 / 282 / 264 mV
+     - 4.33 / 5.83 / 2.95 us
+     - characterisation only
+   * - 0.3 us
+     - 100 pF
+     - 199 / 205 / 180 mV
+     - 4.49 / 5.98 / 3.14 us
+     - characterisation only
+   * - 1 us
+     - 100 pF
+     - 132 / 143 / 112 mV
+     - 4.86 / 6.34 / 3.54 us
+     - the specification's step row
+   * - 3 us
+     - 100 pF
+     - 87 / 100 / 72 mV
+     - 5.92 / 7.33 / 4.74 us
+     - characterisation only
+   * - 1 us
+     - 10 pF
+     - 144 / 149 / 125 mV
+     - 4.86 / 6.34 / 3.55 us
+     - characterisation only
+   * - 1 us
+     - 30 pF
+     - 142 / 150 / 121 mV
+     - 4.86 / 6.34 / 3.55 us
+     - characterisation only
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Typical
+     - Slow
+     - Fast
+   * - Dropout
+     - 1 mA
+     - 61.9 mV
+     - 78.2 mV
+     - 47.9 mV
+   * - Line regulation
+     - 1.08 V to 1.32 V, 1 mA
+     - 0.128 mV/V
+     - 0.214 mV/V
+     - 0.115 mV/V
+   * - Line regulation
+     - 1.08 V to 1.32 V, no load
+     - -0.005 mV/V
+     - 0.002 mV/V
+     - 0.062 mV/V
+   * - Load regulation
+     - 0 to 1 mA, the corner's supply
+     - 0.298 mV/mA
+     - 0.319 mV/mA
+     - 0.199 mV/mA
+
+.. end of curves table
+
+Undershoot and settling against the load edge at 100 pF, typical, slow and fast (run C, step bench; the squares mark the specification's point and the dotted lines the rows' limits):
+
+.. image:: plots/step_edge.png
+
+Undershoot and settling against the load capacitance with a 1 us edge, typical, slow and fast (run C, step bench):
+
+.. image:: plots/step_cap.png
 
 Area
 ----

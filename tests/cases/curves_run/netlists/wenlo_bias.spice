@@ -1,0 +1,1 @@
+* wenlo_bias, extracted

@@ -1,0 +1,1 @@
+* wenlo_core, schematic

@@ -156,7 +156,7 @@ make test    # run the tests of the project's own measurement code
 
 The table of `make typ` leaves out a row that is judged only at other corners, with a line that names it. A missed row is printed and does not stop the command, but a row that was not measured makes it fail.
 
-`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws every block and the top and writes the top's LEF abstract. `signoff run signoff/wenlo.toml` judges the whole design at every corner with every block extracted. `signoff/core.toml`, `bias.toml`, `ea.toml`, `div.toml` and `pd.toml` each judge one drawn block's DRC, LVS and one row with that block extracted, and `signoff/top.toml` judges the assembled top's DRC, LVS, LEF abstract and DC function with the whole IP extracted in one piece. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make entry` runs the supply-rejection bench by entry path at typical, slow and fast and writes its table there, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
+`make sizing` sweeps the gm/ID tables and prints every device's size with its reason. `make layout` draws every block and the top and writes the top's LEF abstract. `signoff run signoff/wenlo.toml` judges the whole design at every corner with every block extracted. `signoff/core.toml`, `bias.toml`, `ea.toml`, `div.toml` and `pd.toml` each judge one drawn block's DRC, LVS and one row with that block extracted, and `signoff/top.toml` judges the assembled top's DRC, LVS, LEF abstract and DC function with the whole IP extracted in one piece. `make crossings` runs the benches once at the crossing corners and writes their table into the design notes, `make entry` runs the supply-rejection bench by entry path at typical, slow and fast and writes its table there, `make mismatch` compares the model's accuracy distribution with the transistors' and writes it there too, `make plots` draws the datasheet's curves, `make curves` runs the load step off the specification's edge and capacitance and the DC regulation benches and writes their table and curves into the datasheet, and `make datasheet` writes its tables from the last `signoff run`; none of these is part of CI. Only a last line of SIGNOFF PASS is signed off. The design currently ends at SIGNOFF OPEN, and every item that is not met or not built is listed in `signoff/pending`.
 
 ## Contents
 
