@@ -10,7 +10,7 @@ XP1 PDN PD VIN VIN sg13_lv_pmos w=0.5u l=4u ng=1
 * entry filter, charged through the resistor and reset at once on release
 XPR RT PDN VIN VIN sg13_lv_pmos w=0.5u l=1u ng=1
 XNR PDF PDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ short, since a long sg13_lv NMOS leaks more at fast and 70 C
-XRF1 RT RF1 VSS rhigh w=0.5u l=16u b=0 $ about 0.76 Mohm in sixteen straight bars, as drawn
+XRF1 RT RF1 VSS rhigh w=0.5u l=16u b=0 $ about 0.76 Mohm, drawn as eight 32 um bars that LVS merges in series to the same length
 XRF2 RF1 RF2 VSS rhigh w=0.5u l=16u b=0
 XRF3 RF2 RF3 VSS rhigh w=0.5u l=16u b=0
 XRF4 RF3 RF4 VSS rhigh w=0.5u l=16u b=0

@@ -261,17 +261,20 @@ def resistor(cell, x, y, width, length):
     box(cell, METAL1, x + 0.02, y + length + 0.15, x + width - 0.02, y + length + 0.41)
 
 
-def capacitor(cell, x, y, side):
-    """cap_cmim of side x side um, bottom plate on Metal5 and top plate on TopMetal1."""
-    box(cell, METAL5, x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
-    box(cell, MIM, x, y, x + side, y + side)
-    box(cell, TOPMETAL1, x - 0.04, y - 0.04, x + side + 0.04, y + side + 0.04)
-    count = int((side - 0.76) / 1.26) + 1
-    start = (side - ((count - 1) * 1.26 + 0.42)) / 2
-    for column in range(count):
-        for row in range(count):
-            vx = x + start + column * 1.26
-            vy = y + start + row * 1.26
+def capacitor(cell, x, y, side, length=None):
+    """cap_cmim side um wide and length um tall (square by default), bottom plate on Metal5, top plate on TopMetal1."""
+    length = side if length is None else length
+    box(cell, METAL5, x - 0.6, y - 0.6, x + side + 0.6, y + length + 0.6)
+    box(cell, MIM, x, y, x + side, y + length)
+    box(cell, TOPMETAL1, x - 0.04, y - 0.04, x + side + 0.04, y + length + 0.04)
+    columns = int((side - 0.76) / 1.26) + 1
+    rows = int((length - 0.76) / 1.26) + 1
+    left = (side - ((columns - 1) * 1.26 + 0.42)) / 2
+    bottom = (length - ((rows - 1) * 1.26 + 0.42)) / 2
+    for column in range(columns):
+        for row in range(rows):
+            vx = x + left + column * 1.26
+            vy = y + bottom + row * 1.26
             box(cell, VMIM, vx, vy, vx + 0.42, vy + 0.42)
 
 
@@ -435,9 +438,9 @@ class Channel:
                     self.x[net] + TRACK / 2, max(levels) + 0.145)
 
 
-def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net):
+def capacitor_joined(cell, channel, x, y, side, top_net, bottom_net, length=None):
     """cap_cmim with its bottom plate and top plate strapped to their trunks on Metal4."""
-    capacitor(cell, x, y, side)
+    capacitor(cell, x, y, side, length)
 
     # bottom plate, through a lip of Metal5 left of the plate
     box(cell, METAL5, x - 2.6, y, x - 0.6, y + 2.0)
@@ -493,8 +496,13 @@ class Drawn:
         self.cell, self.groups, self.plates = cell, groups, plates
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None):
-    """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row."""
+def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, bank_gap=2.0):
+    """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row.
+
+    A capacitor is (side, name, top net, bottom net), or with a fifth item, its length, a rectangle, and a
+    sixth, (x, y), its lower left corner that far from the first bank's first bar instead of the column at
+    the left edge. bank_gap is the room above a bank below the groups.
+    """
     feeds = feeds or {}
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
@@ -521,15 +529,18 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
     connections = [item for group in placed for item in group.connections()]
 
     # resistor banks below them, each with its own tie ring where a net is given
+    placed_banks = []
     for spec, span in zip(banks, widths[len(groups):]):
         width, length, chains = spec[:3]
         if spec[3:] == (BESIDE,):
             bank = bank_beside(cell, placed[-1], spec)
+            placed_banks.append(bank)
             connections += [(net, bank.track[net], bank.right) for net in bank.nets]
             continue
         if len(spec) > 3:
             top -= BANK_RING
-        bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)
+        bank = Bank(cell, right - span, top - length - bank_gap, width, length, chains)
+        placed_banks.append(bank)
         connections += [(net, bank.track[net], bank.right) for net in bank.nets]
         top = bank.bottom - 2.0
         if len(spec) > 3:
@@ -555,9 +566,15 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
         bridge(cell, placed, channel)
     x = 3.0
     y = 0.0
-    for side, _, top_net, bottom_net in capacitors:
-        y -= side + 0.6
-        capacitor_joined(cell, channel, x, y, side, top_net, bottom_net)
+    for side, _, top_net, bottom_net, *shape in capacitors:
+        length = shape[0] if shape else side
+        if len(shape) > 1:
+            corner_x = placed_banks[0].x + shape[1][0]
+            corner_y = placed_banks[0].y + shape[1][1]
+            capacitor_joined(cell, channel, corner_x, corner_y, side, top_net, bottom_net, length)
+            continue
+        y -= length + 0.6
+        capacitor_joined(cell, channel, x, y, side, top_net, bottom_net, length)
         y -= 6.0
 
     # ports leave on their trunks at the block's top edge, where the level above meets them
