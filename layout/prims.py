@@ -523,11 +523,12 @@ class Drawn:
 AT = "at"  # in place of a bank's ring net: the bank's lower left corner follows
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, gaps=None):
+def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, gaps=None, bank_gap=2.0):
     """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row.
 
-    gaps adds room above a group, by its index. A capacitor given a fifth item, (length, x, y, joint),
-    is drawn side x length at (x, y) instead of in the column at the left.
+    gaps adds room above a group, by its index, and bank_gap above a bank below the groups. A capacitor
+    given a fifth item, (length, x, y, joint), is drawn side x length at (x, y) instead of in the column
+    at the left.
     """
     feeds, gaps = feeds or {}, gaps or {}
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
@@ -568,7 +569,7 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
             continue
         if len(spec) > 3:
             top -= BANK_RING
-        bank = Bank(cell, right - span, top - length - 2.0, width, length, chains)
+        bank = Bank(cell, right - span, top - length - bank_gap, width, length, chains)
         connections += [(net, bank.track[net], bank.right) for net in bank.nets]
         top = bank.bottom - 2.0
         if len(spec) > 3:
