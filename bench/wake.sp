@@ -18,6 +18,10 @@ VPD pdsrc 0 pwl(0 0 {tdown} 0 {tdown + 10n} {vdd} {tup} {vdd} {tup + 10n} 0)
 RPD pdsrc pd 1k
 XDUT vin vout vref 0 pd wenlo
 
+* tighten the current tolerance
+* With the default 1 pA, the power-down entry at 1 mA and typical stopped on 'timestep too small' at VIN.
+.option abstol=1e-13
+
 * edge times as levels, for the control block
 VTDOWN tdownn 0 {tdown}
 VTUP tupn 0 {tup}

@@ -8,7 +8,7 @@ It is a flipped-voltage-follower regulator with a single control transistor. The
 How the figures were made
 -------------------------
 
-Every figure in the tables comes from one run of each configuration on this revision's circuits (run H; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The characterisation off the specification's point comes from ``make curves`` (run C, ``signoff sim`` with no mismatch, every block extracted). The Source column says which netlists each figure comes from. A figure from the model says so.
+Every figure in the tables comes from one run of each configuration on this revision's circuits (run J; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The characterisation off the specification's point comes from ``make curves`` (run C, ``signoff sim`` with no mismatch, every block extracted). The Source column says which netlists each figure comes from. A figure from the model says so.
 
 Pins
 ----
@@ -25,40 +25,42 @@ Pins
      - supply
      - 1.08 V to 1.32 V
      - supply of every block, and the pass device's source
-     - x = 38.83 um to 54.82 um
+     - x = 39.50 um to 55.49 um
    * - VOUT
      - output
      - 0.90 V, 0 to 1 mA, up to 100 pF
      - the regulated rail
-     - x = 55.82 um to 71.81 um
+     - x = 56.49 um to 72.48 um
    * - VREF
      - input
      - 0.60 V, through 10 kohm or less
      - reference, a MOS gate with 29.0 um2 of gate area, so it draws no DC current
-     - x = 121.255 um to 121.555 um
+     - x = 119.925 um to 120.225 um
    * - VSS
      - ground
      - 0 V
      - ground and substrate
-     - x = 123.455 um to 125.455 um
+     - x = 122.125 um to 123.125 um
    * - PD
      - input
      - 0 V (run), or VIN - 0.1 V to VIN (power-down), from VIN-domain logic
      - power-down, a MOS gate with 2.9 um2 of gate area and a switching point at 0.43 to 0.51 of VIN at every corner
-     - x = 122.355 um to 122.655 um
+     - x = 121.025 um to 121.325 um
 
-Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 233.67 um wide and 273.36 um high, so the pins lie at y = 272.36 um to 273.36 um. VSS also ties the substrate inside every block.
+Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 192.88 um wide and 173.73 um high, so the pins lie at y = 172.73 um to 173.73 um. VSS also ties the substrate inside every block.
 
 VIN and VOUT are 16 um wide because each is the top of a Metal3 plate that runs straight down to the pass device's rail. Connect them with wires that carry 1 mA within your own current-density rules and add no more drop than you can spare.
+
+For xschem schematics, ``ip/wenlo.sym`` carries the five pins with the LEF's directions (VIN and VSS inout, VOUT out, VREF and PD in). An instance netlists as one line with its nets in the subcircuit's port order, VIN VOUT VREF VSS PD, and your deck includes ``ip/*.spice`` for the subcircuits. The README shows how to add the symbol to xschem's library path.
 
 Integration
 -----------
 
-The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 2.04 ohm (VIN) and 2.07 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 83.5 mV, 58.7 mV to 75.5 mV at the 1.08 V fs and sf crossings (path bench, run H, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
+The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 1.91 ohm (VIN) and 1.95 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 83.2 mV, 58.4 mV to 75.2 mV at the 1.08 V fs and sf crossings (path bench, run J, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
 
-PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run H). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
+PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run J). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
 
-PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 237 ns to 427 ns, depending on the corner, before the block powers down (pd_pulse bench, run H, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 1.37 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
+PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 230 ns to 412 ns, depending on the corner, before the block powers down (pd_pulse bench, run J, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 2.47 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
 
 Operating conditions
 --------------------
@@ -89,10 +91,10 @@ Using it
 - Drop the block next to its load. VOUT needs no capacitor of its own, and up to 100 pF of load capacitance is covered.
 - Feed VREF from a 0.60 V reference. The block does not trim the reference; the untrimmed output error in the tables excludes the reference's own error.
 - The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. It overshoots to at most 0.905 V during that start-up before it settles (run Q, start bench, no load, slow).
-- A load step from 0 to 1 mA in 1 us dips the output by at most 149 mV at any corner (run H, step bench, ff_wcs), and it recovers with an overshoot to at most 0.956 V (run Q, step bench, slow).
-- After an overload of 5 mA, the output returns within 3% in 2.76 us at typical and takes up to 13.01 us at slow and 9.09 us at the crossings (fs_lo_cold) (recover bench, run H), which is beyond the project's 5 us row. Keep overloads out of the retention window.
-- Supply rejection at 100 kHz with 1 mA is 11.1 dB to 13.5 dB at every corner and crossing (psrr bench, run H), under the specification's 20 dB stretch row; it is 32.9 dB to 44.6 dB at 10 kHz and 4.4 dB to 7.4 dB at 1 MHz (see Curves). Keep supply ripple near 100 kHz and above off VIN.
-- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run H), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.52 us at typical, 11.13 us at slow and 5.54 us at fast, 10.72 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run H, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 6.58 us (wake_step bench, run H). Held high through a supply ramp, PD keeps VOUT under 0.059 V. The block has no logic.
+- A load step from 0 to 1 mA in 1 us dips the output by at most 148 mV at any corner (run J, step bench, ff_wcs), and it recovers with an overshoot to at most 0.956 V (run Q, step bench, slow).
+- After an overload of 5 mA, the output returns within 3% in 2.93 us at typical and takes up to 12.29 us at slow and 9.22 us at the crossings (fs_lo_cold) (recover bench, run J), which is beyond the project's 5 us row. Keep overloads out of the retention window.
+- Supply rejection at 100 kHz with 1 mA is 10.9 dB to 13.5 dB at every corner and crossing (psrr bench, run J), under the specification's 20 dB stretch row; it is 33.3 dB to 44.8 dB at 10 kHz and 4.1 dB to 7.1 dB at 1 MHz (see Curves). Keep supply ripple near 100 kHz and above off VIN.
+- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run J), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.50 us at typical, 11.05 us at slow and 5.52 us at fast, 10.69 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run J, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 6.63 us (wake_step bench, run J). Held high through a supply ramp, PD keeps VOUT under 0.059 V. The block has no logic.
 
 Specification rows
 ------------------
@@ -129,18 +131,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - at most 30 mV
      - 0.3018
      - 0.2038
-     - 0.8367
-     - 0.9254 (ff_wcs)
+     - 0.8365
+     - 0.9253 (ff_wcs)
      - 29.07 mV
      - met
      - every block extracted
    * - accuracy
      - at most 30 mV
-     - 6.854
-     - 6.589
-     - 7.891
+     - 4.945
+     - 4.898
+     - 5.693
      - not judged
-     - 22.11 mV
+     - 24.31 mV
      - met
      - every block extracted
    * - iq
@@ -156,99 +158,99 @@ Whole regulator, ``signoff/wenlo.toml``
      - at least 45 deg
      - 58.73
      - 60.26
-     - 57.59
-     - 55.85 (sf_hi_cold)
-     - 10.85 deg
+     - 57.64
+     - 55.77 (sf_hi_cold)
+     - 10.77 deg
      - met
      - every block extracted
    * - pm_outer
      - at least 45 deg
-     - 62.53
-     - 62.56
-     - 63.3
-     - 61.78 (fs_hi_cold)
-     - 16.78 deg
+     - 62.48
+     - 62.52
+     - 63.25
+     - 61.73 (fs_hi_cold)
+     - 16.73 deg
      - met
      - every block extracted
    * - undershoot
      - at most 200 mV
-     - 132.1
-     - 143.1
-     - 112.5
-     - 148.7 (ff_wcs)
-     - 51.3 mV
+     - 131.6
+     - 143.3
+     - 112.4
+     - 148.1 (ff_wcs)
+     - 51.9 mV
      - met
      - every block extracted
    * - settling
      - at most 10 us
-     - 4.858
-     - 6.345
-     - 3.54
-     - 6.106 (ss_hi)
-     - 3.655 us
+     - 4.897
+     - 6.399
+     - 3.56
+     - 6.159 (ss_hi)
+     - 3.601 us
      - met
      - every block extracted
    * - startup
      - at most 20 us
-     - 5.424
-     - 10.12
+     - 5.394
+     - 10.13
      - 0
-     - 8.144 (ss_hi)
-     - 9.883 us
+     - 8.123 (ss_hi)
+     - 9.871 us
      - met
      - every block extracted
    * - bias_startup
      - at most 20 us
-     - 1.257
-     - 4.586
+     - 1.241
+     - 4.589
      - 0
-     - 3.915 (ss_hi)
+     - 3.919 (ss_hi)
      - 15.41 us
      - met
      - extracted bias block alone
    * - wakeup
      - at most 20 us
-     - 7.517
-     - 11.13
-     - 5.541
-     - 10.72 (ss_hi)
-     - 8.869 us
+     - 7.496
+     - 11.05
+     - 5.517
+     - 10.69 (ss_hi)
+     - 8.953 us
      - met
      - every block extracted
    * - model_dc
      - at most 5 mV
      - 0.0226
      - 0.0179
-     - 0.0574
-     - 0.0557 (ff_wcs)
-     - 4.943 mV
+     - 0.0575
+     - 0.0558 (ff_wcs)
+     - 4.942 mV
      - met
      - model against the extracted blocks
    * - psrr
      - at least 20 dB
-     - 12.7
-     - 11.12
-     - 13.47
-     - 11.07 (fs_lo_hot)
-     - -8.931 dB
+     - 12.63
+     - 10.89
+     - 13.52
+     - 11.04 (fs_lo_hot)
+     - -9.107 dB
      - stretch, missed
      - every block extracted
    * - noise
      - at most 150 uV
-     - 134.9
-     - 128.6
-     - 144.5
-     - 146.6 (sf_lo_hot)
-     - 3.4 uV
+     - 135
+     - 128.7
+     - 144.6
+     - 146.7 (sf_lo_hot)
+     - 3.322 uV
      - stretch, met
      - every block extracted
    * - inner_shift
      - at most 25 mV
      - 12.17
-     - 13.73
-     - 6.988
+     - 13.72
+     - 6.987
      - 15.95 (ss_hi)
-     - 9.046 mV
+     - 9.047 mV
      - met
      - every block extracted
    * - adaptive_loop
@@ -266,34 +268,34 @@ Whole regulator, ``signoff/wenlo.toml``
      - 1.502
      - 1.153
      - 1.145 (ff_lo)
-     - 0.1451
+     - 0.145
      - met
      - every block extracted
    * - mc_boost_mismatch
      - 1 to 2
      - not judged
-     - 0.9236
+     - 1.087
      - not judged
-     - 0.9625 (ff_lo)
-     - -0.07636
-     - missed, out of reach
+     - 1.018 (ff_lo)
+     - 0.01788
+     - met
      - every block extracted
    * - inner_shift_mismatch
      - at most 25 mV
      - not judged
-     - 18.42
+     - 21.69
      - not judged
-     - 10.02 (ff_lo)
-     - 6.583 mV
+     - 10.97 (ff_lo)
+     - 3.307 mV
      - met
      - every block extracted
    * - pm_inner_zero_load_mismatch
      - at least 45 deg
-     - 54.32
-     - 54.63
-     - 57.58
+     - 54.55
+     - 55.02
+     - 57.71
      - not judged
-     - 9.321 deg
+     - 9.549 deg
      - met
      - every block extracted
    * - outer_gain
@@ -311,16 +313,16 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.3831
      - not judged
      - not judged
-     - 0.01694 V
+     - 0.01695 V
      - met
      - extracted amplifier block alone
    * - vctrl_startup_slew
      - at least 0.04 V/us
-     - 0.1365
-     - 0.0809
-     - 0.1933
-     - 0.0935 (ss_hi)
-     - 0.0409 V/us
+     - 0.136
+     - 0.08081
+     - 0.1914
+     - 0.0934 (ss_hi)
+     - 0.04081 V/us
      - met
      - extracted amplifier block alone
    * - vctrl_startup_release
@@ -361,11 +363,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted amplifier block alone
    * - overload_recovery
      - at most 5 us
-     - 2.756
-     - 13.01
-     - 4.685
-     - 9.093 (fs_lo_cold)
-     - -8.015 us
+     - 2.932
+     - 12.29
+     - 4.611
+     - 9.216 (fs_lo_cold)
+     - -7.29 us
      - missed, out of reach
      - every block extracted
    * - bias_startup_held
@@ -407,7 +409,7 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_boost
      - 1 to 2
      - not judged
-     - 1.499
+     - 1.5
      - not judged
      - 1.241 (fs_lo_hot)
      - 0.2413
@@ -416,46 +418,46 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_inner
      - at least 45 deg
      - not judged
-     - 102.8
+     - 102.2
      - not judged
-     - 95.7 (sf_lo_cold)
-     - 50.7 deg
+     - 95.12 (sf_lo_cold)
+     - 50.12 deg
      - met
      - every block extracted
    * - path_pm_outer
      - at least 45 deg
      - not judged
-     - 66.7
+     - 66.53
      - not judged
-     - 65.69 (fs_lo_cold)
-     - 20.69 deg
+     - 65.53 (fs_lo_cold)
+     - 20.53 deg
      - met
      - every block extracted
    * - path_undershoot
      - at most 200 mV
      - not judged
-     - 143.6
+     - 143.8
      - not judged
-     - 144.4 (sf_lo_hot)
-     - 55.59 mV
+     - 144.2 (sf_lo_hot)
+     - 55.82 mV
      - met
      - every block extracted
    * - path_settling
      - at most 10 us
      - not judged
-     - 6.356
+     - 6.411
      - not judged
-     - 5.134 (sf_lo_cold)
-     - 3.644 us
+     - 5.176 (sf_lo_cold)
+     - 3.589 us
      - met
      - every block extracted
    * - path_dropout
      - at most 120 mV
      - not judged
-     - 83.47
+     - 83.22
      - not judged
-     - 75.5 (fs_lo_hot)
-     - 36.53 mV
+     - 75.25 (fs_lo_hot)
+     - 36.78 mV
      - met
      - every block extracted
    * - pd_threshold
@@ -478,11 +480,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_ramp_vout
      - at most 0.1 V
-     - 0.0295
-     - 0.0136
-     - 0.05851
-     - 0.05857 (ff_lo)
-     - 0.04143 V
+     - 0.02925
+     - 0.01288
+     - 0.05862
+     - 0.05868 (ff_lo)
+     - 0.04132 V
      - met
      - every block extracted
    * - start_step_undershoot
@@ -490,41 +492,41 @@ Whole regulator, ``signoff/wenlo.toml``
      - 133.1
      - 152.8
      - 112.6
-     - 150.9 (ff_wcs)
+     - 150 (ff_wcs)
      - 47.23 mV
      - met
      - every block extracted
    * - start_step_settling
      - at most 10 us
-     - 4.865
-     - 6.603
-     - 3.54
-     - 6.287 (ss_hi)
-     - 3.397 us
+     - 4.903
+     - 6.659
+     - 3.56
+     - 6.34 (ss_hi)
+     - 3.341 us
      - met
      - every block extracted
    * - wake_step_undershoot
      - at most 200 mV
-     - 132.7
-     - 152.1
-     - 112.6
-     - 149.5 (ff_wcs)
-     - 47.89 mV
+     - 132.4
+     - 151.9
+     - 112.4
+     - 148.9 (ff_wcs)
+     - 48.08 mV
      - met
      - every block extracted
    * - wake_step_settling
      - at most 10 us
-     - 4.825
-     - 6.581
-     - 3.537
-     - 6.184 (ss_hi)
-     - 3.419 us
+     - 4.861
+     - 6.63
+     - 3.557
+     - 6.229 (ss_hi)
+     - 3.37 us
      - met
      - every block extracted
    * - pd_high_current
      - at most 10 nA
      - 0.3109
-     - 0.03877
+     - 0.03876
      - 3.41
      - 3.406 (ff_wcs)
      - 6.59 nA
@@ -532,20 +534,20 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_glitch_vout
      - at most 27 mV
-     - 0.0955
-     - 0.2053
-     - 1.372
-     - 0.8521 (ff_lo)
-     - 25.63 mV
+     - 0.0945
+     - 0.2047
+     - 2.474
+     - 1.447 (ff_lo)
+     - 24.53 mV
      - met
      - every block extracted
    * - pd_pulse_entry
      - at most 0.45 V
-     - 0.04305
-     - 0.2366
-     - 0.01789
-     - 0.1757 (ss_hi)
-     - 0.2134 V
+     - 0.0388
+     - 0.206
+     - 0.01712
+     - 0.1514 (ss_hi)
+     - 0.244 V
      - met
      - every block extracted
 
@@ -566,160 +568,160 @@ Whole regulator, ``signoff/wenlo.toml``
      - ss_bcs
      - ff_wcs
    * - function
-     - 0.2553
-     - 0.8426
-     - 0.7484
-     - 0.2482
-     - 0.7437
+     - 0.2552
+     - 0.8425
+     - 0.7483
+     - 0.2481
+     - 0.7436
      - 0.2495
      - 0.4166
      - 0.187
      - 0.4206
      - 0.1899
      - 0.2048
-     - 0.9254
+     - 0.9253
    * - pm_inner
-     - 59.72
-     - 59.2
-     - 59.83
+     - 60
+     - 59.24
+     - 59.85
      - 58.22
-     - 58.55
-     - 56.25
-     - 59.4
+     - 58.51
+     - 56.16
+     - 59.41
      - 57.52
-     - 58.11
-     - 55.85
+     - 58.08
+     - 55.77
      - 56.73
-     - 56.5
+     - 56.43
    * - pm_outer
-     - 62.48
-     - 63.54
-     - 63.73
-     - 61.85
-     - 63.6
-     - 61.78
-     - 63.78
-     - 62.18
-     - 63.62
-     - 62.09
-     - 63.14
-     - 62.77
+     - 62.43
+     - 63.49
+     - 63.68
+     - 61.81
+     - 63.55
+     - 61.73
+     - 63.74
+     - 62.14
+     - 63.58
+     - 62.04
+     - 63.09
+     - 62.72
    * - undershoot
-     - 133.4
-     - 120.8
-     - 138.6
-     - 129.9
-     - 129.3
-     - 120.1
-     - 143.9
-     - 134.7
+     - 133.2
+     - 120.9
+     - 138.5
+     - 129.8
+     - 129.2
+     - 119.9
+     - 143.7
+     - 134.5
      - 134.4
-     - 124.9
-     - 113.8
-     - 148.7
+     - 124.8
+     - 113.5
+     - 148.1
    * - settling
-     - 6.106
-     - 3.838
-     - 4.918
-     - 5.041
-     - 4.626
-     - 4.804
-     - 4.944
-     - 5.122
-     - 4.645
-     - 4.876
-     - 4.064
-     - 5.62
+     - 6.159
+     - 3.857
+     - 4.95
+     - 5.083
+     - 4.658
+     - 4.845
+     - 4.976
+     - 5.164
+     - 4.678
+     - 4.917
+     - 4.095
+     - 5.661
    * - startup
-     - 8.144
-     - 2.759
-     - 5.572
-     - 5.763
-     - 5.32
-     - 4.726
-     - 5.948
-     - 6.426
-     - 5.581
-     - 5.365
-     - 5.323
-     - 6.111
+     - 8.123
+     - 2.705
+     - 5.534
+     - 5.729
+     - 5.285
+     - 4.693
+     - 5.927
+     - 6.422
+     - 5.555
+     - 5.341
+     - 5.33
+     - 6.061
    * - bias_startup
-     - 3.915
+     - 3.919
      - 0
      - 0
-     - 2.74
+     - 2.729
      - 0
-     - 2.037
+     - 2.026
      - 0
-     - 2.088
+     - 2.091
      - 0
-     - 1.354
-     - 2.16
+     - 1.362
+     - 2.162
      - 0
    * - wakeup
-     - 10.72
-     - 5.993
-     - 8.468
-     - 7.368
-     - 7.969
-     - 9.679
-     - 8.62
-     - 8.422
-     - 8.325
-     - 6.986
-     - 6.974
-     - 9.379
+     - 10.69
+     - 5.953
+     - 8.476
+     - 7.356
+     - 7.952
+     - 9.798
+     - 8.619
+     - 8.363
+     - 8.329
+     - 6.962
+     - 6.963
+     - 9.329
    * - model_dc
      - 0.0188
-     - 0.0538
-     - 0.0322
+     - 0.054
+     - 0.0323
      - 0.0277
-     - 0.0352
-     - 0.0292
+     - 0.0353
+     - 0.0293
      - 0.0169
      - 0.0182
-     - 0.0181
-     - 0.0191
-     - 0.0148
-     - 0.0557
+     - 0.0182
+     - 0.019
+     - 0.0147
+     - 0.0558
    * - psrr
-     - 13.12
-     - 12.27
-     - 11.07
-     - 11.64
-     - 12.66
-     - 13.28
-     - 11.48
-     - 12.01
      - 12.89
-     - 13.47
-     - 11.51
-     - 12.73
+     - 12.32
+     - 11.04
+     - 11.54
+     - 12.64
+     - 13.18
+     - 11.45
+     - 11.9
+     - 12.86
+     - 13.37
+     - 11.55
+     - 12.61
    * - noise
-     - 126.4
-     - 145.2
-     - 145.9
-     - 128.9
+     - 126.5
+     - 145.3
+     - 146
+     - 129
      - 144.8
-     - 127
-     - 146.6
+     - 127.1
+     - 146.7
+     - 129.5
+     - 145.6
+     - 127.7
      - 129.4
-     - 145.5
-     - 127.6
-     - 129.4
-     - 142
+     - 142.1
    * - inner_shift
      - 15.95
-     - 6.565
-     - 9.939
-     - 11.46
+     - 6.563
+     - 9.938
+     - 11.45
      - 11.27
      - 13.15
      - 10.09
      - 12.12
      - 10.89
      - 13.3
-     - 7.92
+     - 7.919
      - 13.61
    * - adaptive_loop
      - 0.01232
@@ -737,7 +739,7 @@ Whole regulator, ``signoff/wenlo.toml``
    * - mc_boost
      - 1.588
      - 1.145
-     - 1.243
+     - 1.242
      - 1.388
      - 1.274
      - 1.446
@@ -745,11 +747,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - 1.411
      - 1.263
      - 1.45
-     - 1.243
+     - 1.242
      - 1.355
    * - mc_boost_mismatch
      - -
-     - 0.9625
+     - 1.018
      - -
      - -
      - -
@@ -762,7 +764,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - -
    * - inner_shift_mismatch
      - -
-     - 10.02
+     - 10.97
      - -
      - -
      - -
@@ -787,18 +789,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 32.35
      - 31.45
    * - vctrl_startup_slew
-     - 0.0935
-     - 0.1846
-     - 0.1473
-     - 0.1182
-     - 0.1557
-     - 0.13
-     - 0.1472
+     - 0.0934
+     - 0.1828
+     - 0.1457
+     - 0.1174
+     - 0.1539
+     - 0.1289
+     - 0.147
      - 0.1165
-     - 0.1551
-     - 0.128
-     - 0.1483
-     - 0.1258
+     - 0.1548
+     - 0.1281
+     - 0.1486
+     - 0.125
    * - vctrl_startup_release
      - 0.7518
      - 0.7458
@@ -852,18 +854,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.002382
      - 0.637
    * - overload_recovery
-     - 8.6
-     - 3.863
-     - 2.32
-     - 9.093
-     - 6.187
-     - 6.604
-     - 1.017
-     - 4.279
-     - 6.253
-     - 6.273
-     - 6.907
-     - 7.992
+     - 8.345
+     - 3.928
+     - 2.407
+     - 9.216
+     - 6.073
+     - 6.44
+     - 1.033
+     - 4.145
+     - 6.137
+     - 6.114
+     - 7.323
+     - 7.84
    * - bias_startup_held
      - 7.197
      - 2.178
@@ -932,12 +934,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_inner
      - -
      - -
-     - 105.3
-     - 98.94
+     - 104.7
+     - 98.35
      - -
      - -
-     - 101.2
-     - 95.7
+     - 100.6
+     - 95.12
      - -
      - -
      - -
@@ -945,12 +947,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_outer
      - -
      - -
-     - 66.74
-     - 65.69
+     - 66.62
+     - 65.53
      - -
      - -
-     - 67
-     - 66.1
+     - 66.88
+     - 65.95
      - -
      - -
      - -
@@ -958,12 +960,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_undershoot
      - -
      - -
-     - 139.2
-     - 130.4
+     - 138.9
+     - 130.2
      - -
      - -
-     - 144.4
-     - 135.1
+     - 144.2
+     - 134.9
      - -
      - -
      - -
@@ -971,12 +973,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_settling
      - -
      - -
-     - 4.934
-     - 5.053
+     - 4.965
+     - 5.095
      - -
      - -
-     - 4.96
-     - 5.134
+     - 4.992
+     - 5.176
      - -
      - -
      - -
@@ -984,12 +986,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_dropout
      - -
      - -
-     - 75.5
-     - 73.24
+     - 75.25
+     - 72.99
      - -
      - -
-     - 60.61
-     - 58.66
+     - 60.35
+     - 58.41
      - -
      - -
      - -
@@ -1008,72 +1010,72 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.4616
      - 0.4883
    * - pd_ramp_vout
-     - 0.01402
-     - 0.05857
-     - 0.02905
-     - 0.01472
-     - 0.02976
-     - 0.01514
-     - 0.05476
-     - 0.03558
-     - 0.0546
-     - 0.03573
-     - 0.01455
-     - 0.05567
+     - 0.01318
+     - 0.05868
+     - 0.02913
+     - 0.01473
+     - 0.02983
+     - 0.01513
+     - 0.05416
+     - 0.03403
+     - 0.05387
+     - 0.03392
+     - 0.0143
+     - 0.05575
    * - start_step_undershoot
-     - 140
-     - 120.9
-     - 139.7
-     - 131.4
-     - 130.2
-     - 121.1
-     - 145.2
-     - 136.7
-     - 135.5
-     - 126.3
-     - 114.2
-     - 150.9
+     - 139.8
+     - 121
+     - 139.6
+     - 131.2
+     - 130.1
+     - 121
+     - 145
+     - 136.4
+     - 135.4
+     - 126.2
+     - 113.8
+     - 150
    * - start_step_settling
-     - 6.287
-     - 3.835
-     - 4.927
-     - 5.049
-     - 4.634
-     - 4.805
-     - 4.957
-     - 5.147
-     - 4.651
-     - 4.889
-     - 4.052
-     - 5.705
+     - 6.34
+     - 3.854
+     - 4.958
+     - 5.089
+     - 4.665
+     - 4.845
+     - 4.989
+     - 5.188
+     - 4.684
+     - 4.929
+     - 4.082
+     - 5.745
    * - wake_step_undershoot
-     - 138.7
-     - 121.4
-     - 140.1
-     - 130.3
-     - 129.3
-     - 118.5
-     - 145.8
-     - 136.3
-     - 135.8
-     - 125.3
-     - 113.5
-     - 149.5
+     - 138.6
+     - 121
+     - 139.8
+     - 130.1
+     - 129
+     - 118.6
+     - 145.3
+     - 136.6
+     - 135.4
+     - 125.1
+     - 113.3
+     - 148.9
    * - wake_step_settling
-     - 6.184
-     - 3.832
-     - 4.917
-     - 4.973
-     - 4.599
-     - 4.689
-     - 4.992
-     - 5.146
-     - 4.663
-     - 4.837
-     - 4.042
-     - 5.568
+     - 6.229
+     - 3.851
+     - 4.945
+     - 5.01
+     - 4.628
+     - 4.724
+     - 5.021
+     - 5.185
+     - 4.693
+     - 4.874
+     - 4.071
+     - 5.601
    * - pd_high_current
-     - 0.1095
+     - 0.1094
      - 1.965
      - 0.7256
      - 0.2167
@@ -1086,31 +1088,31 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.03876
      - 3.406
    * - pd_glitch_vout
-     - 0.2573
-     - 0.8521
-     - 0.3854
-     - 0.1155
-     - 0.3662
-     - 0.1659
-     - 0.0569
-     - 0.1603
-     - 0.0515
-     - 0.1918
-     - 0.0735
-     - 0.4537
+     - 0.2579
+     - 1.447
+     - 0.384
+     - 0.1136
+     - 0.3555
+     - 0.1669
+     - 0.0588
+     - 0.1608
+     - 0.0494
+     - 0.1929
+     - 0.0684
+     - 0.4517
    * - pd_pulse_entry
-     - 0.1757
-     - 0.02196
-     - 0.03481
-     - 0.06417
-     - 0.02474
-     - 0.02612
-     - 0.06594
-     - 0.1061
-     - 0.04745
-     - 0.06659
-     - 0.09632
-     - 0.08504
+     - 0.1514
+     - 0.02091
+     - 0.03226
+     - 0.06512
+     - 0.02292
+     - 0.02353
+     - 0.05933
+     - 0.09298
+     - 0.04313
+     - 0.05821
+     - 0.09539
+     - 0.0761
 
 .. end of wenlo table
 
@@ -1195,11 +1197,11 @@ Drawn amplifier, ``signoff/ea.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.2232
-     - 0.1519
-     - 0.6321
+     - 0.3015
+     - 0.2039
+     - 0.8369
      - no crossing in this configuration
-     - 29.37 mV
+     - 29.16 mV
      - met
      - wenlo_ea extracted, other blocks schematic
 
@@ -1224,11 +1226,11 @@ Drawn divider, ``signoff/div.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.2249
-     - 0.1524
-     - 0.627
+     - 0.3001
+     - 0.2045
+     - 0.832
      - no crossing in this configuration
-     - 29.37 mV
+     - 29.17 mV
      - met
      - wenlo_div extracted, other blocks schematic
 
@@ -1253,11 +1255,11 @@ Drawn power-down buffer, ``signoff/pd.toml``:
      - Source
    * - wakeup
      - at most 20 us
-     - 8.313
-     - 12.35
-     - 6.091
+     - 8.072
+     - 11.49
+     - 5.936
      - no crossing in this configuration
-     - 7.649 us
+     - 8.51 us
      - met
      - wenlo_pd extracted, other blocks schematic
 
@@ -1283,8 +1285,8 @@ Whole IP assembled and extracted, ``signoff/top.toml``:
    * - function
      - at most 30 mV
      - 0.3018
-     - 0.2039
-     - 0.8367
+     - 0.2038
+     - 0.8365
      - no crossing in this configuration
      - 29.16 mV
      - met
@@ -1321,7 +1323,7 @@ Supply rejection against frequency with 1 mA and 100 pF, typical, slow and fast 
 
 .. image:: plots/psrr.png
 
-Layout of the assembled top (``make layout-png``). The core is on the left, the channel of trunks in the middle, and the amplifier with the power-down buffer and the bias block with the divider in two tiers on the right:
+Layout of the assembled top (``make layout-png``). The core is at the upper left with the divider and the power-down buffer below it, the channel of trunks in the middle, and the amplifier over the bias block on the right, mirrored so that their trunks face the channel:
 
 .. image:: layout.png
 
@@ -1350,33 +1352,33 @@ These figures come from run C (``make curves``), ``signoff sim`` on ``signoff/we
      - Point
    * - 0.1 us
      - 100 pF
-     - 279 / 282 / 264 mV
-     - 4.33 / 5.83 / 2.95 us
+     - 278 / 280 / 263 mV
+     - 4.37 / 5.88 / 2.98 us
      - characterisation only
    * - 0.3 us
      - 100 pF
-     - 199 / 205 / 180 mV
-     - 4.49 / 5.98 / 3.14 us
+     - 199 / 205 / 179 mV
+     - 4.53 / 6.04 / 3.17 us
      - characterisation only
    * - 1 us
      - 100 pF
      - 132 / 143 / 112 mV
-     - 4.86 / 6.34 / 3.54 us
+     - 4.90 / 6.40 / 3.56 us
      - the specification's step row
    * - 3 us
      - 100 pF
-     - 87 / 100 / 72 mV
-     - 5.92 / 7.33 / 4.74 us
+     - 87 / 100 / 71 mV
+     - 5.94 / 7.37 / 4.75 us
      - characterisation only
    * - 1 us
      - 10 pF
-     - 144 / 149 / 125 mV
-     - 4.86 / 6.34 / 3.55 us
+     - 143 / 148 / 123 mV
+     - 4.90 / 6.40 / 3.57 us
      - characterisation only
    * - 1 us
      - 30 pF
-     - 142 / 150 / 121 mV
-     - 4.86 / 6.34 / 3.55 us
+     - 141 / 149 / 120 mV
+     - 4.90 / 6.40 / 3.57 us
      - characterisation only
 
 .. list-table::
@@ -1399,7 +1401,7 @@ These figures come from run C (``make curves``), ``signoff sim`` on ``signoff/we
      - 0.115 mV/V
    * - Line regulation
      - 1.08 V to 1.32 V, no load
-     - -0.005 mV/V
+     - -0.006 mV/V
      - 0.002 mV/V
      - 0.062 mV/V
    * - Load regulation
@@ -1421,7 +1423,7 @@ Undershoot and settling against the load capacitance with a 1 us edge, typical, 
 Area
 ----
 
-Reported only; no row bounds it. Each figure is the bounding box of a drawn cell as its configuration's last run reports it. The top is larger than the sum of its blocks, because the blocks sit in two tiers beside the core, with the channel of trunks between them and the rows that join their ports above each tier. It is over the plan's 35,000 um2, which is listed in ``signoff/pending``.
+Reported only; no row bounds it. Each figure is the bounding box of a drawn cell as its configuration's last run reports it. The top is within the plan's 35,000 um2. It is 5,249 um2 larger than the sum of its blocks, which is the channel of trunks between the two columns and the 2 um gaps around the blocks. The MIM capacitors lie over the devices that they serve, so they add no area of their own.
 
 .. area table, written by doc/tools/datasheet.py
 
@@ -1432,7 +1434,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - Area
      - Source
    * - wenlo_core
-     - 25,189 um2
+     - 12,647 um2
      - drawn layout, bounding box, signoff/core.toml
    * - wenlo_bias
      - 4,348 um2
@@ -1441,13 +1443,13 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - 6,820 um2
      - drawn layout, bounding box, signoff/ea.toml
    * - wenlo_div
-     - 4,632 um2
+     - 3,616 um2
      - drawn layout, bounding box, signoff/div.toml
    * - wenlo_pd
-     - 1,660 um2
+     - 827 um2
      - drawn layout, bounding box, signoff/pd.toml
    * - wenlo
-     - 63,876 um2
+     - 33,507 um2
      - assembled top, bounding box, signoff/top.toml
 
 .. end of area table
@@ -1455,14 +1457,12 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
 Not met or not built
 --------------------
 
-These items stand in ``signoff/pending``, with their best figures (run H unless named):
+These items stand in ``signoff/pending``, with their best figures (run J unless named):
 
 - outer_gain, the project's outer DC loop gain row, at least 42 dB: 30.98 dB worst (fast), 32.26 dB typical. A five-transistor amplifier on sg13_lv stops near 35.9 dB. Three attempts are recorded.
-- overload_recovery, the project's 5 us row: 2.76 us typical, 13.01 us slow and 4.68 us fast, missed at nine of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
-- mc_boost_mismatch, the project's boost row over 40 mismatch samples at slow and at ff, 1.08 V, 70 C, 1 to 2: 0.924 to 1.701 at slow and 0.962 to 1.228 at ff_lo, two samples below 1. Three attempts are recorded.
-- The specification's supply rejection stretch row, at least 20 dB: 11.1 dB worst (slow and fs_lo_hot), 12.7 dB typical. Ending the 8 pF branch on VIN reached 22.4 dB at slow but broke the inner margin at light load; three attempts are recorded.
-- The plan's outer unity-gain budget of 25 kHz at slow: 24.43 kHz (loop bench, slow, zero load, every block extracted).
-- The plan's 10 us design target for the wake-up time: 11.13 us at slow (wake bench); the 20 us limit is met.
-- The plan's area of under 35,000 um2: the top is 63,876 um2.
-- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, the power-down buffer's input and entry filter, and the supply-rejection changes to the core) have not had a review of their own.
+- overload_recovery, the project's 5 us row: 2.93 us typical, 12.29 us slow and 4.61 us fast, missed at nine of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
+- The specification's supply rejection stretch row, at least 20 dB: 10.9 dB worst (slow), 12.6 dB typical. Ending the 8 pF branch on VIN reached 22.4 dB at slow but broke the inner margin at light load; three attempts are recorded.
+- The plan's outer unity-gain budget of 25 kHz at slow: 24.42 kHz (loop bench, slow, zero load, every block extracted).
+- The plan's 10 us design target for the wake-up time: 11.05 us at slow (wake bench); the 20 us limit is met.
+- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, the power-down buffer's input and entry filter, the supply-rejection changes to the core, and the compact floorplan with its capacitors over the devices) have not had a review of their own.
 - The antenna rules are not run by the sign-off's DRC. ``make antenna`` runs the kit's antenna deck on the whole IP in CI instead, and it reads no violation.

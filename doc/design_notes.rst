@@ -1032,6 +1032,113 @@ After the change, with every block extracted (``make entry``, which runs the ent
 
 .. end of entry-path table
 
+Floorplan
+---------
+
+The whole IP is 192.9 um by 173.7 um (33,507 um2), against the plan's 35,000 um2 (``signoff run signoff/top.toml``, ``wenlo.area_um2``). Three changes brought it down from 63,876 um2. The MIM capacitors now lie over the devices and resistors that they serve instead of in a column beside them. The banks were folded into shorter bars that fill the space the groups leave. The top places its blocks in two columns around one channel of trunks and joins each port on a Metal4 row inside its block, where the bands of rows above each tier used to be.
+
+Core
+   The 2,800 um of rhigh in the sense filters and the dynamic sink's filters is folded into 42 bars of 66.665 um (a third of 200 um), left of the PMOS groups and above the NMOS group. LVS merges the series bars, so the schematic keeps its segments. The bank's six tracks pass under the small PMOS groups to the trunks, which needs 2 um more above the NMOS group. The 9 um branch of XRZ sits beside the small groups. XCZ (75 um by 71.05 um) covers the whole NMOS group and the bank's lower third, and XC1 (37 um square) the whole pass array with the sense finger. XCT (34.4 um by 39.8 um) covers the upper part of the bank, so every bar of the three 1.1 Mohm chains lies under the plates alike, and only XRL's last two bars lie partly outside XCT. XCM (23.1 um by 36.41 um) and XCL sit over the trunks. Each plate keeps its area, so the capacitance is unchanged, and the schematic gives the drawn sides. XCZ's and XC1's lips and tabs sit right of their plates over the trunks, and XCT's below its plate, so no Metal5 lies under another MIM.
+
+Top
+   The core sits at the upper left, so its VIN and VOUT plates reach the upper edge directly. The divider and the power-down buffer sit below it. The amplifier and the bias block sit right of the channel, mirrored so that their trunks face it. ``layout/wenlo.py`` draws each port's Metal4 row at the highest level inside the block where the row, with 0.4 um of clearance, crosses no Metal4 of any block and no other row, and the via lands on the port's own trunk or plate. The channel holds thirteen trunks in 15.6 um. VIN, VOUT and VSS are 1 um wide, because the load current never enters them, and every other trunk is 0.3 um.
+
+The load current's path is shorter too, because the plates no longer rise through a band of rows. ``layout/wenlo_core.py`` prints ``vin_path_ohm = 1.912`` and ``vout_path_ohm = 1.950`` (2.037 and 2.072 before), with the Metal2 rail still at 0.25 of its current limit.
+
+The area budget, from the runs of each block's configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area
+     - Before
+   * - Core
+     - 105.5 x 119.8 um
+     - 12,647 um2
+     - 25,189 um2
+   * - Amplifier
+     - 67.8 x 100.7 um
+     - 6,820 um2
+     - 6,820 um2
+   * - Bias
+     - 61.2 x 71.1 um
+     - 4,348 um2
+     - 4,348 um2
+   * - Divider
+     - 77.3 x 46.8 um
+     - 3,616 um2
+     - 4,632 um2
+   * - Power-down buffer
+     - 20.7 x 40.0 um
+     - 827 um2
+     - 1,660 um2
+   * - Channel and gaps
+     - 15.6 um channel, 2 um gaps
+     - 5,249 um2
+     - 21,227 um2
+   * - Top
+     - 192.9 x 173.7 um
+     - 33,507 um2
+     - 63,876 um2
+
+The right column (the amplifier over the bias block, 173.7 um) sets the height, and the left column ends 5 um higher.
+
+Figures moved
+   Run J is ``signoff run signoff/wenlo.toml`` on the compact floorplan, every block extracted, at all fifteen corners. Against run H, six rows moved by more than 1% of their figure, and every other row stayed within 1%. The table gives each row's worst figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Run H
+        - Run J
+        - Limit
+      * - psrr, at 100 kHz and 1 mA (stretch)
+        - 11.07 dB (fs_lo_hot)
+        - 10.89 dB (slow)
+        - at least 20 dB, missed
+      * - overload_recovery
+        - 13.02 us (slow)
+        - 12.29 us (slow)
+        - at most 5 us, missed
+      * - pd_pulse, VOUT deviation for 150 ns and 200 ns pulses
+        - 1.37 mV (fast)
+        - 2.47 mV (fast)
+        - at most 27 mV
+      * - pd_pulse, lowest VOUT after a 0.5 us pulse
+        - 0.237 V (slow)
+        - 0.206 V (slow)
+        - at most 0.45 V
+      * - mc_boost_mismatch, 40 samples
+        - 0.924 (slow)
+        - 1.018 (ff_lo)
+        - 1 to 2
+      * - inner_shift_mismatch, 40 samples
+        - 18.4 mV (slow)
+        - 21.7 mV (slow)
+        - at most 25 mV
+
+   The supply rejection fell by 0.2 dB at slow with the redrawn core alone (psrr bench, the former divider and buffer, ``signoff sim`` at typical, slow and fast), so the plates over the core's devices cost it. XCZ's bottom plate is VG, and it now lies over the NMOS group instead of beside it. The mismatch rows compare two draws, because the redrawn divider (50 bars, 20 before) and buffer changed the netlists' devices. On run H's draw the boost over mismatch was missed by two samples, so its margin of 0.018 on run J's draw is thin.
+
+   The buffer's smaller wiring (69 fF against 101 fF, ``signoff/pd.toml``) makes its entry about 3% faster, so the PD glitch that it ignores is 230 ns at the shortest (fast), against 237 ns, and a 200 ns pulse moves VOUT by 2.47 mV. The bias, bias_held, ea and pd benches hold the buffer and neither the core nor the divider, so their moves come from the buffer alone. The bias current settles 8.57 us into the 10 us supply ramp at fs_hi_hot, against 6.40 us (bias bench), still before the ramp ends, so the row reads 0 us there. At fs_hi_hot and 1.32 V the buffer's crowbar current is 12.6 uA against 14.8 uA (pd bench), and at ss_hi the wake bench's VG falls in 0.19 us against 1.17 us after PD rises. The supply path is 0.12 ohm shorter on each side, since the plates no longer rise through rows, and the path bench's figures moved by up to 6% with it (dropout 83.2 mV at slow against 83.5 mV).
+
+Divider
+   The bank is ten 40.6 um bars a unit, in the order of before: a dummy unit, VOUT to FB, FB to MID, MID to VSS and a dummy unit, in its own VSS ring. XCF is a 54.76 um by 25 um band centred on the bank, which crosses every bar of the three units at the same height and reaches partly into both dummy units. Its area is still 1,369 um2.
+
+Power-down buffer
+   The NMOS group now sits above the PMOS group, the filter resistor is eight 0.5 um by 32 um bars beside them, and the trunks run over the groups.
+
+Failures met
+   The top's first LEF check failed with 19 pieces of Metal3 under no PIN or OBS (``signoff/top.toml``). The core's trunks reach its upper edge, which is now the top's, and the abstract obstructed Metal3 only below the pins' 1 um band. The abstract now also obstructs that band between the pins.
+
+   The first compact buffer failed DRC on a Metal2 piece under the minimum area, where a trunk landed too close to a short track of its own net (``signoff/pd.toml``). PD's trunk now comes first in the buffer's trunk order.
+
+   The planted divider fault no longer applied to the redrawn divider script, so ``signoff/div.toml`` failed on it. The patch now makes the same slip in the new script, and LVS catches it.
+
+   With the compact buffer, two runs of the wake bench stopped on "timestep too small" at VIN, 0.26 us after PD rose, at typical with 1 mA and holds of 0.5 us and 5 us (``signoff run signoff/wenlo.toml``, first try of run J). With the former buffer the same netlists ran, so the buffer's lower wiring capacitance made the entry's edges harder for the solver, not the circuit different. ``method=gear maxord=2``, a larger gmin and the sparse solver in place of KLU stopped at the same point. The wake deck now sets ``abstol=1e-13`` (1 pA by default), and both runs finish with wake-up times of 6.4 us.
+
 Simulation time
 ---------------
 

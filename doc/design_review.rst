@@ -218,3 +218,5 @@ The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the lo
 The fixes of R23, R24, R26 and R28 were built after the fourth review and have not had a review of their own: the pass row's plates that rise straight to the VIN and VOUT pins, the long input devices of the power-down buffer, and its entry filter with a gate capacitor in place of a MIM. That review is listed in ``signoff/pending``.
 
 The supply-rejection changes to the core, built after the fourth review (the sense drain held by a diode on VOUT, the dynamic sink's twin with its 2:1 take-back and its gate's reset, Cm at 1.26 pF, five fast sense units and one slow unit), have not had a review of their own either. That review is listed in ``signoff/pending``. Run H is ``signoff run signoff/wenlo.toml`` on the revision with these changes, every block extracted, at all fifteen corners.
+
+The compact floorplan (the MIM plates over the core's NMOS group, pass array and bank, the divider's plate across its bank, the folded banks and the top's two columns around one channel) was also built after the fourth review and has had no review of its own. That review is listed in ``signoff/pending``. Run J is ``signoff run signoff/wenlo.toml`` on the revision with it, every block extracted, at all fifteen corners.

@@ -1,6 +1,6 @@
 # Wenlo
 
-Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 4.94 uA at zero load at typical (iq bench, every block extracted, run H below). A power-down pin PD turns it off to 20.7 nA at typical and wakes it within 11.13 us at any corner (wake bench, run H), and its entry filter ignores PD glitches shorter than 237 ns. Its supply rejection at 100 kHz with 1 mA is 11.1 dB to 13.5 dB (psrr bench, run H), short of the specification's 20 dB stretch row. It is placed as one drawn cell of 233.7 um by 273.4 um with five pins on its upper edge. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
+Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 4.94 uA at zero load at typical (iq bench, every block extracted, run H below). A power-down pin PD turns it off to 20.7 nA at typical and wakes it within 11.13 us at any corner (wake bench, run H), and its entry filter ignores PD glitches shorter than 230 ns. Its supply rejection at 100 kHz with 1 mA is 11.1 dB to 13.5 dB (psrr bench, run H), short of the specification's 20 dB stretch row. It is placed as one drawn cell of 233.7 um by 273.4 um with five pins on its upper edge. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
 The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A fast share of it feeds the VG sink, so the sink grows with load while the zero-load current stays small, and a low-passed share feeds the level shift's pull-up, so MC's current stays nearly flat with load. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload. A copy of the start-up current also sinks from the pass gate and resets the dynamic sink's gate, so the charge that a power-down leaves across the pass gate's capacitors is moved quickly at the wake.
 
@@ -37,7 +37,9 @@ In power-down the bias, amplifier and pass device are off, the pass gate is held
 
 ## Results
 
-Every figure below comes from run H, `signoff run signoff/wenlo.toml` on this revision's circuits, with every block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core` and `wenlo_div`) extracted from its drawn layout, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them; the CI's run repeats the same benches on the same netlists. The run G column gives the same rows on the previous revision, before the supply-rejection changes to the core (the sense drain held at VOUT's level, the dynamic sink's twin, Cm at 1.26 pF and the sense shares), so you can see what they moved. The mismatch rows draw their 40 samples again whenever the netlists gain devices, so their worst sample moves by more than the design does (design notes). The wires between the blocks are simulated only in `signoff/top.toml`, which extracts the whole IP in one piece from its assembled layout: its DC output error from 0 to 1 mA reads 0.30 / 0.20 / 0.84 mV at typical, slow and fast (load_ip bench, run H), the same as the main configuration's to within 0.01 mV.
+Every figure in the two main tables below comes from run H, `signoff run signoff/wenlo.toml` on the revision before the compact floorplan, with every block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core` and `wenlo_div`) extracted from its drawn layout, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them; the CI's run repeats the same benches on the same netlists. The run G column gives the same rows on the previous revision, before the supply-rejection changes to the core (the sense drain held at VOUT's level, the dynamic sink's twin, Cm at 1.26 pF and the sense shares), so you can see what they moved. The mismatch rows draw their 40 samples again whenever the netlists gain devices, so their worst sample moves by more than the design does (design notes). The wires between the blocks are simulated only in `signoff/top.toml`, which extracts the whole IP in one piece from its assembled layout: its DC output error from 0 to 1 mA reads 0.30 / 0.20 / 0.84 mV at typical, slow and fast (load_ip bench, runs H and J), the same as the main configuration's to within 0.01 mV.
+
+Run J is the same command on this revision, with the compact floorplan (the capacitors over the devices, the core's folded bank, the redrawn divider and power-down buffer) and every block extracted. It moved six rows by more than 1% of run H's figure, given in the table after the two main ones. Every other row stays within 1% of run H, and the datasheet's tables give run J in full.
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 70 C, bcs), and twelve crossings of the specification's ranges: slow and cold at 1.32 V (ss_hi), fast and hot at 1.08 V (ff_lo), fs and sf at both supply ends and both temperature ends, ss with bcs passives (ss_bcs) and ff with wcs passives (ff_wcs). Each cell gives typical / slow / fast, and the last figure column the worst crossing.
 
@@ -96,7 +98,21 @@ A start-up figure of 0 us means the output or the bias current was already insid
 | Inner-loop output shift over 40 mismatch samples, slow and ff_lo | shift | at most 25 mV | 18.4 mV (slow) | 10.0 mV (ff_lo) | not built | met |
 | Dropout at 1 mA with the supply path | path | at most 120 mV | 83.5 mV (slow) | 75.5 mV (fs_lo_hot) | 69.5 mV (slow) | met |
 
-The ea, pd and bias benches run their blocks alone, extracted. The outer gain, the overload recovery and the boost over mismatch are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. The supply rejection stretch row is missed after three recorded attempts (`doc/attempts/psrr_*.rst`): the 8 pF branch on VIN gave 22.4 dB at slow but took the inner margin at 10 uA and 100 uA down to 25.5 deg, so it is not built. The rejection by entry path, before and after, is in the design notes (`make entry`). Everything not met or not built is in `signoff/pending`.
+
+Rows that run J moved by more than 1%, typical / slow / fast and the worst crossing, every block extracted:
+
+| Row | Bench | Limit | Run J | Run H | Status in run J |
+|---|---|---|---|---|---|
+| Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 12.6 / 10.9 / 13.5 dB, 11.0 dB (fs_lo_hot) | 12.7 / 11.1 / 13.5 dB, 11.1 dB (fs_lo_hot) | missed |
+| Recovery from a 5 mA overload | recover | at most 5 us | 2.93 / 12.29 / 4.61 us, 9.22 us (fs_lo_cold) | 2.76 / 13.01 / 4.68 us, 9.09 us (fs_lo_cold) | missed at 9 of 15 corners, out of reach |
+| VOUT deviation, 150 ns and 200 ns PD pulses, 1 mA | pd_pulse | at most 27 mV | 2.47 mV worst (fast) | 1.37 mV worst (fast) | met |
+| Lowest VOUT after a 0.5 us PD pulse, 1 mA | pd_pulse | at most 0.45 V | 0.206 V worst (slow) | 0.237 V worst (slow) | met |
+| Adaptive boost over 40 mismatch samples, slow and ff_lo | load | 1 to 2 | 1.087 to 1.882 (slow), 1.018 to 1.255 (ff_lo) | 0.924 to 1.701 (slow), 0.962 to 1.228 (ff_lo) | met |
+| Inner-loop output shift over 40 mismatch samples, slow and ff_lo | shift | at most 25 mV | 21.7 mV (slow), 11.0 mV (ff_lo) | 18.4 mV (slow), 10.0 mV (ff_lo) | met |
+
+The two mismatch rows compare two draws of 40 samples, because the redrawn divider and buffer changed the netlists' devices. The boost over mismatch is met on run J's draw and missed on run H's by two samples, so its margin of 0.018 is thin, and its three attempt records stay in the design notes.
+
+The ea, pd and bias benches run their blocks alone, extracted. The outer gain and the overload recovery are missed after three or more recorded attempts each (design notes), and carry those records as `out_of_reach` in the configuration, so `signoff run` still prints them as unmet. The boost over mismatch was missed in run H after three recorded attempts and is met on run J's draw, and it keeps its records in the configuration. The supply rejection stretch row is missed after three recorded attempts (`doc/attempts/psrr_*.rst`): the 8 pF branch on VIN gave 22.4 dB at slow but took the inner margin at 10 uA and 100 uA down to 25.5 deg, so it is not built. The rejection by entry path, before and after, is in the design notes (`make entry`). Everything not met or not built is in `signoff/pending`.
 
 ## Operating point
 
@@ -116,28 +132,28 @@ VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least
 
 ## Layout
 
-Every block is drawn by its own short gdstk script in `layout/`, on the device primitives of `layout/prims.py`, and `layout/wenlo.py` places the five blocks and draws straight wires between their ports and the top's pins. `make layout` writes the GDS into `build/gds/` and the top's LEF abstract into `build/lef/wenlo.lef`; neither is committed. Each block is clean in the kit's KLayout DRC and in netgen LVS in its own configuration, and the top is clean in DRC, LVS and the LEF check in `signoff/top.toml`. Areas are bounding boxes, as those runs report them (run H).
+Every block is drawn by its own short gdstk script in `layout/`, on the device primitives of `layout/prims.py`, and `layout/wenlo.py` places the five blocks and draws straight wires between their ports and the top's pins. `make layout` writes the GDS into `build/gds/` and the top's LEF abstract into `build/lef/wenlo.lef`; neither is committed. Each block is clean in the kit's KLayout DRC and in netgen LVS in its own configuration, and the top is clean in DRC, LVS and the LEF check in `signoff/top.toml`. Areas are bounding boxes, as those runs report them (run J).
 
 | Cell | Width x height | Area | Matching |
 |---|---|---|---|
-| `wenlo_core` | 104.9 x 240.2 um | 25,189 um2 | MP's units with MS at the centre and dummies at both ends, common-centroid mirrors |
+| `wenlo_core` | 105.5 x 119.8 um | 12,647 um2 | MP's units with MS at the centre and dummies at both ends, common-centroid mirrors |
 | `wenlo_ea` | 67.8 x 100.7 um | 6,820 um2 | input pair A B over B A and load mirror ABBA over BAAB, each with dummies in its own ring |
 | `wenlo_bias` | 61.2 x 71.1 um | 4,348 um2 | mirror units interleaved over four rows around XMP1, MN1 at the centre of MN2's units, RB in sixteen equal bars with end dummies |
-| `wenlo_div` | 42.2 x 109.7 um | 4,632 um2 | three units of four equal bars between end dummies, in their own ring |
-| `wenlo_pd` | 25.9 x 64.2 um | 1,660 um2 | filter resistor in sixteen equal bars in its own ring |
-| `wenlo` (top) | 233.7 x 273.4 um | 63,876 um2 | |
+| `wenlo_div` | 77.3 x 46.8 um | 3,616 um2 | three units of ten equal bars between end dummies, in their own ring |
+| `wenlo_pd` | 20.7 x 40.0 um | 827 um2 | filter resistor in eight equal bars beside the groups |
+| `wenlo` (top) | 192.9 x 173.7 um | 33,507 um2 | |
 
-The core sits on the left, a channel of vertical Metal3 trunks in the middle, and the amplifier with the power-down buffer and the bias block with the divider in two tiers on the right. Every block brings its ports to its upper edge, where Metal4 rows join them to the trunks. The load current takes a shorter way. The pass row's VIN and VOUT tracks are 1 um Metal2 rails, and a Metal3 plate over each half of the row joins its rail through 66 Via2s and rises straight to its pin. From each pin to the farthest pass finger the path is 2.04 ohm (VIN) and 2.07 ohm (VOUT) at the process's high-resistance corner, and nothing on it carries more than 0.25 of its current limit at 1 mA (`layout/wenlo_core.py` prints both and stops the build above 10 ohm or half of a limit). The top is larger than the plan's 35,000 um2, which is listed in `signoff/pending`.
+The core sits at the upper left with the divider and the power-down buffer below it, a channel of thirteen vertical Metal3 trunks runs down the middle, and the amplifier over the bias block sits on the right, mirrored so that their trunks face the channel. Each port joins its trunk on a Metal4 row drawn inside its block, at the highest level clear of the block's own Metal4, so no band of wiring sits above the blocks. The MIM capacitors lie over the devices and resistors that they serve: the core's 8 pF XCZ over its whole NMOS group, XC1 over the whole pass array, XCT over the sense and filter bank, and the divider's XCF across every bar of its three units. No matched set lies partly under a plate. The load current takes a shorter way. The pass row's VIN and VOUT tracks are 1 um Metal2 rails, and a Metal3 plate over each half of the row joins its rail through 66 Via2s and rises straight to its pin. From each pin to the farthest pass finger the path is 1.91 ohm (VIN) and 1.95 ohm (VOUT) at the process's high-resistance corner, and nothing on it carries more than 0.25 of its current limit at 1 mA (`layout/wenlo_core.py` prints both and stops the build above 10 ohm or half of a limit). The trunks of VIN, VOUT and VSS are 1 um wide, since they carry only the blocks' own currents.
 
 The pins are Metal3 bars on the upper edge, reached on Metal3 from above and 1 um deep in the LEF abstract. Positions are the bars' centres from the lower-left corner, which is the GDS cell's origin. The LEF gives VREF and PD the gate area that each reaches (ANTENNAGATEAREA). `make antenna` runs the kit's KLayout antenna rules on the whole IP, which the sign-off's DRC leaves out, and CI runs it too.
 
 | Pin | x | Width | Gate area |
 |---|---|---|---|
-| VIN | 46.83 um | 16.0 um | |
-| VOUT | 63.81 um | 16.0 um | |
-| VREF | 121.40 um | 0.3 um | 29.0 um2 |
-| PD | 122.50 um | 0.3 um | 2.9 um2 |
-| VSS | 124.45 um | 2.0 um | |
+| VIN | 47.49 um | 16.0 um | |
+| VOUT | 64.48 um | 16.0 um | |
+| VREF | 120.07 um | 0.3 um | 29.0 um2 |
+| PD | 121.17 um | 0.3 um | 2.9 um2 |
+| VSS | 122.62 um | 1.0 um | |
 
 `make layout-png` writes the pictures of the top (`doc/layout.png`) and of the core (`doc/layout_core.png`) with KLayout.
 
