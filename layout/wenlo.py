@@ -160,8 +160,9 @@ class Placed:
         return gdstk.Reference(self.cell, (self.dx, self.dy))
 
     def metal4(self):
-        return [self.box(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in self.cell.polygons
-                if (polygon.layer, polygon.datatype) == METAL4]
+        shapes = [polygon.bounding_box() for polygon in self.cell.polygons
+                  if (polygon.layer, polygon.datatype) == METAL4]
+        return [self.box(x0, y0, x1, y1) for (x0, y0), (x1, y1) in shapes]
 
 
 class Channel:
@@ -176,8 +177,8 @@ class Channel:
         self.taken = []
 
     def free(self, x0, y0, x1, y1, obstacles):
-        return all(x1 <= a0 or b1 <= x0 or y1 <= b0 or a1 <= y0
-                   for a0, b0, b1, a1 in ((o[0], o[1], o[2], o[3]) for o in obstacles + self.taken))
+        return all(x1 <= left or right <= x0 or y1 <= bottom or top <= y0
+                   for left, bottom, right, top in obstacles + self.taken)
 
     def route(self, block, port, net, obstacles):
         """Metal4 row from a block's port to its net's trunk, at the highest level clear of every other Metal4."""
@@ -218,7 +219,7 @@ def build(path, lef_path):
     nets = {block: ports for block, ports in instances()}
 
     # place the left column against the channel, tiers downwards from the upper edge
-    placed, upper = {}, blocks[CORE].bounding_box()[1][1] - blocks[CORE].bounding_box()[1][1]
+    placed, upper = {}, 0.0
     level = upper
     for tier in LEFT:
         right = 0.0
