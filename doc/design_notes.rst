@@ -799,7 +799,7 @@ Supply current density inside the core
 Supply path
 -----------
 
-The pass row's VIN and VOUT tracks are 1 um Metal2 rails. A Metal3 plate covers each half of the row, VIN on the left and VOUT on the right, joins its rail through 66 Via2s and rises straight to its pin on the top's upper edge, so the load current never enters a trunk. Each contact column still takes its own fingers' current through one Via1 and two contacts, which is most of the drop. ``layout/wenlo_core.py`` sums the drop from each pin to the farthest finger at 1 mA with the process specification's high-resistance figures (103 mohm/sq for Metal2 and Metal3, 135 for Metal1, 20 ohm a via, 22 ohm a contact) and stops if a path is over 10 ohm or any track, via or contact carries more than half of its current limit. It prints ``vin_path_ohm = 2.037`` and ``vout_path_ohm = 2.072``, with the Metal2 rail at 0.25 of its 2 mA/um as the highest share.
+The pass row's VIN and VOUT tracks are 1 um Metal2 rails. A Metal3 plate covers each half of the row, VIN on the left and VOUT on the right, joins its rail through 66 Via2s and rises straight to its pin on the top's upper edge, so the load current never enters a trunk. Each contact column still takes its own fingers' current through one Via1 and two contacts, which is most of the drop. ``layout/wenlo_core.py`` sums the drop from each pin to the farthest finger at 1 mA with the process specification's high-resistance figures (103 mohm/sq for Metal2 and Metal3, 135 for Metal1, 20 ohm a via, 22 ohm a contact) and stops if a path is over 10 ohm or any track, via or contact carries more than half of its current limit. With the plates rising through the band of rows above the core it printed ``vin_path_ohm = 2.037`` and ``vout_path_ohm = 2.072``. On the compact floorplan, where the core's upper edge is the top's, it prints ``vin_path_ohm = 1.912`` and ``vout_path_ohm = 1.950`` (see Floorplan), with the Metal2 rail at 0.25 of its 2 mA/um as the highest share in both.
 
 Pin marker outside the plate
    The first plates ended at the core's top edge, where the port's pin marker sits, and the kit's deck flagged Pin.f_M3 twice (core.toml). A plate now ends 0.145 um above its label, as a trunk does.

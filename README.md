@@ -132,7 +132,7 @@ VCTRL stays at least 118 mV above the amplifier's floor, and MC's drain at least
 
 ## Layout
 
-Every block is drawn by its own short gdstk script in `layout/`, on the device primitives of `layout/prims.py`, and `layout/wenlo.py` places the five blocks and draws straight wires between their ports and the top's pins. `make layout` writes the GDS into `build/gds/` and the top's LEF abstract into `build/lef/wenlo.lef`; neither is committed. Each block is clean in the kit's KLayout DRC and in netgen LVS in its own configuration, and the top is clean in DRC, LVS and the LEF check in `signoff/top.toml`. Areas are bounding boxes, as those runs report them (run J).
+Every block is drawn by its own short gdstk script in `layout/`, on the device primitives of `layout/prims.py`, and `layout/wenlo.py` places the five blocks and draws straight wires between their ports and the top's pins. `make layout` writes the GDS into `build/gds/` and the top's LEF abstract into `build/lef/wenlo.lef`; neither is committed. Each block is clean in the kit's KLayout DRC and in netgen LVS in its own configuration, and the top is clean in DRC, LVS and the LEF check in `signoff/top.toml`. Areas are bounding boxes, as those configurations' runs on this revision report them (`CELL.area_um2`).
 
 | Cell | Width x height | Area | Matching |
 |---|---|---|---|
