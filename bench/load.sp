@@ -30,8 +30,18 @@ XRN2 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XRN3 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XRN4 ncm ncm 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
+* start the operating point at the working levels
+* Without them a mismatch sample can miss the operating point, and ngspice's transient fallback
+* then returns a point with FB still charging (VOUT 0.835 V at slow), which reads as a DC result.
+.nodeset v(vout)=0.9 v(xdut.fb)=0.6
+
 .control
 save v(vout) v(xdut.vctrl) v(xdut.vg) v(xdut.xcore.nc) v(xdut.xcore.vrep) v(xdut.fb) i(VSUP) i(VMC)
+
+* settle at zero load from the operating point
+tran 1u 300u
+meas tran vout_settled avg v(vout) from=280u to=300u
+set settled = $curplot
 
 * sweep the load
 dc ILOAD 0 1m 10u
@@ -53,6 +63,14 @@ let ic_0_ua = 1e6*i(VMC)[0]
 let ic_1m_ua = 1e6*i(VMC)[last]
 let boost = ic_1m_ua/ic_0_ua
 let iq_dc_ua = -1e6*i(VSUP)[0]
-print vout_error_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v vrep_0_v vrep_1m_v ic_0_ua ic_1m_ua boost iq_dc_ua
+
+* fail the figures when the sweep's first point is not the settled one
+* A disagreement means the sweep started from a fallback point, so the error reads 1 V and the boost 0.
+let dc_settled_diff_mv = 1000*abs(vout_0_v - {$settled}.vout_settled)
+if dc_settled_diff_mv > 1
+  let vout_error_mv = 1000
+  let boost = 0
+end
+print vout_error_mv dc_settled_diff_mv vout_0_v vout_1m_v vctrl_0_v vctrl_1m_v vg_0_v vg_1m_v nc_0_v nc_1m_v vrep_0_v vrep_1m_v ic_0_ua ic_1m_ua boost iq_dc_ua
 .endc
 .end

@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 
-from prims import EDGE, METAL3, METAL4, box, label, via
+from prims import EDGE, METAL3, METAL4, MIM, box, label, via
 
 BLOCKS = "build/gds"
 NETLISTS = "ip"
@@ -100,6 +101,64 @@ def gate_area(cells, name, net):
                 if node in reached:
                     area += gate_area(cells, words[-1], port)
     return area
+
+
+# conducting layers and the cuts that join them, for tracing a pin's metal
+CONDUCTORS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+              "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+CUTS = [("Cont", (6, 0), "GatPoly", "Metal1"), ("Via1", (19, 0), "Metal1", "Metal2"),
+        ("Via2", (29, 0), "Metal2", "Metal3"), ("Via3", (49, 0), "Metal3", "Metal4"),
+        ("Via4", (66, 0), "Metal4", "Metal5"), ("TopVia1", (125, 0), "Metal5", "TopMetal1"),
+        ("TopVia2", (133, 0), "TopMetal1", "TopMetal2")]
+METAL_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# the MIM's Metal5 enclosure, kept clear on TopMetal2 around each plate
+PLATE_MARGIN = 0.6
+
+
+def partial_metal(path, cell, points):
+    """Metal area in um2 on each layer that each pin's Metal3 point reaches, through poly and every cut.
+
+    Poly is traced too, because a resistor's body conducts the charge that its far side's metal collects.
+    """
+    layout = kdb.Layout()
+    layout.read(str(path))
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, layout.cell(cell), []))
+    regions = {name: extractor.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS.items()}
+    for name, region in regions.items():
+        extractor.connect(region)
+    for name, spec, lower, upper in CUTS:
+        cut = extractor.make_layer(layout.layer(*spec), name)
+        extractor.connect(cut)
+        extractor.connect(cut, regions[lower])
+        extractor.connect(cut, regions[upper])
+    extractor.extract_netlist()
+
+    # sum each pin's merged shapes by layer
+    dbu = layout.dbu
+    areas = {}
+    for pin, (x, y) in points.items():
+        net = extractor.probe_net(regions["Metal3"], kdb.DPoint(x, y))
+        if net is None:
+            raise ValueError(f"no Metal3 net under pin {pin} at ({x:.3f}, {y:.3f})")
+        areas[pin] = {}
+        for layer in METAL_LAYERS:
+            area = extractor.shapes_of_net(net, regions[layer], True).merged().area() * dbu * dbu
+            if area > 0:
+                areas[pin][layer] = area
+    return areas
+
+
+def plates(path, cell):
+    """Bounding boxes of the MIM plates of the flattened cell, widened by their Metal5 enclosure."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    region = kdb.Region(top.begin_shapes_rec(layout.layer(*MIM))).merged()
+    dbu = layout.dbu
+    return [(box.left * dbu - PLATE_MARGIN, box.bottom * dbu - PLATE_MARGIN,
+             box.right * dbu + PLATE_MARGIN, box.top * dbu + PLATE_MARGIN)
+            for box in (polygon.bbox() for polygon in region.each())]
 
 
 def port_places(cell):
@@ -282,10 +341,17 @@ def build(path, lef_path):
     antenna = {pin: gate_area(cells, "wenlo", pin) for pin in GATE_PINS}
     for pin, area in antenna.items():
         print(f"  pin {pin}: {area:.3f} um2 of gate")
-    write_lef(lef_path, width, height, pins, antenna)
+
+    # trace the gate pins' metal and find the plates, on the written cell
+    metal = partial_metal(path, "wenlo", {pin: ((pins[pin][0] + pins[pin][1]) / 2, height - 0.5) for pin in GATE_PINS})
+    for pin, layers in metal.items():
+        print(f"  pin {pin}: metal " + ", ".join(f"{layer} {area:.3f} um2" for layer, area in layers.items()))
+    covered = [(max(x0, 0.0), max(y0, 0.0), min(x1, width), min(y1, height)) for x0, y0, x1, y1 in plates(path, "wenlo")]
+    print(f"  {len(covered)} MIM plates obstructed on TopMetal2")
+    write_lef(lef_path, width, height, pins, antenna, metal, covered)
 
 
-def write_lef(path, width, height, pins, antenna):
+def write_lef(path, width, height, pins, antenna, metal, covered):
     """Abstract of the top: its size, the pins on Metal3 at its upper edge, every layer obstructed below them."""
     pin_bottom = height - PIN_DEPTH
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO wenlo",
@@ -296,6 +362,8 @@ def write_lef(path, width, height, pins, antenna):
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if pin in antenna:
             lines += [f"    ANTENNAGATEAREA {antenna[pin]:.3f} ;"]
+        for layer, area in metal.get(pin, {}).items():
+            lines += [f"    ANTENNAPARTIALMETALAREA {area:.3f} LAYER {layer} ;"]
         lines += ["    PORT",
                   "      LAYER Metal3 ;", f"        RECT {x0:.3f} {pin_bottom:.3f} {x1:.3f} {height:.3f} ;",
                   "    END", f"  END {pin}"]
@@ -312,6 +380,10 @@ def write_lef(path, width, height, pins, antenna):
         edge = max(edge, x1)
     if edge < width:
         lines += [f"      RECT {edge:.3f} {pin_bottom:.3f} {width:.3f} {height:.3f} ;"]
+
+    # keep TopMetal2 off the capacitor plates, where a route would couple into their nodes
+    lines += ["    LAYER TopMetal2 ;"]
+    lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in covered]
     lines += ["  END", "END wenlo", "", "END LIBRARY", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

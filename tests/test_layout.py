@@ -1,8 +1,9 @@
-"""Supply path, antenna gate area and antenna report readings."""
+"""Supply path, antenna gate and metal areas, plates and antenna report readings."""
 import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,3 +90,37 @@ def test_truncated_report_fails():
 def test_missing_report_fails():
     with pytest.raises(FileNotFoundError):
         antenna.violations(CASES / "antenna" / "absent.lyrdb")
+
+
+def pinned_cell(path):
+    """A Metal3 pin bar on a Metal2 track, a Metal1 strap, a poly bar to a second strap, and stray metal.
+
+    By hand: Metal3 1 x 10 = 10 um2, Metal2 4 x 1 = 4 um2 (the stray 2 um2 piece is not joined),
+    Metal1 2 x 0.5 + 1 x 0.5 = 1.5 um2 through the poly bar, and one MIM plate of 10 x 10 um.
+    """
+    library = gdstk.Library("pinned", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("pinned")
+    shapes = [
+        ((30, 0), (0, 0), (1, 10)), ((29, 0), (0.2, 0.2), (0.39, 0.39)), ((10, 0), (0, 0), (4, 1)),
+        ((10, 0), (10, 0), (12, 1)), ((19, 0), (1.5, 0.1), (1.69, 0.29)), ((8, 0), (0, 0), (2, 0.5)),
+        ((6, 0), (1.7, 0.1), (1.86, 0.26)), ((5, 0), (1.6, 0.0), (5.2, 0.4)), ((6, 0), (4.9, 0.1), (5.06, 0.26)),
+        ((8, 0), (4.5, 0), (5.5, 0.5)), ((36, 0), (20, 20), (30, 30)),
+    ]
+    for (layer, datatype), lower, upper in shapes:
+        cell.add(gdstk.rectangle(lower, upper, layer=layer, datatype=datatype))
+    library.write_gds(str(path))
+    return path
+
+
+def test_partial_metal_matches_the_hand_figure(tmp_path):
+    areas = wenlo.partial_metal(pinned_cell(tmp_path / "pinned.gds"), "pinned", {"PD": (0.5, 9.5)})
+    assert areas["PD"] == pytest.approx({"Metal1": 1.5, "Metal2": 4.0, "Metal3": 10.0})
+
+
+def test_partial_metal_off_any_metal_fails(tmp_path):
+    with pytest.raises(ValueError, match="no Metal3 net"):
+        wenlo.partial_metal(pinned_cell(tmp_path / "pinned.gds"), "pinned", {"PD": (8.0, 9.5)})
+
+
+def test_plates_are_widened_by_their_enclosure(tmp_path):
+    assert wenlo.plates(pinned_cell(tmp_path / "pinned.gds"), "pinned") == [pytest.approx((19.4, 19.4, 30.6, 30.6))]
