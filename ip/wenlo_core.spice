@@ -24,8 +24,9 @@ XMP14 VOUT VG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=4
 * XMS sees the pass device's VSD. Gated from VCTRL, XS stood still while VOUT moved, and near triode
 * at slow that VSD error gave the sense finger the largest supply entry of all.
 XMS XS VG VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ one pass finger, 1/56 of the pass current
-XMSC SD NG XS XS sg13_lv_pmos w=16u l=0.5u ng=4 $ short and wide, so XS stays near VOUT at 1 mA and low supply
-XMSG NG NG VOUT VOUT sg13_lv_pmos w=0.84u l=0.5u ng=1 $ 1/19 of XMSC at 1/12 of its current, so XS sits about 27 mV below VOUT at slow and 1 mA
+XMSX XS VIN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 $ off dummy on XS, so the sense finger's drain is no diffusion end
+XMSC SD NG XS XS sg13_lv_pmos w=15.96u l=0.5u ng=19 $ short and wide, so XS stays near VOUT at 1 mA and low supply
+XMSG NG NG VOUT VOUT sg13_lv_pmos w=0.84u l=0.5u ng=1 $ one of XMSC's fingers at 1/12 of its current, so XS sits about 27 mV below VOUT at slow and 1 mA
 XMSGS1 NG SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two sense-diode units, so the diode tracks the sense current
 XMSGS2 NG SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
@@ -124,7 +125,9 @@ XRB4 RB3 ND VSS rhigh w=0.5u l=100u b=0
 * The twin's gate sits on the same filter from NDB but its capacitor ends on VSS, so it carries the
 * same ripple and no dip; half of its current is taken back out of the summing node, and the dip
 * response stays. The whole current cancelled more ripple but its noise took the output noise over 150 uV.
-XMDT NT NDT VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ matched to XMD
+XMDT NT NDT VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ matched to XMD, mirrored about their shared VIN
+XMDX1 IB VIN VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ off dummies at both outer drains
+XMDX2 NT VIN VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 XCT NDT VSS cap_cmim w=34.4u l=39.8u $ 2 pF, as XC1, drawn over the bank
 XRT1 NDB RT1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments, as XRB
 XRT2 RT1 RT2 VSS rhigh w=0.5u l=100u b=0

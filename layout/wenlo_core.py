@@ -9,13 +9,15 @@ from wenlo import pin_rise
 DUMMY = ("VIN", "VIN", "VIN")
 PASS = repeat([("VIN", "VG", "VOUT")], 28)
 REPLICA = [("VIN", "VREP", "VREP"), ("VREP", "VREP", "VIN")]
-PASS_ROW = [DUMMY] + REPLICA + PASS + [("VIN", "VG", "XS")] + PASS + REPLICA + [DUMMY]
+# The sense finger's drain is shared with an off dummy, so it sits inside the strip as MP's fingers do.
+PASS_ROW = [DUMMY] + REPLICA + PASS + [("VIN", "VG", "XS"), ("XS", "VIN", "VIN")] + PASS + REPLICA + [DUMMY]
 
 # level-shift pull-up, 1:4 around its diode
 PULL_UP = [("VGD", "NL", "VIN"), ("VIN", "NL", "VGD"), ("VIN", "NL", "NL"), ("VGD", "NL", "VIN"), ("VIN", "NL", "VGD")]
 
-# dynamic sink diodes, source and its twin beside it
-DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "ND", "IB"), ("NT", "NDT", "VIN")]
+# dynamic sink diodes, then the source and its twin mirrored about one VIN between off dummies
+DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "VIN", "IB"), ("IB", "ND", "VIN"),
+           ("VIN", "NDT", "NT"), ("NT", "VIN", "VIN")]
 
 # VG conductance and its bias diode
 CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "VGD")]
@@ -49,7 +51,7 @@ GROUPS = [
     ("p", "VIN", [(1.0, 0.13, PASS_ROW, RAILS), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE), (1.0, 1.0, PULL_UP),
                   (2.0, 0.5, [("VG", "PDL", "VIN")]), (0.5, 4.0, [("NDB", "PDL", "VIN")]),
                   (1.0, 2.0, [("RST", "NDB", "VIN")])]),
-    ("p", "XS", [(4.0, 0.5, repeat([("SD", "NG", "XS")], 4))]),
+    ("p", "XS", [(0.84, 0.5, repeat([("SD", "NG", "XS")], 19))]),
     ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4)), (0.84, 0.5, [("VOUT", "NG", "NG")])]),
     ("p", "NDB", [(1.0, 0.5, [("ND", "RST", "NDB"), ("NDB", "RST", "NDT")])]),
     ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, STACKS + [("VSS", "SDL", "NL"), ("IB", "NT", "VSS"), ("VSS", "NT", "NT"), ("NT", "NT", "VSS")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, RESET_DOWN),
@@ -64,7 +66,7 @@ BANKS = [
 ]
 
 # room for the bank's tracks above the NMOS group
-GAPS = {4: 2.0}
+GAPS = {2: 3.16, 4: 2.0}
 
 # cap_cmim over the devices: width, name, top plate, bottom plate, then length, lower left corner and joints
 # XCZ covers the whole NMOS group and XC1 the whole pass array, so no matched set lies half under a plate.
