@@ -954,9 +954,7 @@ Figures that moved
    - Dropout with the supply path at slow, 69.5 mV to 83.5 mV (path bench; limit 120 mV). The sense share is now whole at slow, where XS had sat 89 mV above VOUT and starved it; near dropout the pass device is in triode, where the sense ratio rises, and the larger sink current takes more of VG's range. This is the likely cause, not proven by a run.
    - Overload recovery at slow, 9.07 us to 13.01 us (recover bench; the row was already missed and out of reach), while it improved at typical (5.88 us to 2.76 us) and is now missed at nine corners instead of eleven. The recovery is a race between MC's return and VG's overshoot, and Cm at 1.26 pF and the five fast units move it.
 
-After the change, with every block extracted (``make entry``, which runs the entry bench at typical, slow and fast with ``signoff sim`` and writes this table; the twin's row is its own entry, opposite in phase to the dynamic sink's and half its size):
-
-.. entry-path table, written by doc/tools/entry.py
+After the change, on run H's netlists with every block extracted (``make entry``, which runs the entry bench at typical, slow and fast with ``signoff sim``; the twin's row is its own entry, opposite in phase to the dynamic sink's and half its size):
 
 .. list-table::
    :header-rows: 1
@@ -1029,6 +1027,88 @@ After the change, with every block extracted (``make entry``, which runs the ent
      - 39.0 / 6.7 dB
      - 32.9 / 4.4 dB
      - 44.6 / 7.4 dB
+
+
+Compensation into the level shift
+---------------------------------
+
+Before the change, on this revision's netlists with every block extracted (``make entry``, typ / slow / fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry path
+     - typ
+     - slow
+     - fast
+   * - pass device MP
+     - 9.0 dB at -164 deg
+     - 5.6 dB at -180 deg
+     - 13.4 dB at -153 deg
+   * - sense finger XMS
+     - 5.6 dB at 31 deg
+     - 2.5 dB at 17 deg
+     - 9.5 dB at 47 deg
+   * - dynamic sink XMD
+     - 14.7 dB at -5 deg
+     - 17.4 dB at -15 deg
+     - 12.5 dB at 8 deg
+   * - dynamic sink's twin XMDT
+     - 19.3 dB at -174 deg
+     - 20.2 dB at -178 deg
+     - 18.0 dB at -167 deg
+   * - dynamic sink's bias diodes and the reset's pull-up
+     - 25.5 dB at 102 deg
+     - 26.7 dB at 79 deg
+     - 22.2 dB at 131 deg
+   * - level-shift pull-up XMU
+     - 25.7 dB at -171 deg
+     - 23.8 dB at -179 deg
+     - 27.3 dB at -160 deg
+   * - replica XMR and VG conductance XMG
+     - 50.2 dB at -130 deg
+     - 47.2 dB at -148 deg
+     - 54.3 dB at -111 deg
+   * - power-down pull-ups
+     - 97.5 dB at -121 deg
+     - 97.2 dB at -102 deg
+     - 74.9 dB at -164 deg
+   * - pass row's dummies
+     - 98.7 dB at 75 deg
+     - 99.1 dB at 49 deg
+     - 98.4 dB at 85 deg
+   * - extracted wiring capacitance to VIN
+     - 61.4 dB at 133 deg
+     - 59.8 dB at 112 deg
+     - 63.7 dB at 165 deg
+   * - bias block
+     - 43.7 dB at 75 deg
+     - 42.4 dB at 67 deg
+     - 45.3 dB at 80 deg
+   * - error amplifier
+     - 57.3 dB at 24 deg
+     - 58.1 dB at 16 deg
+     - 53.0 dB at 34 deg
+   * - power-down buffer
+     - 75.6 dB at -100 deg
+     - 74.9 dB at -118 deg
+     - 71.4 dB at -22 deg
+   * - all paths together
+     - 12.7 dB at 59 deg
+     - 11.1 dB at 54 deg
+     - 13.6 dB at 72 deg
+   * - sum of the paths' magnitudes, a fraction of the ripple
+     - 1.284
+     - 1.629
+     - 1.044
+   * - rejection at 10 kHz / 1 MHz, all paths
+     - 39.4 / 6.3 dB
+     - 33.7 / 4.1 dB
+     - 44.8 / 7.1 dB
+
+After the change, with every block extracted (``make entry``, typ / slow / fast):
+
+.. entry-path table, written by doc/tools/entry.py
 
 .. end of entry-path table
 
