@@ -56,7 +56,7 @@ XMSD22 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD23 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSD24 SD SD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* fast share into the VG sink, 5 units
+* fast share into the VG sink, 7 units
 * XRO and the units' gates put a pole near 1 MHz in the positive sense loop, which keeps pm_inner at 100 uA.
 XRO1 SD RO1 VSS rhigh w=0.5u l=100u b=0 $ 1.1 Mohm in four segments
 XRO2 RO1 RO2 VSS rhigh w=0.5u l=100u b=0
@@ -67,35 +67,42 @@ XMSO2 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO3 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO4 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSO5 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMSO6 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two more units, so MC's current rises about 9x at slow and 3.5x at fast from 0 to 1 mA
+XMSO7 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
-* slow share into the pull-up, one unit times the level shift's 4
-* The low pass lets the sink take the whole fast share during the step's dip. At DC four of
-* the 5 units return through the pull-up, so MC's current rises only about 1.1x to 1.6x from 0 to 1 mA.
+* slow share into MC's well
+* The share no longer returns through the pull-up, so the whole fast share raises MC's current and
+* its transconductance at load. Its drop across XRW lowers MC's threshold by about the VSG that the
+* larger current needs, which holds the inner shift near 15 mV. The low pass keeps the well still
+* through the step's dip.
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0
 XRL4 RL3 SDL VSS rhigh w=0.5u l=400u b=0
 XCL SDL VSS cap_cmim w=8u l=8u $ 0.1 pF, about 0.5 us with XRL
-XMSL NL SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one unit; the boost is near 1.5 at slow and 1.15 at ff, 1.08 V, 70 C
+XMSL NW SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one unit, about 0.35 V across XRW at slow and 1 mA, 0.2 V at fast
 
 * control transistor
-* MC has its own n-well at VOUT, so its VSG carries no body effect
-XMC NC VCTRL VOUT VOUT sg13_lv_pmos w=16u l=1u ng=4 $ VSG 0.43 V at 2.4 uA, slow
+* MC has its own n-well, tied to VOUT through XRW and pulled below it by the slow share, so the
+* well's source junction is forward biased by up to about 0.35 V at slow and 1 mA. A larger XRW
+* overcorrects at slow, and a negative inner shift of 7 mV already took settling to 9.5 us.
+XMC NC VCTRL VOUT NW sg13_lv_pmos w=32u l=0.5u ng=4 $ four times the W/L, so MC stays near weak inversion at 6 uA
+XRW1 VOUT NW VSS rhigh w=0.5u l=100u b=0 $ 275 kohm, one bar of the XRO size
 
-* level shift, NMOS mirror 4:1
+* level shift, NMOS mirror 4:2
 XMN1 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ small gates keep the NC pole above the inner loop on the extracted core
 XMN2 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMN3 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMN4 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ a quarter of the control current
+XMN5 NL NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ half of the control current, which doubles NL's current and raises its pole
+XMN6 NL NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
-* level shift, PMOS mirror 1:4 into VG
-* NL also takes the sense path's slow share, so the pull-up returns four times that share.
-XMU1 NL NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
-XMU2 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
-XMU3 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
-XMU4 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
-XMU5 VGD NL VIN VIN sg13_lv_pmos w=1u l=1u ng=1
+* level shift, PMOS mirror 1:2 into VG
+* NL's pole sets the inner margin at 1 mA, where the inner loop crosses near 10 MHz, so NL carries
+* half of MC's current and drives three short gates.
+XMU1 NL NL VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1 $ half the gate length of the former units
+XMU2 VGD NL VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
+XMU3 VGD NL VIN VIN sg13_lv_pmos w=1u l=0.5u ng=1
 
 * VG sink, three times the summing diode
 XMNS1 IB IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ sums IB and the dynamic current
@@ -152,10 +159,10 @@ XMG1 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1 $ about 4 uS at zero load
 XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 
 * pole splitting
-* Both capacitors end on VOUT. Ending the 8 pF branch on VIN lets VG follow the supply's ripple, but
+* Both capacitors end on VOUT. Ending the XCZ branch on VIN lets VG follow the supply's ripple, but
 * then VG's pole is to AC ground and the inner margin at 10 uA to 100 uA falls to 25 deg (design notes).
-XCM VG VOUT cap_cmim w=23.1u l=36.41u $ 1.26 pF; the margins hold with it, and it takes less of the ripple than 1.7 pF did
-XCZ VZ VG cap_cmim w=75u l=71.05u $ 8 pF, drawn over the whole NMOS group
+XCM VG VOUT cap_cmim w=30u l=40u $ 1.8 pF, taken from XCZ, sets the inner crossing at 1 mA against the boost
+XCZ VZ VG cap_cmim w=75u l=66.26u $ 7.46 pF, so XCM and XCZ still total 9.26 pF; drawn over the whole NMOS group
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0
