@@ -86,8 +86,8 @@ XMSL NW SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one unit, about 0.35 V across 
 * MC has its own n-well, tied to VOUT through XRW and pulled below it by the slow share, so the
 * well's source junction is forward biased by up to about 0.35 V at slow and 1 mA. A larger XRW
 * overcorrects at slow, and a negative inner shift of 7 mV already took settling to 9.5 us.
-XMC NC VCTRL VOUT NW sg13_lv_pmos w=32u l=0.5u ng=4 $ four times the W/L, so MC stays near weak inversion at 6 uA
-XRW1 VOUT NW VSS rhigh w=0.5u l=100u b=0 $ 275 kohm, one bar of the XRO size
+XMC NC VCTRL VOUT NW sg13_lv_pmos w=32u l=0.5u ng=8 $ four times the W/L, so MC stays near weak inversion at 6 uA
+XRW1 VOUT NW VSS rhigh w=0.5u l=99u b=0 $ about 270 kohm, drawn as eleven 9 um bars beside XRZ
 
 * level shift, NMOS mirror 4:2
 XMN1 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ small gates keep the NC pole above the inner loop on the extracted core
@@ -161,7 +161,7 @@ XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 * pole splitting
 * Both capacitors end on VOUT. Ending the XCZ branch on VIN lets VG follow the supply's ripple, but
 * then VG's pole is to AC ground and the inner margin at 10 uA to 100 uA falls to 25 deg (design notes).
-XCM VG VOUT cap_cmim w=30u l=40u $ 1.8 pF, taken from XCZ, sets the inner crossing at 1 mA against the boost
+XCM VG VOUT cap_cmim w=28u l=42.86u $ 1.8 pF, taken from XCZ, sets the inner crossing at 1 mA against the boost
 XCZ VZ VG cap_cmim w=75u l=66.26u $ 7.46 pF, so XCM and XCZ still total 9.26 pF; drawn over the whole NMOS group
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0

@@ -12,8 +12,8 @@ REPLICA = [("VIN", "VREP", "VREP"), ("VREP", "VREP", "VIN")]
 # The sense finger's drain is shared with an off dummy, so it sits inside the strip as MP's fingers do.
 PASS_ROW = [DUMMY] + REPLICA + PASS + [("VIN", "VG", "XS"), ("XS", "VIN", "VIN")] + PASS + REPLICA + [DUMMY]
 
-# level-shift pull-up, 1:4 around its diode
-PULL_UP = [("VGD", "NL", "VIN"), ("VIN", "NL", "VGD"), ("VIN", "NL", "NL"), ("VGD", "NL", "VIN"), ("VIN", "NL", "VGD")]
+# level-shift pull-up, 1:2 around its diode
+PULL_UP = [("VGD", "NL", "VIN"), ("VIN", "NL", "NL"), ("VIN", "NL", "VGD")]
 
 # dynamic sink diodes, then the source and its twin mirrored about one VIN between off dummies
 DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), ("VIN", "VIN", "IB"), ("IB", "ND", "VIN"),
@@ -22,16 +22,17 @@ DYNAMIC = [("NDB", "NDB", "VIN"), ("VIN", "NDB", "NDB"), ("NDB", "NDB", "VIN"), 
 # VG conductance and its bias diode
 CONDUCTANCE = [("VGD", "VRB", "VREP"), ("VREP", "VRB", "VRB"), ("VREP", "VRB", "VGD")]
 
-# sense diode units around the output and low-pass units
+# sense diode units around the fast units, the XS bias units at the ends of the stacks' row
 SENSE_DIODES = repeat([("VSS", "SD", "SD")], 6)
 SENSE_ROW = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 4) + SENSE_DIODES
-SENSE_ROW_2 = [("NG", "SD", "VSS")] + SENSE_DIODES + [("VSS", "SDO", "SENSE")] + SENSE_DIODES + [("VSS", "SD", "NG")]
+SENSE_ROW_2 = SENSE_DIODES + repeat([("VSS", "SDO", "SENSE")], 3) + SENSE_DIODES
 
 # the reset's power-down unit
 RESET_DOWN = [("VSS", "PDH", "RST")]
 
-# level-shift mirror 4:1 around its output, then the VG sink around its summing diodes
-SHIFT_ROW = [("NC", "NC", "VSS"), ("VSS", "NC", "NC"), ("VSS", "NC", "NL"), ("NC", "NC", "VSS"), ("VSS", "NC", "NC")]
+# level-shift mirror 4:2, its outputs between the diodes, then the VG sink around its summing diodes
+SHIFT_ROW = [("NC", "NC", "VSS"), ("VSS", "NC", "NL"), ("NC", "NC", "VSS"), ("VSS", "NC", "NC"), ("NL", "NC", "VSS"),
+             ("VSS", "NC", "NC")]
 SINK = repeat([("VGD", "IB", "VSS")], 3)
 SINK_ROW = SINK + [("VSS", "IB", "IB"), ("IB", "IB", "VSS"), ("VSS", "IB", "NDB")] + SINK
 
@@ -48,33 +49,34 @@ STACKS = [("VREP", "IB", "MRS"), ("MRS", "IB", "VSS"), ("VSS", "IB", "MRB3"), ("
 RAILS = {"VIN": 1.0, "VOUT": 1.0}
 
 GROUPS = [
-    ("p", "VIN", [(1.0, 0.13, PASS_ROW, RAILS), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE), (1.0, 1.0, PULL_UP),
+    ("p", "VIN", [(1.0, 0.13, PASS_ROW, RAILS), (1.0, 0.5, DYNAMIC), (0.5, 2.0, CONDUCTANCE), (1.0, 0.5, PULL_UP),
                   (2.0, 0.5, [("VG", "PDL", "VIN")]), (0.5, 4.0, [("NDB", "PDL", "VIN")]),
                   (1.0, 2.0, [("RST", "NDB", "VIN")])]),
     ("p", "XS", [(0.84, 0.5, repeat([("SD", "NG", "XS")], 19))]),
-    ("p", "VOUT", [(4.0, 1.0, repeat([("NC", "VCTRL", "VOUT")], 4)), (0.84, 0.5, [("VOUT", "NG", "NG")])]),
+    ("p", "VOUT", [(0.84, 0.5, [("VOUT", "NG", "NG")])]),
+    ("p", "NW", [(4.0, 0.5, repeat([("NC", "VCTRL", "VOUT")], 8))]),
     ("p", "NDB", [(1.0, 0.5, [("ND", "RST", "NDB"), ("NDB", "RST", "NDT")])]),
-    ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, STACKS + [("VSS", "SDL", "NL"), ("IB", "NT", "VSS"), ("VSS", "NT", "NT"), ("NT", "NT", "VSS")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, RESET_DOWN),
+    ("n", "VSS", [(1.0, 2.0, SHIFT_ROW), (1.0, 4.0, [("NG", "SD", "VSS")] + STACKS + [("VSS", "SDL", "NW"), ("IB", "NT", "VSS"), ("VSS", "NT", "NT"), ("NT", "NT", "VSS"), ("VSS", "SD", "NG")]), (1.0, 4.0, SENSE_ROW), (1.0, 4.0, SENSE_ROW_2), (0.5, 4.0, RESET_DOWN),
                   (1.0, 4.0, SINK_ROW), (1.0, 4.0, WAKE_ROW), (2.0, 1.0, [("VOUT", "PDH", "VSS")])]),
 ]
 
 # rhigh, 0.5 um wide: a third of 200 um a bar left of the PMOS groups, the short series branch beside them
 # Their tracks pass under the small groups and above the NMOS group, to the trunks.
 BANKS = [
-    (0.5, 66.665, [("SD", "SDO", 6), ("NDB", "ND", 6), ("NDB", "NDT", 6), ("SD", "SDL", 24)], AT, -1.14, -69.8),
-    (0.5, 9.0, [("VZ", "VOUT", 3)], AT, 40.0, -61.0),
+    (0.5, 66.665, [("SD", "SDO", 6), ("NDB", "ND", 6), ("NDB", "NDT", 6), ("SD", "SDL", 24)], AT, -1.14, -70.8),
+    (0.5, 9.0, [("VZ", "VOUT", 3), ("VOUT", "NW", 11)], AT, 40.0, -63.0),
 ]
 
 # room for the bank's tracks above the NMOS group
-GAPS = {2: 3.16, 4: 2.0}
+GAPS = {5: 2.0}
 
 # cap_cmim over the devices: width, name, top plate, bottom plate, then length, lower left corner and joints
 # XCZ covers the whole NMOS group and XC1 the whole pass array, so no matched set lies half under a plate.
 CAPACITORS = [
-    (75.0, "XCZ", "VZ", "VG", (71.05, -1.5, -118.1, "right")),
+    (75.0, "XCZ", "VZ", "VG", (66.26, -1.5, -118.1, "right")),
     (37.0, "XC1", "ND", "VOUT", (37.0, 35.6, -36.5, "right")),
     (34.4, "XCT", "NDT", "VSS", (39.8, -1.0, -39.3, "below")),
-    (23.1, "XCM", "VG", "VOUT", (36.41, 78.5, -83.9, "left")),
+    (28.0, "XCM", "VG", "VOUT", (42.86, 75.3, -90.2, "below")),
     (8.0, "XCL", "SDL", "VSS", (8.0, 90.0, -100.0, "left")),
 ]
 
