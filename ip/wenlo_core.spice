@@ -71,15 +71,15 @@ XMSO6 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ two more units, so MC's cu
 XMSO7 SENSE SDO VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * slow share into MC's well
-* The share no longer returns through the pull-up, so the whole fast share raises MC's current and
-* its transconductance at load. Its drop across XRW lowers MC's threshold by about the VSG that the
-* larger current needs, which holds the inner shift near 15 mV. The low pass keeps the well still
-* through the step's dip.
+* No share returns through the pull-up, so the whole fast share raises MC's current and its
+* transconductance at load. The slow share's drop across XRW lowers MC's threshold by about the VSG
+* that the larger current needs, which holds the inner shift near 15 mV. XRL alone, with no capacitor,
+* lets the well follow a step within about 1 us; with 0.1 pF on SDL the uncorrected shift showed as a
+* 55 mV overshoot after the dip and a tail that took settling at slow to 9.8 us (extracted core).
 XRL1 SD RL1 VSS rhigh w=0.5u l=400u b=0 $ 4.4 Mohm in four segments
 XRL2 RL1 RL2 VSS rhigh w=0.5u l=400u b=0
 XRL3 RL2 RL3 VSS rhigh w=0.5u l=400u b=0
 XRL4 RL3 SDL VSS rhigh w=0.5u l=400u b=0
-XCL SDL VSS cap_cmim w=8u l=8u $ 0.1 pF, about 0.5 us with XRL
 XMSL NW SDL VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ one unit, about 0.35 V across XRW at slow and 1 mA, 0.2 V at fast
 
 * control transistor

@@ -77,7 +77,6 @@ CAPACITORS = [
     (37.0, "XC1", "ND", "VOUT", (37.0, 35.6, -36.5, "right")),
     (34.4, "XCT", "NDT", "VSS", (39.8, -1.0, -39.3, "below")),
     (28.0, "XCM", "VG", "VOUT", (42.86, 75.3, -90.2, "below")),
-    (8.0, "XCL", "SDL", "VSS", (8.0, 90.0, -100.0, "left")),
 ]
 
 PORTS = ["VIN", "VSS", "VOUT", "VCTRL", "IB", "VGD", "VG", "SENSE", "PDH", "PDL", "SUP"]

@@ -15,17 +15,19 @@ DROPOUT = 0.18             # VIN - VOUT at slow
 VG_FLOOR = 0.25            # lowest pass gate at slow
 LEAK_SHARE = 0.25          # MP leakage at fast against the zero-load internal load
 INTERNAL_LOAD = 1.3e-6     # control current plus divider
-CONTROL_MAX = 2.4e-6       # largest control current
+CONTROL_MAX = 6e-6         # largest control current, about nine times its zero-load value at slow
 VSG_CONTROL_MAX = 0.45     # keeps VCTRL above the amplifier floor at slow
-VGS_DIODE_MAX = 0.40       # keeps MC's drain 0.35 V or more below VOUT
+VGS_DIODE_MAX = 0.45       # keeps MC's drain 0.35 V or more below VOUT through a 0.1 V dip
 FINGER = 1.0              # pass and sense unit
 UNIT_FINGERS = 4           # fingers in one pass-device instance
 PASS_LENGTH = 0.13
-MIRROR_RATIO = 4           # level shift, NMOS 4:1 and PMOS 1:4
+DIODE_UNITS = 4            # level shift, NMOS 4:2 and PMOS 1:2
+SHIFT_UNITS = 2
 SINK_RATIO = 3
 SENSE_DIODE_UNITS = 24
-FAST_SHARE_UNITS = 5.5     # into the VG sink
-SLOW_SHARE_UNITS = 1       # into the level shift's PMOS diode, times MIRROR_RATIO
+FAST_SHARE_UNITS = 7       # into the VG sink
+SLOW_SHARE_UNITS = 1       # into MC's well
+WELL_OHM = 270e3           # XRW, from VOUT to MC's well
 DYNAMIC_RATIO = 1 / 3
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -86,26 +88,28 @@ def main():
     report("XMR", FINGER * UNIT_FINGERS, PASS_LENGTH, "one pass unit as the VG conductance's replica")
 
     # Size the control transistor for its VSG at slow
-    print("control transistor MC, L = 1 um", flush=True)
-    control = gmid.table("pmos", "slow", "1u")
-    for width in (4.0, 8.0, 12.0, 16.0, 24.0):
+    print("control transistor MC, L = 0.5 um", flush=True)
+    control = gmid.table("pmos", "slow", "0.5u")
+    for width in (8.0, 16.0, 24.0, 32.0, 48.0):
         vsg = control.at_density(CONTROL_MAX / width)["vgs"]
         if vsg <= VSG_CONTROL_MAX - 0.015:
             break
-    print(f"  VSG {vsg:.3f} V at {CONTROL_MAX * 1e6:.1f} uA, slow", flush=True)
-    report("XMC", width, 1.0, "VSG within 0.45 V at the largest control current")
+    gm_id = control.at_density(CONTROL_MAX / width)["gm_id"]
+    print(f"  VSG {vsg:.3f} V at {CONTROL_MAX * 1e6:.1f} uA without the well's forward bias, gm/ID {gm_id:.1f} /V, slow",
+          flush=True)
+    report("XMC", width, 0.5, "VSG within 0.45 V at the largest control current, near weak inversion")
 
     # Size the level-shift diode
     print("level shift, NMOS units of 1/2 um", flush=True)
     diode = gmid.table("nmos", "slow", "2u")
-    vgs = diode.at_density(CONTROL_MAX / MIRROR_RATIO)["vgs"]
-    print(f"  VGS {vgs:.3f} V at {CONTROL_MAX * 1e6:.1f} uA in {MIRROR_RATIO} units, slow", flush=True)
+    vgs = diode.at_density(CONTROL_MAX / DIODE_UNITS)["vgs"]
+    print(f"  VGS {vgs:.3f} V at {CONTROL_MAX * 1e6:.1f} uA in {DIODE_UNITS} units, slow", flush=True)
     if vgs > VGS_DIODE_MAX:
         sys.exit("level-shift diode needs more units")
-    report("XMN1-4", 1.0, 2.0, "diode, VGS under 0.40 V, small gates for the NC pole")
-    report("XMN5", 1.0, 2.0, f"one unit, 1/{MIRROR_RATIO} of the control current, saves quiescent current")
-    report("XMU1", 1.0, 1.0, "diode of the PMOS mirror, small gates for the NL pole")
-    report("XMU2-5", 1.0, 1.0, f"{MIRROR_RATIO} units, pull-up at VG")
+    report("XMN1-4", 1.0, 2.0, f"diode, VGS under {VGS_DIODE_MAX:.2f} V, small gates for the NC pole")
+    report("XMN5-6", 1.0, 2.0, f"{SHIFT_UNITS} units, half of the control current, so NL's pole stays high at 1 mA")
+    report("XMU1", 1.0, 0.5, "diode of the PMOS mirror, short gates for the NL pole")
+    report("XMU2-3", 1.0, 0.5, f"{SHIFT_UNITS} units, pull-up at VG, unit gain from MC's drain")
 
     # Check the VG sink ratio, with IB from the bias bench
     print("VG sink, IB from the bias bench (schematic)", flush=True)
@@ -129,24 +133,25 @@ def main():
     # Check the sense cascode against MC at the largest sense current
     print("sense path at 1.3 mA, slow", flush=True)
     sense_current = LOAD_MAX / fingers
-    cascode = gmid.table("pmos", "slow", "0.5u").at_density(sense_current / 16.0)["vgs"]
-    control_vsg = gmid.table("pmos", "slow", "1u").at_density(1e-6 / 16.0)["vgs"]
+    cascode = gmid.table("pmos", "slow", "0.5u").at_density(sense_current / 15.96)["vgs"]
+    control_vsg = gmid.table("pmos", "slow", "0.5u").at_density(1e-6 / 32.0)["vgs"]
     print(f"  sense current {sense_current * 1e6:.1f} uA; XMSC VSG {cascode:.3f} V against MC's "
           f"{control_vsg:.3f} V at 1 uA, so XMS loses {1000 * (cascode - control_vsg):.0f} mV of VSD", flush=True)
-    report("XMSC", 16.0, 0.5, "short and wide cascode, holds XS near VOUT")
+    report("XMSC", 15.96, 0.5, "short and wide cascode, holds XS near VOUT, nineteen fingers of XMSG's unit")
     unit = sense_current / SENSE_DIODE_UNITS
     fast = FAST_SHARE_UNITS * unit
-    slow = SLOW_SHARE_UNITS * MIRROR_RATIO * unit
-    print(f"  {unit * 1e6:.2f} uA a unit; {fast * 1e6:.2f} uA into the sink during the dip, "
-          f"{slow * 1e6:.2f} uA back through the pull-up at DC, {(fast - slow) * 1e6:.2f} uA left to MC", flush=True)
+    slow = SLOW_SHARE_UNITS * unit
+    print(f"  {unit * 1e6:.2f} uA a unit; {fast * 1e6:.2f} uA into the sink, all of it returned through MC; "
+          f"{slow * 1e6:.2f} uA from MC's well, {1000 * slow * WELL_OHM:.0f} mV of forward bias across XRW", flush=True)
     report(f"XMSD1-{SENSE_DIODE_UNITS}", 1.0, 4.0, "sense diode")
-    report("XMSO1-7", 1.0, 4.0, "fast share, five units and a series pair")
-    report("XMSL", 1.0, 4.0, "slow share into NL, low-passed by 4.4 Mohm and 0.1 pF")
+    report(f"XMSO1-{FAST_SHARE_UNITS}", 1.0, 4.0, "fast share into the VG sink")
+    report("XMSL", 1.0, 4.0, "slow share from MC's well, behind 4.4 Mohm")
 
     # List what the loop and step benches set
     print("set on the loop and step benches (schematic)", flush=True)
-    print("  XCM 1.7 pF VG to VOUT; XCZ 8 pF with XRZ 75 kohm; XC1 2 pF with XRB 4.4 Mohm; "
-          "XRO 1.1 Mohm before the fast share; XRL 4.4 Mohm with XCL 0.1 pF before the slow share", flush=True)
+    print("  XCM 1.8 pF VG to VOUT; XCZ 7.46 pF with XRZ 75 kohm; XC1 2 pF with XRB 1.1 Mohm; "
+          "XRO 1.1 Mohm before the fast share; XRL 4.4 Mohm before the slow share; XRW 270 kohm to MC's well",
+          flush=True)
 
 
 if __name__ == "__main__":
