@@ -14,6 +14,10 @@ VPD pdsrc 0 0
 RPD pdsrc pd 1k
 XDUT vin vout vref 0 pd wenlo
 
+* tighten the current tolerance, as in the wake deck
+* At the default 1 pA the run stopped on a too-small time step at VIN at fs_lo_cold.
+.option abstol=1e-13
+
 * step pacing
 * ngspice keeps one tmax for a whole run. The run therefore takes a tmax of 10 us, and three sines
 * on 1 pF, offset so that their charge never nears zero, hold gear's step under 1 us by truncation
