@@ -1029,8 +1029,37 @@ After the change, on run H's netlists with every block extracted (``make entry``
      - 44.6 / 7.4 dB
 
 
-Compensation into the level shift
----------------------------------
+Supply rejection by the adaptive boost
+--------------------------------------
+
+The rejection at 100 kHz and 1 mA is now set by MC's transconductance at load. In the entry budget above, VIN's ripple reaches VOUT as the current that the level shift must supply to move VG against its capacitors and sinks, divided by MC's transconductance. The earlier design returned four of the five fast sense units through the level shift's pull-up, so MC's current rose only 1.15 to 1.5 times from 0 to 1 mA. Now the whole fast share (seven units) returns through MC, and its current at 1 mA is 3.5 to 9 times its zero-load value, so the rejection rises by about the same ratio while the zero-load current is unchanged. MC is 32/0.5 um, four times the former W/L, so it stays near weak inversion at 6 uA.
+
+MC's larger current raises its VSG by about n Ut ln(boost), up to 80 mV at slow, and only the outer loop would remove that shift. The slow share therefore no longer feeds NL. It draws its unit from MC's own n-well (NW), which XRW (270 kohm) ties to VOUT, so the well sits up to about 0.26 V below VOUT at slow and 1 mA. The forward body bias lowers MC's threshold by about the VSG that the larger current needs, and the inner shift stays at 12 mV to 17 mV. The well's junction to MC's source is forward biased by that amount at most, which draws no current that matters at 0 C to 70 C.
+
+The level shift now runs 4:2 and 1:2 with 1/0.5 um pull-up units, so NL carries half of MC's current and its pole stays above the inner loop's crossing, which is near 9 MHz at 1 mA. XCM is 1.8 pF and XCZ 7.46 pF, so the total from VG to VOUT is unchanged. The project's boost rows are widened to 2.5 to 15 with their reason in ``signoff/wenlo.toml``, since the rejection rests on the boost and no locked row sets it.
+
+The three forms of the fourth design family were explored side by side on the schematic (``signoff sim ... --schematic``), and their records are ``doc/attempts/psrr_4_indirect.rst``, ``psrr_5_boost.rst`` and ``psrr_6_combined.rst``. Indirect compensation reached 13.5 dB, and a feedforward capacitor from VIN into the slow share reached 19.1 dB at ff_lo, with a balance that rests on an absolute resistor value. The boost is built.
+
+Indirect compensation gains no phase lead
+   A capacitor from VOUT into MC's drain NC, the level shift's diode, raised the rejection at slow to 21.1 dB on the schematic, but pm_inner fell to 14.9 deg at fast and 10 uA. MC and the diode carry the same current in weak inversion, so their transconductances are nearly equal (19.3 uS and 16.6 uS at slow, zero load), and the capacitor's zero and the diode node's pole fall at the same frequency. A common-gate device has the same limit at light load, and a PMOS cascode over the pull-up has no headroom at fast. Not built.
+
+Overshoot from the well's low pass
+   With the slow share's 0.1 pF (XCL) kept on SDL, the well lagged the step by about 2 us, so MC's uncorrected VSG showed as a 55 mV overshoot after the dip, and the amplifier's unwinding of it left a tail of -10.6 mV that took settling at slow to 9.77 us on the extracted core (4.07 us on the schematic, whose tail was -8.2 mV). XCL is removed, and the well follows within about 1 us: overshoot 22.6 mV and no tail on the schematic at slow, with the rejection at slow 21.5 dB against 23.3 dB.
+
+Sense-drain pair shorted beside its cascode
+   XMSG drawn as its own group beside XMSC's, top-aligned, ran its tracks to the trunks through XMSC's rows on the same levels, and LVS found the pair's terminals shorted to VOUT. XMSG is now a group of its own below XMSC's, above XCZ.
+
+Series resistor's tracks through MC's group
+   The short bank of XRZ and XRW sent its tracks right at the level of MC's new, taller group and shorted VZ to VCTRL (LVS). The bank is drawn 2 um lower, between MC's group and the dynamic sink's.
+
+Compensation capacitor too close
+   XCM at 1.8 pF placed with its Metal5 lip on the left shorted VOUT to XCZ's VG plate and broke TopMetal1 spacing (TM1.b, 1.64 um) to XCZ and XCL. It now sits 1.8 um right of XCZ with its joints below, and XCL is gone.
+
+Level-shift diode over its budget
+   ``sizing/core.py`` stopped on the level-shift diode, 0.417 V at slow with the new 6 uA control current against 0.40 V. The budget is 0.45 V, which keeps MC's drain 0.35 V below VOUT through a 0.1 V dip; the extracted core reads NC at 0.41 V at slow and 1 mA, 0.49 V below VOUT.
+
+Inner margin at 1 mA on the extracted core
+   The inner loop crosses near 9.5 MHz at 1 mA, where NL's 39 fF of wiring and VGD's 80 fF matter, and pm_inner at sf_hi_cold and 1 mA reads 48.1 deg on the extracted core against 55.9 deg on the schematic. A larger Cm (2.0 pF) gains 2.4 deg there and loses 1.6 deg at zero load and some rejection, so Cm stays at 1.8 pF.
 
 Before the change, on this revision's netlists with every block extracted (``make entry``, typ / slow / fast):
 
@@ -1110,7 +1139,81 @@ After the change, with every block extracted (``make entry``, typ / slow / fast)
 
 .. entry-path table, written by doc/tools/entry.py
 
+.. list-table::
+   :header-rows: 1
+
+   * - Entry path
+     - typ
+     - slow
+     - fast
+   * - pass device MP
+     - 14.9 dB at -27 deg
+     - 9.3 dB at -38 deg
+     - 31.1 dB at -26 deg
+   * - sense finger XMS
+     - 14.4 dB at 132 deg
+     - 9.7 dB at 128 deg
+     - 23.0 dB at 101 deg
+   * - dynamic sink XMD
+     - 25.3 dB at 1 deg
+     - 30.4 dB at -17 deg
+     - 21.5 dB at 16 deg
+   * - dynamic sink's twin XMDT
+     - 28.7 dB at -147 deg
+     - 28.1 dB at -137 deg
+     - 27.1 dB at -153 deg
+   * - dynamic sink's bias diodes and the reset's pull-up
+     - 34.8 dB at 107 deg
+     - 37.3 dB at 85 deg
+     - 30.8 dB at 139 deg
+   * - level-shift pull-up XMU
+     - 33.2 dB at -164 deg
+     - 33.1 dB at -169 deg
+     - 33.6 dB at -154 deg
+   * - replica XMR and VG conductance XMG
+     - 53.0 dB at -105 deg
+     - 48.6 dB at -118 deg
+     - 59.7 dB at -90 deg
+   * - power-down pull-ups
+     - 108.1 dB at -112 deg
+     - 110.0 dB at -91 deg
+     - 83.9 dB at -155 deg
+   * - pass row's dummies
+     - 108.7 dB at 52 deg
+     - 103.8 dB at -2 deg
+     - 107.9 dB at 96 deg
+   * - extracted wiring capacitance to VIN
+     - 75.1 dB at -176 deg
+     - 78.5 dB at 176 deg
+     - 73.5 dB at -148 deg
+   * - bias block
+     - 47.9 dB at -161 deg
+     - 46.9 dB at -163 deg
+     - 49.6 dB at -158 deg
+   * - error amplifier
+     - 56.6 dB at 35 deg
+     - 57.0 dB at 28 deg
+     - 55.2 dB at 43 deg
+   * - power-down buffer
+     - 79.7 dB at 18 deg
+     - 79.6 dB at 9 deg
+     - 76.6 dB at 41 deg
+   * - all paths together
+     - 25.2 dB at 62 deg
+     - 26.7 dB at 18 deg
+     - 23.0 dB at 81 deg
+   * - sum of the paths' magnitudes, a fraction of the ripple
+     - 0.509
+     - 0.784
+     - 0.283
+   * - rejection at 10 kHz / 1 MHz, all paths
+     - 50.1 / 16.0 dB
+     - 37.2 / 14.9 dB
+     - 54.0 / 14.3 dB
+
 .. end of entry-path table
+
+Every path is smaller by 4 dB to 18 dB, because each path's current reaches VOUT over MC's transconductance, which the boost raises. MP and the sense finger still enter near opposition (9.3 dB at -38 deg and 9.7 dB at 128 deg at slow), so only their sum has a meaning. At 1 MHz the rejection is 14.3 dB to 16.0 dB at typical, slow and fast, against 4.1 dB to 7.1 dB before.
 
 Floorplan
 ---------

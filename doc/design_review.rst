@@ -208,6 +208,46 @@ The fourth review covered the power-down mode as built (the buffer, the switches
 
 The same review found the kit's rhigh noise, the leakage of XMOD, XMRD, XMRP, XMWK, XNPD and XNPM in run mode, the SUP copy during a 200 mV dip, XMNR's polarity and well, PD asserted at 1 mA, PD pulses under 0.5 us and the top's 2 um supply wires sound. It did not review PD toggled during the supply ramp or the wake rows at the crossings. The wake rows run at every crossing in CI.
 
+Fifth review, integration, supply rejection and floorplan as built
+-------------------------------------------------------------------
+
+The fifth review covered the fixes built after the fourth review (the pass row's plates, the power-down buffer's input and entry filter), the supply-rejection changes to the core (the sense drain on a diode at VOUT, the dynamic sink's twin, Cm at 1.26 pF, five fast units) and the compact floorplan. R29 was found in a mismatch run of the load bench, R30 and R31 on the drawn core, and R32 and R33 on the abstract and the rails. The runs are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - R29
+     - In sample 26 of the load bench at slow (schematic), gmin and source stepping failed, and ngspice's transient fallback returned VOUT 0.8347 V with FB still charging, which read as a DC point (accuracy 65.3 mV, boost 3.195).
+     - Serious
+     - The load bench starts its operating point from nodesets at the working levels (VOUT 0.9 V, FB 0.6 V), settles for 300 us at zero load from it, and sets the error to 1 V and the boost to 0 when the sweep's first point and the settled output differ by more than 1 mV, so such a sample fails its rows.
+     - ``signoff sim signoff/wenlo.toml load --corner slow --schematic`` over 40 samples: without the nodesets, sample 26 reads 66.3 mV of disagreement and the accuracy row fails at 1000 mV; with them, every sample agrees within 0.006 mV and the accuracy reads 5.68 mV worst.
+   * - R30
+     - XCZ covered XMSG, the diode of the sense-drain pair, but not its partner XMSC, and the two devices shared no unit.
+     - Moderate
+     - XMSC is nineteen fingers of XMSG's 0.84/0.5 um unit, at the same ratio as before. XMSG has a group of its own just below XMSC's, since MC now has its own well, and XCZ's top edge is moved below it, so neither device lies under a plate.
+     - ``make layout``, gate area under the plates read from ``build/gds/wenlo_core.gds`` with KLayout: XMSC 7.98 um2 and XMSG 0.42 um2 of gate, none under MIM or Metal5 (only XMSG's tie ring meets XCZ's Metal5 rim, 4.7 um2). ``signoff run signoff/core.toml``: DRC and LVS clean. The boost over 40 samples is in run K below.
+   * - R31
+     - The sense finger's drain XS was a diffusion end while MP's fingers sit inside continuous strips, and the twin XMDT was an isolated finger at its strip's end.
+     - Moderate
+     - The sense finger shares XS with an off dummy (gate at VIN), so it sits inside the pass row's strip. XMD and XMDT are mirrored about one VIN contact, each with an off dummy on its outer drain. The dummies are in the schematic, so LVS holds them.
+     - ``signoff run signoff/core.toml``: DRC and LVS clean, and the planted ``sense_drain`` fault still fails LVS. The kit's models carry no stress terms, so no simulation sees the change.
+   * - R32
+     - With VOUT shorted at fast, the IP draws 13.7 mA, which takes the pass row's 1 um Metal2 rails to about 6.8 mA against 2 mA/um, and one contact column's Via1 to 0.48 mA against 0.4 mA.
+     - Serious
+     - Not built yet: a current limit from the sense path, with the supply path's figures printed at the limit's current. It is listed in ``signoff/pending``.
+     - None yet.
+   * - R33
+     - The LEF left TopMetal2 open over the MIM plates, so a route there would couple into nodes such as XCL's (4.4 Mohm), and it gave the gate-only pins no partial metal areas.
+     - Minor
+     - ``layout/wenlo.py`` traces each gate-only pin's metal through every cut, poly included, with KLayout's netlist extraction on the written top, and writes ANTENNAPARTIALMETALAREA for each layer. It obstructs TopMetal2 over every MIM plate, widened by its 0.6 um Metal5 enclosure. ``tests/test_layout.py`` checks the trace against a drawn case by hand.
+     - ``make layout``: VREF reaches 0.97 / 38.97 / 19.66 / 6.59 um2 of Metal1 to Metal4 and PD 0.37 / 3.01 / 42.67 / 7.73 um2, and the seven plates are obstructed on TopMetal2. ``signoff run signoff/top.toml``: the LEF check passed. ``tests/test_layout.py``: the traced areas match the hand figures.
+
 Changes since the reviewed plan
 -------------------------------
 
@@ -215,8 +255,6 @@ The second review covered the three changes that the first cut made to the plan:
 
 The plan's outer unity-gain budget of at least 25 kHz at slow is not met: the loop bench reads 24.43 kHz at slow and zero load with every block extracted (run H), with settling, start-up and both margins met there. It is listed in ``signoff/pending``.
 
-The fixes of R23, R24, R26 and R28 were built after the fourth review and have not had a review of their own: the pass row's plates that rise straight to the VIN and VOUT pins, the long input devices of the power-down buffer, and its entry filter with a gate capacitor in place of a MIM. That review is listed in ``signoff/pending``.
+The fixes of R23, R24, R26 and R28 (the pass row's plates, the power-down buffer's long input devices and its entry filter), the supply-rejection changes of the third build (the sense drain on a diode at VOUT, the dynamic sink's twin, Cm at 1.26 pF, five fast units) and the compact floorplan were covered by the fifth review, whose cases R29 to R33 are in the table above.
 
-The supply-rejection changes to the core, built after the fourth review (the sense drain held by a diode on VOUT, the dynamic sink's twin with its 2:1 take-back and its gate's reset, Cm at 1.26 pF, five fast sense units and one slow unit), have not had a review of their own either. That review is listed in ``signoff/pending``. Run H is ``signoff run signoff/wenlo.toml`` on the revision with these changes, every block extracted, at all fifteen corners.
-
-The compact floorplan (the MIM plates over the core's NMOS group, pass array and bank, the divider's plate across its bank, the folded banks and the top's two columns around one channel) was also built after the fourth review and has had no review of its own. That review is listed in ``signoff/pending``. Run J is ``signoff run signoff/wenlo.toml`` on the revision with it, every block extracted, at all fifteen corners.
+The compensation change built after the fifth review has had no review of its own: the whole fast share returned through MC, the slow share drawn from MC's own well through XRW, MC at 32/0.5 um, the 4:2 and 1:2 level shift, XCM at 1.8 pF and XCZ at 7.46 pF, and the core redrawn with XMSG in its own group. That review is listed in ``signoff/pending``. Run K is ``signoff run signoff/wenlo.toml`` on the revision with it, every block extracted, at all fifteen corners.

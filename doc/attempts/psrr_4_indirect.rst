@@ -11,7 +11,7 @@ Figures: the indirect forms did not hold the inner margin. With the branch on NC
 
 Runs that removed Cm by leaving it on an unconnected net made the operating point singular, and ngspice's fallback gave wrong figures (a 40 mV inner shift among them). Those runs are not counted, and k3 deletes the device.
 
-Outcome: missed. Indirect compensation needs a low-impedance node whose transconductance is several times MC's at every load, and the core has none at light load within the 6 uA budget. Smaller capacitors on VOUT gain about 3 dB but cost about 9 deg of zero-load margin at slow and 8 deg at fast (49.9 deg at ss_bcs), which mismatch and extraction will reduce further. Not kept as the built design until it has been drawn and run extracted with mismatch.
+Outcome: missed. Indirect compensation needs a low-impedance node whose transconductance is several times MC's at every load, and the core has none at light load within the 6 uA budget. Smaller capacitors on VOUT gain about 3 dB but cost about 9 deg of zero-load margin at slow and 8 deg at fast (49.9 deg at ss_bcs), which mismatch and extraction will reduce further. Not built. The design that is built is attempt 5, the adaptive boost (``psrr_5_boost.rst``).
 
 .. list-table::
    :header-rows: 1

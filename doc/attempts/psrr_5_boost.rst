@@ -129,3 +129,69 @@ The candidates before it, slow / fast on run B unless named:
    * - the same with XCM 1.8 pF (kept)
      - 23.25 / 22.60 dB
      - none
+
+As built
+--------
+
+The core was redrawn with this change and run with every block extracted (run K, ``signoff run signoff/wenlo.toml``, all fifteen corners). Two things differ from run B. XCL (0.1 pF on SDL) is removed, because on the extracted core the well lagged the step by about 2 us, and the uncorrected VSG showed as a 55 mV overshoot and a -10.6 mV tail that took settling at slow to 9.77 us. XRW is drawn as eleven 9 um bars (99 um, about 270 kohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (run K, every block extracted)
+     - typ
+     - slow
+     - fast
+     - Crossings, worst
+   * - psrr at 100 kHz
+     - 25.21 dB
+     - 26.66 dB
+     - 23.00 dB
+     - 21.86 dB (fs_lo_hot)
+   * - psrr at 1 MHz
+     - 15.97 dB
+     - 14.94 dB
+     - 14.32 dB
+     - 12.72 dB (ff_lo)
+   * - pm_inner, worst of five loads
+     - 52.0 deg (1 mA)
+     - 57.2 deg (0)
+     - 50.7 deg (1 mA)
+     - 47.9 deg (fs_hi_cold, 1 mA)
+   * - pm_inner at zero load over 40 samples
+     - 53.0 deg
+     - 53.2 deg
+     - 57.0 deg
+     -
+   * - undershoot
+     - 135.1 mV
+     - 146.8 mV
+     - 113.3 mV
+     - 151.8 mV (ff_wcs)
+   * - settling
+     - 4.12 us
+     - 3.21 us
+     - 4.27 us
+     - 5.22 us (fs_lo_hot)
+   * - quiescent current
+     - 5.31 uA
+     -
+     -
+     -
+   * - noise
+     - 134.1 uV
+     - 129.0 uV
+     - 142.4 uV
+     - 145.3 uV (sf_lo_hot)
+   * - boost
+     - 5.85
+     - 8.84
+     - 3.56
+     - 3.52 to 10.67 over 40 samples (ff_lo, slow)
+   * - inner shift
+     - 15.2 mV
+     - 14.2 mV
+     - 16.2 mV
+     - 20.0 mV over 40 samples (ff_lo)
+
+The stretch row is met at every corner of ``signoff/wenlo.toml`` with every block extracted, and every binding row is met with it.
