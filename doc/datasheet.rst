@@ -3,12 +3,12 @@ Wenlo datasheet
 
 Wenlo is a capacitor-less low-dropout regulator, a hard IP block on IHP SG13G2 built from sg13_lv devices and the kit's resistors and MIM capacitors. It holds a 0.90 V always-on retention rail for a wake-up domain from a 1.08 V to 1.32 V supply, from 0 to 1 mA into up to 100 pF, with no capacitor outside the block, and draws about 5 uA at zero load.
 
-It is a flipped-voltage-follower regulator with a single control transistor. The control transistor's current reaches the pass gate through a current-mirror level shift, so the pass gate can swing up to the supply, and an adaptive mirror senses the pass current and adds it to the pass gate's sink, so the loop stays fast at load and small at zero load. A five-transistor error amplifier holds the output at the reference over the divider's 2/3.
+It is a flipped-voltage-follower regulator with a single control transistor. The control transistor's current reaches the pass gate through a current-mirror level shift, so the pass gate can swing up to the supply, and an adaptive mirror senses the pass current and adds it to the pass gate's sink and to the control transistor's current, so the loop stays fast at load and small at zero load. A second share of the sensed current biases the control transistor's own well, which cancels the shift that its larger current would add to the output. A five-transistor error amplifier holds the output at the reference over the divider's 2/3.
 
 How the figures were made
 -------------------------
 
-Every figure in the tables comes from one run of each configuration on this revision's circuits (run J; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run Q, ``signoff sim`` with no mismatch, every block extracted) on this revision. The characterisation off the specification's point comes from ``make curves`` (run C, ``signoff sim`` with no mismatch, every block extracted). The Source column says which netlists each figure comes from. A figure from the model says so.
+Every figure in the tables comes from one run of each configuration on this revision's circuits (run K; the CI's run repeats it): ``signoff run signoff/wenlo.toml --only spec`` with every block (``wenlo_pd``, ``wenlo_bias``, ``wenlo_ea``, ``wenlo_core`` and ``wenlo_div``) extracted from its drawn layout, one ``signoff run`` of each drawn block's configuration with that block extracted and the others as schematics, and ``signoff run signoff/top.toml`` with the whole IP extracted from its assembled layout, wires between the blocks included. The CI's ``signoff run`` repeats the same benches. The curves come from ``make plots`` (run L, ``signoff sim`` with no mismatch, every block extracted) on this revision. The characterisation off the specification's point comes from ``make curves`` (run C, ``signoff sim`` with no mismatch, every block extracted). The Source column says which netlists each figure comes from. A figure from the model says so.
 
 Pins
 ----
@@ -58,9 +58,9 @@ Integration
 
 The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 1.91 ohm (VIN) and 1.95 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 83.2 mV, 58.4 mV to 75.2 mV at the 1.08 V fs and sf crossings (path bench, run J, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
 
-PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, run J). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
+PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, runs J and K). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
 
-PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 230 ns to 412 ns, depending on the corner, before the block powers down (pd_pulse bench, run J, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 2.47 mV at 1 mA and 100 pF, and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
+PD's entry is filtered, so a glitch on PD does not lose the retained rail. A PD pulse must last 230 ns to 412 ns, depending on the corner, before the block powers down (pd_pulse bench, run J, at half height through 1 kohm). Pulses of 150 ns and 200 ns move VOUT by at most 2.78 mV at 1 mA and 100 pF (run K), and a 0.5 us pulse powers the block down at every corner. The release is not filtered, and PD's falling edge reaches the blocks within 20 ns.
 
 Operating conditions
 --------------------
@@ -90,16 +90,16 @@ Using it
 
 - Drop the block next to its load. VOUT needs no capacitor of its own, and up to 100 pF of load capacitance is covered.
 - Feed VREF from a 0.60 V reference. The block does not trim the reference; the untrimmed output error in the tables excludes the reference's own error.
-- The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. It overshoots to at most 0.905 V during that start-up before it settles (run Q, start bench, no load, slow).
-- A load step from 0 to 1 mA in 1 us dips the output by at most 148 mV at any corner (run J, step bench, ff_wcs), and it recovers with an overshoot to at most 0.956 V (run Q, step bench, slow).
-- After an overload of 5 mA, the output returns within 3% in 2.93 us at typical and takes up to 12.29 us at slow and 9.22 us at the crossings (fs_lo_cold) (recover bench, run J), which is beyond the project's 5 us row. Keep overloads out of the retention window.
-- Supply rejection at 100 kHz with 1 mA is 10.9 dB to 13.5 dB at every corner and crossing (psrr bench, run J), under the specification's 20 dB stretch row; it is 33.3 dB to 44.8 dB at 10 kHz and 4.1 dB to 7.1 dB at 1 MHz (see Curves). Keep supply ripple near 100 kHz and above off VIN.
-- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 20.7 nA at typical (wake bench, run J), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.50 us at typical, 11.05 us at slow and 5.52 us at fast, 10.69 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run J, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 152 mV and settles within 6.63 us (wake_step bench, run J). Held high through a supply ramp, PD keeps VOUT under 0.059 V. The block has no logic.
+- The output rises within 20 us after a supply ramp of 10 us, at 0 and 1 mA. It overshoots to at most 0.903 V during that start-up before it settles (run L, start bench, no load, slow).
+- A load step from 0 to 1 mA in 1 us dips the output by at most 152 mV at any corner (run K, step bench, ff_wcs), and it recovers with an overshoot to at most 0.932 V (run L, step bench, ss_hi).
+- After an overload of 5 mA, the output returns within 3% in 5.42 us at typical, 3.91 us at slow and 2.89 us at fast, and takes up to 6.91 us at the crossings (ss_hi) (recover bench, run K), which is beyond the project's 5 us row at four corners. Keep overloads out of the retention window.
+- Supply rejection at 100 kHz with 1 mA is 21.9 dB to 30.8 dB at every corner and crossing (psrr bench, run K), which meets the specification's 20 dB stretch row. It is 37.2 dB to 54.0 dB at 10 kHz and 12.7 dB to 17.3 dB at 1 MHz (see Curves and the table below). Keep supply ripple near 1 MHz and above off VIN.
+- Drive PD high from VIN-domain logic to power the block down (see Integration). The supply current then falls to 21.2 nA at typical (wake bench, run K), the pass gate is held at VIN and VOUT is pulled to VSS. After PD falls, VOUT is within 3% of 0.90 V in at most 7.30 us at typical, 12.13 us at slow and 5.20 us at fast, 10.26 us worst at the crossings, at 0 and 1 mA after pulses of 0.5 us, 5 us and 1 ms (wake bench, run K, every block extracted). A load step of 1 mA 20 us after the wake dips VOUT by at most 153.5 mV and settles within 5.31 us (wake_step bench, run K). Held high through a supply ramp, PD keeps VOUT under 0.063 V. The block has no logic.
 
 Specification rows
 ------------------
 
-One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run H's ``values.csv``.
+One table holds every row of ``signoff/wenlo.toml``, the specification's and the project's own, and one table each holds the row of a drawn block's configuration and of ``signoff/top.toml``. Typical, slow and fast give the worst over the row's loads and samples at that corner; the crossing column gives the worst of the twelve crossings, with its name. The margin is the distance from the worst figure over every corner to the nearer bound, in the row's unit, negative where the row is missed. Figures are in the unit of the row's limit. The tables below the main ones give every crossing. They are generated by ``doc/tools/datasheet.py`` (``make datasheet``) from run K's ``values.csv``.
 
 Whole regulator, ``signoff/wenlo.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1303,25 +1303,79 @@ The model row (model_dc) compares the Python error-budget model, whose parameter
 Curves
 ------
 
-Output against load at every corner (run Q, load bench):
+Output against load at every corner (run L, load bench):
 
 .. image:: plots/vout_load.png
 
-Load step from 0 to 1 mA in 1 us at every corner (run Q, step bench):
+Load step from 0 to 1 mA in 1 us at every corner (run L, step bench):
 
 .. image:: plots/load_step.png
 
-Inner and outer loop gains at zero load and at 1 mA, typical, slow and fast (run Q, loop bench, Tian probes at the pass gate and the control gate):
+Inner and outer loop gains at zero load and at 1 mA, typical, slow and fast (run L, loop bench, Tian probes at the pass gate and the control gate):
 
 .. image:: plots/loop_gain.png
 
-Start-up after a 10 us supply ramp, every corner (run Q, start bench):
+Start-up after a 10 us supply ramp, every corner (run L, start bench):
 
 .. image:: plots/startup.png
 
-Supply rejection against frequency with 1 mA and 100 pF, typical, slow and fast (run Q, psrr bench; the triangle marks the specification's 20 dB stretch row at 100 kHz, which is missed):
+Supply rejection against frequency with 1 mA and 100 pF, typical, slow and fast (run L, psrr bench; the triangle marks the specification's 20 dB stretch row at 100 kHz, which is met):
 
 .. image:: plots/psrr.png
+
+The psrr bench prints the rejection at four frequencies. At 100 kHz and 1 MHz, with 1 mA and 100 pF, every corner reads (run K's netlists, ``signoff sim signoff/wenlo.toml psrr`` at every corner, every block extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 kHz
+     - 1 MHz
+   * - typ
+     - 25.2 dB
+     - 16.0 dB
+   * - slow
+     - 26.7 dB
+     - 14.9 dB
+   * - fast
+     - 23.0 dB
+     - 14.3 dB
+   * - ss_hi
+     - 30.8 dB
+     - 17.3 dB
+   * - ff_lo
+     - 22.2 dB
+     - 12.7 dB
+   * - fs_lo_hot
+     - 21.9 dB
+     - 13.0 dB
+   * - fs_lo_cold
+     - 25.0 dB
+     - 15.2 dB
+   * - fs_hi_hot
+     - 23.4 dB
+     - 15.1 dB
+   * - fs_hi_cold
+     - 27.2 dB
+     - 17.3 dB
+   * - sf_lo_hot
+     - 22.3 dB
+     - 13.3 dB
+   * - sf_lo_cold
+     - 25.4 dB
+     - 15.4 dB
+   * - sf_hi_hot
+     - 23.6 dB
+     - 15.2 dB
+   * - sf_hi_cold
+     - 27.3 dB
+     - 17.3 dB
+   * - ss_bcs
+     - 23.5 dB
+     - 13.8 dB
+   * - ff_wcs
+     - 25.1 dB
+     - 16.0 dB
 
 Layout of the assembled top (``make layout-png``). The core is at the upper left with the divider and the power-down buffer below it, the channel of trunks in the middle, and the amplifier over the bias block on the right, mirrored so that their trunks face the channel:
 
@@ -1457,12 +1511,12 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
 Not met or not built
 --------------------
 
-These items stand in ``signoff/pending``, with their best figures (run J unless named):
+These items stand in ``signoff/pending``, with their best figures (run K unless named):
 
 - outer_gain, the project's outer DC loop gain row, at least 42 dB: 30.98 dB worst (fast), 32.26 dB typical. A five-transistor amplifier on sg13_lv stops near 35.9 dB. Three attempts are recorded.
-- overload_recovery, the project's 5 us row: 2.93 us typical, 12.29 us slow and 4.61 us fast, missed at nine of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
-- The specification's supply rejection stretch row, at least 20 dB: 10.9 dB worst (slow), 12.6 dB typical. Ending the 8 pF branch on VIN reached 22.4 dB at slow but broke the inner margin at light load; three attempts are recorded.
-- The plan's outer unity-gain budget of 25 kHz at slow: 24.42 kHz (loop bench, slow, zero load, every block extracted).
-- The plan's 10 us design target for the wake-up time: 11.05 us at slow (wake bench); the 20 us limit is met.
-- The fixes built after the fourth review (the plates that carry the load current to the VIN and VOUT pins, the power-down buffer's input and entry filter, the supply-rejection changes to the core, and the compact floorplan with its capacitors over the devices) have not had a review of their own.
+- overload_recovery, the project's 5 us row: 5.42 us typical, 3.91 us slow and 2.89 us fast, 6.91 us worst (ss_hi), missed at four of the fifteen corners. Three of the twelve attempts are recorded as the row's records.
+- The plan's outer unity-gain budget of 25 kHz at slow: 24.71 kHz (loop bench, slow, zero load, every block extracted).
+- The plan's 10 us design target for the wake-up time: 12.13 us at slow (wake bench); the 20 us limit is met.
+- The compensation change to the core (the whole fast share through MC, the slow share on MC's own well, the level shift at 4:2 and 1:2, XCM at 1.8 pF) has not had a review of its own.
+- There is no output current limit yet, so a short on VOUT is not limited and takes the pass row's rails past the process's current density (design review, R32).
 - The antenna rules are not run by the sign-off's DRC. ``make antenna`` runs the kit's antenna deck on the whole IP in CI instead, and it reads no violation.

@@ -74,7 +74,7 @@ def test_instance_lists_nets_in_port_order(tmp_path):
 def test_symbol_directions_match_the_lef(tmp_path):
     # write the abstract with dummy geometry, since only the pin directions are compared
     lef = tmp_path / "wenlo.lef"
-    wenlo.write_lef(lef, 10.0, 10.0, {pin: (0.0, 1.0) for pin in wenlo.PINS}, {})
+    wenlo.write_lef(lef, 10.0, 10.0, {pin: (0.0, 1.0) for pin in wenlo.PINS}, {}, {}, [])
     found = dict(re.findall(r"^\s*PIN (\S+)\s*\n\s*DIRECTION (\S+) ;", lef.read_text(), re.M))
     assert sorted(found) == sorted(top_ports())
     assert {name: direction for name, direction, _ in symbol_pins()} == \
