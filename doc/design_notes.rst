@@ -1061,6 +1061,9 @@ Level-shift diode over its budget
 Inner margin at 1 mA on the extracted core
    The inner loop crosses near 9.5 MHz at 1 mA, where NL's 39 fF of wiring and VGD's 80 fF matter, and pm_inner at sf_hi_cold and 1 mA reads 48.1 deg on the extracted core against 55.9 deg on the schematic. A larger Cm (2.0 pF) gains 2.4 deg there and loses 1.6 deg at zero load and some rejection, so Cm stays at 1.8 pF.
 
+Figures that moved
+   Run J against run K, every block extracted, typ / slow / fast and the worst crossing, for the rows that moved by more than 1%: psrr 12.6 / 10.9 / 13.5 dB (11.0 dB) to 25.2 / 26.7 / 23.0 dB (21.9 dB, fs_lo_hot); quiescent current 4.94 uA to 5.31 uA (typ); pm_inner 58.7 / 60.3 / 57.6 deg (55.8 deg) to 52.0 / 57.2 / 50.7 deg (47.9 deg, fs_hi_cold at 1 mA); zero-load margin over 40 samples 54.6 / 55.0 / 57.7 deg to 53.0 / 53.2 / 57.0 deg; output error 0.30 / 0.20 / 0.84 mV to 1.16 / 0.85 / 2.15 mV; accuracy over 40 samples 4.95 / 4.90 / 5.69 mV to 6.05 / 5.63 / 7.77 mV; undershoot 132 / 143 / 112 mV to 135 / 147 / 113 mV (152 mV, ff_wcs); settling 4.90 / 6.40 / 3.56 us to 4.12 / 3.21 / 4.27 us (5.22 us, fs_lo_hot); wake-up at slow 11.05 us to 12.13 us; model against transistors 0.06 mV to 0.27 mV worst; inner shift 12.2 / 13.7 / 7.0 mV to 15.2 / 14.2 / 16.2 mV; boost 1.36 / 1.50 / 1.15 to 5.85 / 8.84 / 3.56; overload recovery 2.93 / 12.29 / 4.61 us to 5.42 / 3.91 / 2.89 us (6.91 us, ss_hi, missed at four corners instead of nine); noise 146.7 uV to 145.3 uV worst (sf_lo_hot); path dropout at slow 83.2 mV to 69.7 mV, the path's inner margin at 1 mA 102 deg to 62 deg. The README gives every row of both runs. Two moved the wrong way by more than their margins would like, though both are met: the inner margin at 1 mA on the extracted core (above) and the typical overload recovery, 2.93 us to 5.42 us, whose row was already missed and out of reach.
+
 Before the change, on this revision's netlists with every block extracted (``make entry``, typ / slow / fast):
 
 .. list-table::

@@ -152,12 +152,12 @@ The third review covered the changes made after the second review and the plan f
      - Supply rejection: the entry paths partly cancel, and removing the sense finger's and the dynamic sink's entries alone leaves about 12.7 dB at typical.
      - Moderate (stretch row)
      - An entry-path bench (``bench/entry.py``, ``make entry``) splits VIN by device group and prints each path's rejection with its phase; the budget and each option's cost are in the design notes. Built: XMSC follows a diode on VOUT (XMSG), so the sense finger sees MP's VSD ripple; a twin of the dynamic sink whose filter ends on VSS, half of its current taken back from IB; Cm 1.26 pF; five fast sense units. The 8 pF branch on VIN reached the row but broke the inner margin at light load and is not built; three attempts are recorded (``doc/attempts/psrr_*.rst``).
-     - Run H, psrr bench: 12.7 / 11.1 / 13.5 dB at typ / slow / fast, 11.1 dB worst at the crossings (fs_lo_hot), against 9.0 / 4.4 / 10.5 dB in run G. Run H1 (branch on VIN): 25.7 / 22.4 / 28.5 dB with pm_inner 25.5 deg at 100 uA. The stretch row stays in ``signoff/pending``.
+     - Run H, psrr bench: 12.7 / 11.1 / 13.5 dB at typ / slow / fast, 11.1 dB worst at the crossings (fs_lo_hot), against 9.0 / 4.4 / 10.5 dB in run G. Run H1 (branch on VIN): 25.7 / 22.4 / 28.5 dB with pm_inner 25.5 deg at 100 uA. The stretch row stayed in ``signoff/pending`` until the compensation change: run K reads 25.2 / 26.7 / 23.0 dB, 21.9 dB worst (fs_lo_hot), and the row is met.
    * - R22
      - MC's boost from 0 to 1 mA fell to 0.92 at slow and 0.98 at ff, 1.08 V, 70 C over 40 mismatch samples.
      - Moderate
      - Project rows mc_boost_mismatch and inner_shift_mismatch over 40 samples at slow and ff_lo. The shares were centred for the sense drain at VOUT's level (five fast units, one slow unit); larger pull-up and slow-share units narrowed the spread by a fifth at most. The boost row is missed after three recorded attempts (``doc/attempts/mc_boost_*.rst``, its ``out_of_reach``).
-     - Run H, load bench: mc_boost 1.361 / 1.502 / 1.153, 1.145 to 1.588 at the crossings; over 40 samples 0.924 to 1.701 at slow and 0.962 to 1.228 at ff_lo, two samples below 1. Shift bench: inner_shift_mismatch 18.4 mV worst (slow), limit 25 mV.
+     - Run H, load bench: mc_boost 1.361 / 1.502 / 1.153, 1.145 to 1.588 at the crossings; over 40 samples 0.924 to 1.701 at slow and 0.962 to 1.228 at ff_lo, two samples below 1. Shift bench: inner_shift_mismatch 18.4 mV worst (slow), limit 25 mV. Since the compensation change the boost rows are 2.5 to 15 (their reason is in ``signoff/wenlo.toml``), and run K reads 7.73 to 10.67 at slow and 3.52 to 4.29 at ff_lo over 40 samples, with the inner shift at 20.0 mV worst (ff_lo).
 
 Two moderate cases of the same review are covered as well. On entering power-down the dynamic sink drives the VG sink while MC discharges VOUT, so the pass gate's pull-up XMPU is 2/0.5 um, many times the sink's peak. The power-down supply current is a project row at typical, and the wake bench prints it at every corner: 20.1 nA at typical (run D), and 378 nA at fast, where MN2's and MP's leakage with their gates off dominate (schematic).
 
