@@ -1034,7 +1034,7 @@ Supply rejection by the adaptive boost
 
 The rejection at 100 kHz and 1 mA is now set by MC's transconductance at load. In the entry budget above, VIN's ripple reaches VOUT as the current that the level shift must supply to move VG against its capacitors and sinks, divided by MC's transconductance. The earlier design returned four of the five fast sense units through the level shift's pull-up, so MC's current rose only 1.15 to 1.5 times from 0 to 1 mA. Now the whole fast share (seven units) returns through MC, and its current at 1 mA is 3.5 to 9 times its zero-load value, so the rejection rises by about the same ratio while the zero-load current is unchanged. MC is 32/0.5 um, four times the former W/L, so it stays near weak inversion at 6 uA.
 
-MC's larger current raises its VSG by about n Ut ln(boost), up to 80 mV at slow, and only the outer loop would remove that shift. The slow share therefore no longer feeds NL. It draws its unit from MC's own n-well (NW), which XRW (270 kohm) ties to VOUT, so the well sits up to about 0.26 V below VOUT at slow and 1 mA. The forward body bias lowers MC's threshold by about the VSG that the larger current needs, and the inner shift stays at 12 mV to 17 mV. The well's junction to MC's source is forward biased by that amount at most, which draws no current that matters at 0 C to 70 C.
+MC's larger current raises its VSG by about n Ut ln(boost), up to 80 mV at slow, and only the outer loop would remove that shift. The slow share therefore no longer feeds NL. It draws its unit from MC's own n-well (NW), which XRW (270 kohm) ties to VOUT, so the well sits up to about 0.36 V below VOUT at slow and 1 mA (0.540 V against 0.899 V on the extracted core). The forward body bias lowers MC's threshold by about the VSG that the larger current needs, and the inner shift stays at 12 mV to 17 mV. The well's junction to MC's source is forward biased by that amount at most, which draws no current that matters at 0 C to 70 C.
 
 The level shift now runs 4:2 and 1:2 with 1/0.5 um pull-up units, so NL carries half of MC's current and its pole stays above the inner loop's crossing, which is near 9 MHz at 1 mA. XCM is 1.8 pF and XCZ 7.46 pF, so the total from VG to VOUT is unchanged. The project's boost rows are widened to 2.5 to 15 with their reason in ``signoff/wenlo.toml``, since the rejection rests on the boost and no locked row sets it.
 

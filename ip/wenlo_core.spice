@@ -162,7 +162,7 @@ XMG2 VGD VRB VREP VIN sg13_lv_pmos w=0.5u l=2u ng=1
 * Both capacitors end on VOUT. Ending the XCZ branch on VIN lets VG follow the supply's ripple, but
 * then VG's pole is to AC ground and the inner margin at 10 uA to 100 uA falls to 25 deg (design notes).
 XCM VG VOUT cap_cmim w=28u l=42.86u $ 1.8 pF, taken from XCZ, sets the inner crossing at 1 mA against the boost
-XCZ VZ VG cap_cmim w=75u l=66.26u $ 7.46 pF, so XCM and XCZ still total 9.26 pF; drawn over the whole NMOS group
+XCZ VZ VG cap_cmim w=75u l=66.26u $ 7.46 pF, so XCM and XCZ still total 9.26 pF; drawn over the NMOS group and MC
 XRZ1 VZ RZ1 VSS rhigh w=0.5u l=9u b=0 $ 75 kohm in three segments
 XRZ2 RZ1 RZ2 VSS rhigh w=0.5u l=9u b=0
 XRZ3 RZ2 VOUT VSS rhigh w=0.5u l=9u b=0

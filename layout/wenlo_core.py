@@ -60,7 +60,7 @@ GROUPS = [
                   (1.0, 4.0, SINK_ROW), (1.0, 4.0, WAKE_ROW), (2.0, 1.0, [("VOUT", "PDH", "VSS")])]),
 ]
 
-# rhigh, 0.5 um wide: a third of 200 um a bar left of the PMOS groups, the short series branch beside them
+# rhigh, 0.5 um wide: a third of 200 um a bar left of the PMOS groups, XRZ and XRW in short bars beside them
 # Their tracks pass under the small groups and above the NMOS group, to the trunks.
 BANKS = [
     (0.5, 66.665, [("SD", "SDO", 6), ("NDB", "ND", 6), ("NDB", "NDT", 6), ("SD", "SDL", 24)], AT, -1.14, -70.8),
@@ -71,7 +71,8 @@ BANKS = [
 GAPS = {5: 2.0}
 
 # cap_cmim over the devices: width, name, top plate, bottom plate, then length, lower left corner and joints
-# XCZ covers the whole NMOS group and XC1 the whole pass array, so no matched set lies half under a plate.
+# XCZ covers the whole NMOS group and MC, and XC1 the whole pass array, so no matched set lies half under a plate.
+# XCZ's top edge stays below XMSG, so neither half of the sense-drain pair lies under a plate.
 CAPACITORS = [
     (75.0, "XCZ", "VZ", "VG", (66.26, -1.5, -118.1, "right")),
     (37.0, "XC1", "ND", "VOUT", (37.0, 35.6, -36.5, "right")),

@@ -3,7 +3,7 @@ Supply rejection, attempt 4: indirect compensation
 
 Row: psrr, stretch, at least 20 dB at 100 kHz with 1 mA (psrr bench, figure psrr_100k_db).
 
-Change: the pole-splitting current from VOUT was moved off the pass gate into a low-impedance node, so that VG would be held at 100 kHz by the pass device's gate capacitance and the level shift alone (cascode or indirect compensation, as in the source thesis's section on supply rejection after Ribner and Copeland). Two forms were built on the schematic core. In the first, the 8 pF branch ends on NC, the level shift's NMOS diode, with and without XRZ, with Cm kept on VG or removed. In the second, an NMOS common-gate device (gate on VCTRL) carries the fast sense share into SENSE, and 2.4 pF from VOUT ends on its source. The figures then suggested a third change, which keeps the branch on VOUT but makes both capacitors smaller: XCZ at 5 pF, XRZ at 60 kohm and Cm at 0.3 pF (candidate k8 below, about 4 pF less MIM than before).
+Change: the pole-splitting current from VOUT was moved off the pass gate into a low-impedance node, so that VG would be held at 100 kHz by the pass device's gate capacitance and the level shift alone (cascode or indirect compensation, as in "Ultra-Low Quiescent Current, Fast Settling Capacitor-Less Low Dropout Regulator", chapter 5, the discussion of its supply rejection in Fig. 5.13, after Ribner and Copeland, "Design techniques for cascoded CMOS op amps with improved PSRR and common-mode input range", 1984). Two forms were built on the schematic core. In the first, the 8 pF branch ends on NC, the level shift's NMOS diode, with and without XRZ, with Cm kept on VG or removed. In the second, an NMOS common-gate device (gate on VCTRL) carries the fast sense share into SENSE, and 2.4 pF from VOUT ends on its source. The figures then suggested a third change, which keeps the branch on VOUT but makes both capacitors smaller: XCZ at 5 pF, XRZ at 60 kohm and Cm at 0.3 pF (candidate k8 below, about 4 pF less MIM than before).
 
 Run: ``signoff sim signoff/wenlo.toml BENCH --corner ... --schematic --samples 0 -j 2``, every block as its schematic, loop bench at iload 0, 1 uA, 10 uA, 100 uA and 1 mA. The core is not redrawn, so no figure here comes from an extracted layout.
 
