@@ -56,7 +56,7 @@ For xschem schematics, ``ip/wenlo.sym`` carries the five pins with the LEF's dir
 Integration
 -----------
 
-The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 1.91 ohm (VIN) and 1.95 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 83.2 mV, 58.4 mV to 75.2 mV at the 1.08 V fs and sf crossings (path bench, run J, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
+The load current runs from the VIN pin through its plate, 66 Via2s and a 1 um Metal2 rail to the pass fingers, and back out through the VOUT rail and plate. From each pin to the farthest pass finger the drawn path is 1.91 ohm (VIN) and 1.95 ohm (VOUT) with the process specification's high-resistance sheet, contact and via figures, printed by ``layout/wenlo_core.py``. No track, via or contact of the path carries more than 0.25 of its current limit at 1 mA. The path bench lumps these resistances between the pins and the IP. At slow and 1 mA the output at the VOUT pin then sits 2 mV below the regulated node, and the dropout is 69.7 mV, 50.6 mV to 64.6 mV at the 1.08 V fs and sf crossings (path bench, run K, every block extracted). The dropout is the supply less the output at the pins where the output has fallen 1% on a slow ramp down from 1.32 V at 1 mA.
 
 PD must come from logic powered from VIN. Its high level must be VIN - 0.1 V or above, where the buffer draws at most 3.41 nA at any corner (pd bench, runs J and K). The buffer stays within 10 nA down to VIN - 0.22 V at fast, its worst corner. A PD held at 0.9 V makes the buffer draw up to 174 nA at fast, and a PD derived from VOUT is not allowed, because power-down pulls VOUT to VSS and would remove its own supply.
 
@@ -120,83 +120,83 @@ Whole regulator, ``signoff/wenlo.toml``
      - Source
    * - function_typ
      - at most 30 mV
-     - 0.3018
+     - 1.165
      - not judged
      - not judged
      - not judged
-     - 29.7 mV
+     - 28.84 mV
      - met
      - every block extracted
    * - function
      - at most 30 mV
-     - 0.3018
-     - 0.2038
-     - 0.8365
-     - 0.9253 (ff_wcs)
-     - 29.07 mV
+     - 1.165
+     - 0.8456
+     - 2.151
+     - 2.143 (ff_lo)
+     - 27.85 mV
      - met
      - every block extracted
    * - accuracy
      - at most 30 mV
-     - 4.945
-     - 4.898
-     - 5.693
+     - 6.05
+     - 5.63
+     - 7.767
      - not judged
-     - 24.31 mV
+     - 22.23 mV
      - met
      - every block extracted
    * - iq
      - at most 6 uA
-     - 4.935
+     - 5.309
      - not judged
      - not judged
      - not judged
-     - 1.065 uA
+     - 0.6911 uA
      - met
      - every block extracted
    * - pm_inner
      - at least 45 deg
-     - 58.73
-     - 60.26
-     - 57.64
-     - 55.77 (sf_hi_cold)
-     - 10.77 deg
+     - 52
+     - 57.2
+     - 50.66
+     - 47.92 (fs_hi_cold)
+     - 2.925 deg
      - met
      - every block extracted
    * - pm_outer
      - at least 45 deg
-     - 62.48
-     - 62.52
-     - 63.25
-     - 61.73 (fs_hi_cold)
-     - 16.73 deg
+     - 63.73
+     - 63.5
+     - 65.04
+     - 62.92 (fs_hi_cold)
+     - 17.92 deg
      - met
      - every block extracted
    * - undershoot
      - at most 200 mV
-     - 131.6
-     - 143.3
-     - 112.4
-     - 148.1 (ff_wcs)
-     - 51.9 mV
+     - 135.1
+     - 146.8
+     - 113.3
+     - 151.8 (ff_wcs)
+     - 48.16 mV
      - met
      - every block extracted
    * - settling
      - at most 10 us
-     - 4.897
-     - 6.399
-     - 3.56
-     - 6.159 (ss_hi)
-     - 3.601 us
+     - 4.119
+     - 3.212
+     - 4.268
+     - 5.221 (fs_lo_hot)
+     - 4.779 us
      - met
      - every block extracted
    * - startup
      - at most 20 us
-     - 5.394
-     - 10.13
+     - 5.315
+     - 10.55
      - 0
-     - 8.123 (ss_hi)
-     - 9.871 us
+     - 8.412 (ss_hi)
+     - 9.446 us
      - met
      - every block extracted
    * - bias_startup
@@ -210,92 +210,92 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted bias block alone
    * - wakeup
      - at most 20 us
-     - 7.496
-     - 11.05
-     - 5.517
-     - 10.69 (ss_hi)
-     - 8.953 us
+     - 7.302
+     - 12.13
+     - 5.2
+     - 10.26 (ss_hi)
+     - 7.871 us
      - met
      - every block extracted
    * - model_dc
      - at most 5 mV
-     - 0.0226
-     - 0.0179
-     - 0.0575
-     - 0.0558 (ff_wcs)
-     - 4.942 mV
+     - 0.1696
+     - 0.2658
+     - 0.0855
+     - 0.251 (ss_hi)
+     - 4.734 mV
      - met
      - model against the extracted blocks
    * - psrr
      - at least 20 dB
-     - 12.63
-     - 10.89
-     - 13.52
-     - 11.04 (fs_lo_hot)
-     - -9.107 dB
-     - stretch, missed
+     - 25.21
+     - 26.66
+     - 23
+     - 21.86 (fs_lo_hot)
+     - 1.861 dB
+     - stretch, met
      - every block extracted
    * - noise
      - at most 150 uV
-     - 135
-     - 128.7
-     - 144.6
-     - 146.7 (sf_lo_hot)
-     - 3.322 uV
+     - 134.1
+     - 129
+     - 142.4
+     - 145.3 (sf_lo_hot)
+     - 4.668 uV
      - stretch, met
      - every block extracted
    * - inner_shift
      - at most 25 mV
-     - 12.17
-     - 13.72
-     - 6.987
-     - 15.95 (ss_hi)
-     - 9.047 mV
+     - 15.19
+     - 14.19
+     - 16.16
+     - 16.95 (ss_bcs)
+     - 8.047 mV
      - met
      - every block extracted
    * - adaptive_loop
      - at most 0.5
-     - 0.02083
-     - 0.0923
-     - 0.0103
-     - 0.09773 (fs_lo_hot)
-     - 0.4023
+     - 0.01212
+     - 0.03369
+     - 0.009984
+     - 0.0466 (fs_lo_hot)
+     - 0.4534
      - met
      - every block extracted
    * - mc_boost
-     - 1 to 2
-     - 1.361
-     - 1.502
-     - 1.153
-     - 1.145 (ff_lo)
-     - 0.145
+     - 2.5 to 15
+     - 5.848
+     - 8.844
+     - 3.556
+     - 3.811 (ff_lo)
+     - 1.056
      - met
      - every block extracted
    * - mc_boost_mismatch
-     - 1 to 2
+     - 2.5 to 15
      - not judged
-     - 1.087
+     - 10.67
      - not judged
-     - 1.018 (ff_lo)
-     - 0.01788
+     - 3.522 (ff_lo)
+     - 1.022
      - met
      - every block extracted
    * - inner_shift_mismatch
      - at most 25 mV
      - not judged
-     - 21.69
+     - 18.04
      - not judged
-     - 10.97 (ff_lo)
-     - 3.307 mV
+     - 20.05 (ff_lo)
+     - 4.951 mV
      - met
      - every block extracted
    * - pm_inner_zero_load_mismatch
      - at least 45 deg
-     - 54.55
-     - 55.02
-     - 57.71
+     - 52.99
+     - 53.23
+     - 56.98
      - not judged
-     - 9.549 deg
+     - 7.99 deg
      - met
      - every block extracted
    * - outer_gain
@@ -363,11 +363,11 @@ Whole regulator, ``signoff/wenlo.toml``
      - extracted amplifier block alone
    * - overload_recovery
      - at most 5 us
-     - 2.932
-     - 12.29
-     - 4.611
-     - 9.216 (fs_lo_cold)
-     - -7.29 us
+     - 5.416
+     - 3.913
+     - 2.886
+     - 6.914 (ss_hi)
+     - -1.914 us
      - missed, out of reach
      - every block extracted
    * - bias_startup_held
@@ -407,57 +407,57 @@ Whole regulator, ``signoff/wenlo.toml``
      - met
      - every block extracted
    * - path_boost
-     - 1 to 2
+     - 2.5 to 15
      - not judged
-     - 1.5
+     - 8.851
      - not judged
-     - 1.241 (fs_lo_hot)
-     - 0.2413
+     - 4.941 (sf_lo_hot)
+     - 2.441
      - met
      - every block extracted
    * - path_pm_inner
      - at least 45 deg
      - not judged
-     - 102.2
+     - 62.42
      - not judged
-     - 95.12 (sf_lo_cold)
-     - 50.12 deg
+     - 59.7 (sf_lo_cold)
+     - 14.7 deg
      - met
      - every block extracted
    * - path_pm_outer
      - at least 45 deg
      - not judged
-     - 66.53
+     - 72.16
      - not judged
-     - 65.53 (fs_lo_cold)
-     - 20.53 deg
+     - 70.99 (fs_lo_cold)
+     - 25.99 deg
      - met
      - every block extracted
    * - path_undershoot
      - at most 200 mV
      - not judged
-     - 143.8
+     - 147.2
      - not judged
-     - 144.2 (sf_lo_hot)
-     - 55.82 mV
+     - 147.7 (sf_lo_hot)
+     - 52.31 mV
      - met
      - every block extracted
    * - path_settling
      - at most 10 us
      - not judged
-     - 6.411
+     - 3.218
      - not judged
-     - 5.176 (sf_lo_cold)
-     - 3.589 us
+     - 5.244 (fs_lo_hot)
+     - 4.756 us
      - met
      - every block extracted
    * - path_dropout
      - at most 120 mV
      - not judged
-     - 83.22
+     - 69.67
      - not judged
-     - 75.25 (fs_lo_hot)
-     - 36.78 mV
+     - 64.65 (fs_lo_hot)
+     - 50.33 mV
      - met
      - every block extracted
    * - pd_threshold
@@ -471,56 +471,56 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_current
      - at most 100 nA
-     - 20.68
+     - 21.19
      - not judged
      - not judged
      - not judged
-     - 79.32 nA
+     - 78.81 nA
      - met
      - every block extracted
    * - pd_ramp_vout
      - at most 0.1 V
-     - 0.02925
-     - 0.01288
-     - 0.05862
-     - 0.05868 (ff_lo)
-     - 0.04132 V
+     - 0.03105
+     - 0.01402
+     - 0.06238
+     - 0.06227 (ff_lo)
+     - 0.03762 V
      - met
      - every block extracted
    * - start_step_undershoot
      - at most 200 mV
-     - 133.1
-     - 152.8
-     - 112.6
-     - 150 (ff_wcs)
-     - 47.23 mV
+     - 136.2
+     - 155.6
+     - 113.4
+     - 154 (ff_wcs)
+     - 44.42 mV
      - met
      - every block extracted
    * - start_step_settling
      - at most 10 us
-     - 4.903
-     - 6.659
-     - 3.56
-     - 6.34 (ss_hi)
-     - 3.341 us
+     - 4.139
+     - 3.69
+     - 4.267
+     - 5.244 (fs_lo_hot)
+     - 4.756 us
      - met
      - every block extracted
    * - wake_step_undershoot
      - at most 200 mV
-     - 132.4
-     - 151.9
-     - 112.4
-     - 148.9 (ff_wcs)
-     - 48.08 mV
+     - 136
+     - 153.4
+     - 113.1
+     - 153.5 (ff_wcs)
+     - 46.53 mV
      - met
      - every block extracted
    * - wake_step_settling
      - at most 10 us
-     - 4.861
-     - 6.63
-     - 3.557
-     - 6.229 (ss_hi)
-     - 3.37 us
+     - 4.102
+     - 3.749
+     - 4.268
+     - 5.314 (sf_lo_hot)
+     - 4.686 us
      - met
      - every block extracted
    * - pd_high_current
@@ -534,20 +534,20 @@ Whole regulator, ``signoff/wenlo.toml``
      - every block extracted
    * - pd_glitch_vout
      - at most 27 mV
-     - 0.0945
-     - 0.2047
-     - 2.474
-     - 1.447 (ff_lo)
-     - 24.53 mV
+     - 0.8883
+     - 0.8399
+     - 2.784
+     - 2.177 (ff_lo)
+     - 24.22 mV
      - met
      - every block extracted
    * - pd_pulse_entry
      - at most 0.45 V
-     - 0.0388
-     - 0.206
-     - 0.01712
-     - 0.1514 (ss_hi)
-     - 0.244 V
+     - 0.03942
+     - 0.2157
+     - 0.01673
+     - 0.1549 (ss_hi)
+     - 0.2343 V
      - met
      - every block extracted
 
@@ -568,83 +568,83 @@ Whole regulator, ``signoff/wenlo.toml``
      - ss_bcs
      - ff_wcs
    * - function
-     - 0.2552
-     - 0.8425
-     - 0.7483
-     - 0.2481
-     - 0.7436
-     - 0.2495
-     - 0.4166
-     - 0.187
-     - 0.4206
-     - 0.1899
-     - 0.2048
-     - 0.9253
+     - 0.8559
+     - 2.143
+     - 1.915
+     - 0.99
+     - 1.924
+     - 1.001
+     - 1.522
+     - 0.8774
+     - 1.536
+     - 0.8889
+     - 0.9602
+     - 2.101
    * - pm_inner
-     - 60
-     - 59.24
-     - 59.85
-     - 58.22
-     - 58.51
-     - 56.16
-     - 59.41
-     - 57.52
-     - 58.08
-     - 55.77
-     - 56.73
-     - 56.43
+     - 49.99
+     - 57.72
+     - 57.38
+     - 55.52
+     - 51.9
+     - 47.92
+     - 57.45
+     - 55.04
+     - 52.01
+     - 48.06
+     - 54.34
+     - 52.67
    * - pm_outer
-     - 62.43
-     - 63.49
-     - 63.68
-     - 61.81
-     - 63.55
-     - 61.73
-     - 63.74
-     - 62.14
-     - 63.58
-     - 62.04
-     - 63.09
-     - 62.72
+     - 63.42
+     - 65.26
+     - 65.08
+     - 62.99
+     - 64.95
+     - 62.92
+     - 65.13
+     - 63.28
+     - 64.97
+     - 63.19
+     - 64.63
+     - 63.94
    * - undershoot
-     - 133.2
-     - 120.9
-     - 138.5
-     - 129.8
-     - 129.2
-     - 119.9
-     - 143.7
-     - 134.5
-     - 134.4
-     - 124.8
-     - 113.5
-     - 148.1
+     - 136.7
+     - 121.9
+     - 141.5
+     - 133.3
+     - 131.6
+     - 123.1
+     - 147.2
+     - 138.4
+     - 137.3
+     - 128.6
+     - 115.9
+     - 151.8
    * - settling
-     - 6.159
-     - 3.857
-     - 4.95
-     - 5.083
-     - 4.658
-     - 4.845
-     - 4.976
-     - 5.164
-     - 4.678
-     - 4.917
-     - 4.095
-     - 5.661
+     - 3.115
+     - 4.619
+     - 5.221
+     - 3.556
+     - 4.762
+     - 3.278
+     - 5.188
+     - 3.63
+     - 4.738
+     - 3.345
+     - 4.635
+     - 3.204
    * - startup
-     - 8.123
-     - 2.705
-     - 5.534
-     - 5.729
-     - 5.285
-     - 4.693
-     - 5.927
-     - 6.422
-     - 5.555
-     - 5.341
-     - 5.33
-     - 6.061
+     - 8.412
+     - 2.679
+     - 5.558
+     - 5.805
+     - 4.987
+     - 4.458
+     - 6.009
+     - 6.567
+     - 5.333
+     - 5.243
+     - 5.46
+     - 5.502
    * - bias_startup
      - 3.919
      - 0
@@ -659,99 +659,99 @@ Whole regulator, ``signoff/wenlo.toml``
      - 2.162
      - 0
    * - wakeup
-     - 10.69
-     - 5.953
-     - 8.476
-     - 7.356
-     - 7.952
-     - 9.798
-     - 8.619
-     - 8.363
-     - 8.329
-     - 6.962
-     - 6.963
-     - 9.329
+     - 10.26
+     - 5.861
+     - 8.445
+     - 7.598
+     - 7.821
+     - 6.202
+     - 9.07
+     - 9.091
+     - 8.134
+     - 7.144
+     - 7.211
+     - 8.852
    * - model_dc
-     - 0.0188
-     - 0.054
-     - 0.0323
-     - 0.0277
-     - 0.0353
-     - 0.0293
-     - 0.0169
-     - 0.0182
-     - 0.0182
-     - 0.019
-     - 0.0147
-     - 0.0558
+     - 0.251
+     - 0.0983
+     - 0.1718
+     - 0.1937
+     - 0.1538
+     - 0.18
+     - 0.1747
+     - 0.1871
+     - 0.1595
+     - 0.1756
+     - 0.1234
+     - 0.2369
    * - psrr
-     - 12.89
-     - 12.32
-     - 11.04
-     - 11.54
-     - 12.64
-     - 13.18
-     - 11.45
-     - 11.9
-     - 12.86
-     - 13.37
-     - 11.55
-     - 12.61
+     - 30.82
+     - 22.16
+     - 21.86
+     - 25.02
+     - 23.41
+     - 27.2
+     - 22.29
+     - 25.45
+     - 23.56
+     - 27.27
+     - 23.46
+     - 25.13
    * - noise
-     - 126.5
+     - 126.8
+     - 143
+     - 144.7
+     - 128.2
+     - 143.6
+     - 126.4
      - 145.3
-     - 146
-     - 129
-     - 144.8
-     - 127.1
-     - 146.7
-     - 129.5
-     - 145.6
-     - 127.7
-     - 129.4
-     - 142.1
+     - 128.7
+     - 144.3
+     - 127
+     - 127.5
+     - 141.6
    * - inner_shift
-     - 15.95
-     - 6.563
-     - 9.938
-     - 11.45
-     - 11.27
-     - 13.15
-     - 10.09
-     - 12.12
-     - 10.89
-     - 13.3
-     - 7.919
-     - 13.61
+     - 13.62
+     - 16.86
+     - 16.92
+     - 14.19
+     - 16.45
+     - 13.68
+     - 16.42
+     - 14.41
+     - 15.83
+     - 13.84
+     - 16.95
+     - 12.84
    * - adaptive_loop
-     - 0.01232
-     - 0.07236
-     - 0.09773
-     - 0.08287
-     - 0.0118
-     - 0.01138
-     - 0.08656
-     - 0.07306
-     - 0.01151
-     - 0.01128
-     - 0.07431
-     - 0.0114
+     - 0.009573
+     - 0.04326
+     - 0.0466
+     - 0.03456
+     - 0.009327
+     - 0.009552
+     - 0.04462
+     - 0.03335
+     - 0.01044
+     - 0.01045
+     - 0.03358
+     - 0.009389
    * - mc_boost
-     - 1.588
-     - 1.145
-     - 1.242
-     - 1.388
-     - 1.274
-     - 1.446
-     - 1.245
-     - 1.411
-     - 1.263
-     - 1.45
-     - 1.242
-     - 1.355
+     - 8.23
+     - 3.811
+     - 5.074
+     - 7.101
+     - 4.726
+     - 6.627
+     - 4.935
+     - 6.965
+     - 4.597
+     - 6.502
+     - 5.577
+     - 5.428
    * - mc_boost_mismatch
      - -
-     - 1.018
+     - 3.522
      - -
      - -
      - -
@@ -764,7 +764,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - -
    * - inner_shift_mismatch
      - -
-     - 10.97
+     - 20.05
      - -
      - -
      - -
@@ -854,18 +854,18 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.002382
      - 0.637
    * - overload_recovery
-     - 8.345
-     - 3.928
-     - 2.407
-     - 9.216
-     - 6.073
-     - 6.44
-     - 1.033
-     - 4.145
-     - 6.137
-     - 6.114
-     - 7.323
-     - 7.84
+     - 6.914
+     - 3.89
+     - 1.406
+     - 1.631
+     - 3.45
+     - 5.563
+     - 3.572
+     - 4.507
+     - 3.773
+     - 5.621
+     - 1.53
+     - 4.564
    * - bias_startup_held
      - 7.197
      - 2.178
@@ -921,12 +921,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_boost
      - -
      - -
-     - 1.241
-     - 1.386
+     - 5.08
+     - 7.107
      - -
      - -
-     - 1.244
-     - 1.409
+     - 4.941
+     - 6.972
      - -
      - -
      - -
@@ -934,12 +934,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_inner
      - -
      - -
-     - 104.7
-     - 98.35
+     - 67.25
+     - 60.55
      - -
      - -
-     - 100.6
-     - 95.12
+     - 66.09
+     - 59.7
      - -
      - -
      - -
@@ -947,12 +947,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_pm_outer
      - -
      - -
-     - 66.62
-     - 65.53
+     - 72.07
+     - 70.99
      - -
      - -
-     - 66.88
-     - 65.95
+     - 72.26
+     - 71.28
      - -
      - -
      - -
@@ -960,12 +960,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_undershoot
      - -
      - -
-     - 138.9
-     - 130.2
+     - 141.9
+     - 133.7
      - -
      - -
-     - 144.2
-     - 134.9
+     - 147.7
+     - 138.8
      - -
      - -
      - -
@@ -973,12 +973,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_settling
      - -
      - -
-     - 4.965
-     - 5.095
+     - 5.244
+     - 3.574
      - -
      - -
-     - 4.992
-     - 5.176
+     - 5.211
+     - 3.648
      - -
      - -
      - -
@@ -986,12 +986,12 @@ Whole regulator, ``signoff/wenlo.toml``
    * - path_dropout
      - -
      - -
-     - 75.25
-     - 72.99
+     - 64.65
+     - 62.05
      - -
      - -
-     - 60.35
-     - 58.41
+     - 52.76
+     - 50.61
      - -
      - -
      - -
@@ -1010,70 +1010,70 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.4616
      - 0.4883
    * - pd_ramp_vout
-     - 0.01318
-     - 0.05868
-     - 0.02913
-     - 0.01473
-     - 0.02983
-     - 0.01513
-     - 0.05416
-     - 0.03403
-     - 0.05387
-     - 0.03392
-     - 0.0143
-     - 0.05575
+     - 0.01452
+     - 0.06227
+     - 0.03125
+     - 0.01568
+     - 0.03215
+     - 0.01626
+     - 0.05706
+     - 0.03609
+     - 0.05708
+     - 0.03626
+     - 0.01488
+     - 0.06053
    * - start_step_undershoot
-     - 139.8
-     - 121
-     - 139.6
-     - 131.2
-     - 130.1
-     - 121
-     - 145
-     - 136.4
-     - 135.4
-     - 126.2
-     - 113.8
-     - 150
+     - 142.8
+     - 121.9
+     - 142.5
+     - 134.6
+     - 132.3
+     - 123.9
+     - 148.4
+     - 140.2
+     - 138.2
+     - 129.8
+     - 116.2
+     - 154
    * - start_step_settling
-     - 6.34
-     - 3.854
-     - 4.958
-     - 5.089
-     - 4.665
-     - 4.845
-     - 4.989
-     - 5.188
-     - 4.684
-     - 4.929
-     - 4.082
-     - 5.745
+     - 3.398
+     - 4.618
+     - 5.244
+     - 3.585
+     - 4.77
+     - 3.283
+     - 5.219
+     - 3.707
+     - 4.747
+     - 3.376
+     - 4.619
+     - 3.347
    * - wake_step_undershoot
-     - 138.6
-     - 121
-     - 139.8
-     - 130.1
-     - 129
-     - 118.6
-     - 145.3
-     - 136.6
-     - 135.4
-     - 125.1
-     - 113.3
-     - 148.9
+     - 142.4
+     - 122.6
+     - 142.8
+     - 134.2
+     - 132.2
+     - 122.4
+     - 149.1
+     - 140.8
+     - 138.5
+     - 129.4
+     - 116.2
+     - 153.5
    * - wake_step_settling
-     - 6.229
-     - 3.851
-     - 4.945
-     - 5.01
-     - 4.628
-     - 4.724
-     - 5.021
-     - 5.185
-     - 4.693
-     - 4.874
-     - 4.071
-     - 5.601
+     - 3.357
+     - 4.618
+     - 5.27
+     - 3.487
+     - 4.754
+     - 3.113
+     - 5.314
+     - 3.768
+     - 4.799
+     - 3.32
+     - 4.617
+     - 3.214
    * - pd_high_current
      - 0.1094
      - 1.965
@@ -1088,31 +1088,31 @@ Whole regulator, ``signoff/wenlo.toml``
      - 0.03876
      - 3.406
    * - pd_glitch_vout
-     - 0.2579
-     - 1.447
-     - 0.384
-     - 0.1136
-     - 0.3555
-     - 0.1669
-     - 0.0588
-     - 0.1608
-     - 0.0494
-     - 0.1929
-     - 0.0684
-     - 0.4517
+     - 0.8286
+     - 2.177
+     - 1.516
+     - 0.8185
+     - 1.525
+     - 0.8213
+     - 1.132
+     - 0.6998
+     - 1.147
+     - 0.7045
+     - 0.5838
+     - 1.915
    * - pd_pulse_entry
-     - 0.1514
-     - 0.02091
-     - 0.03226
-     - 0.06512
-     - 0.02292
-     - 0.02353
-     - 0.05933
-     - 0.09298
-     - 0.04313
-     - 0.05821
-     - 0.09539
-     - 0.0761
+     - 0.1549
+     - 0.02101
+     - 0.03422
+     - 0.07741
+     - 0.02253
+     - 0.02314
+     - 0.06257
+     - 0.09703
+     - 0.04429
+     - 0.06009
+     - 0.1073
+     - 0.08046
 
 .. end of wenlo table
 
@@ -1139,11 +1139,11 @@ Drawn core, ``signoff/core.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.3004
-     - 0.2044
-     - 0.8319
+     - 1.164
+     - 0.8453
+     - 2.149
      - no crossing in this configuration
-     - 29.17 mV
+     - 27.85 mV
      - met
      - wenlo_core extracted, other blocks schematic
 
@@ -1197,11 +1197,11 @@ Drawn amplifier, ``signoff/ea.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.3015
-     - 0.2039
-     - 0.8369
+     - 1.164
+     - 0.8452
+     - 2.153
      - no crossing in this configuration
-     - 29.16 mV
+     - 27.85 mV
      - met
      - wenlo_ea extracted, other blocks schematic
 
@@ -1226,11 +1226,11 @@ Drawn divider, ``signoff/div.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.3001
-     - 0.2045
-     - 0.832
+     - 1.164
+     - 0.8449
+     - 2.151
      - no crossing in this configuration
-     - 29.17 mV
+     - 27.85 mV
      - met
      - wenlo_div extracted, other blocks schematic
 
@@ -1255,11 +1255,11 @@ Drawn power-down buffer, ``signoff/pd.toml``:
      - Source
    * - wakeup
      - at most 20 us
-     - 8.072
-     - 11.49
-     - 5.936
+     - 8.193
+     - 12.3
+     - 5.946
      - no crossing in this configuration
-     - 8.51 us
+     - 7.703 us
      - met
      - wenlo_pd extracted, other blocks schematic
 
@@ -1284,11 +1284,11 @@ Whole IP assembled and extracted, ``signoff/top.toml``:
      - Source
    * - function
      - at most 30 mV
-     - 0.3018
-     - 0.2038
-     - 0.8365
+     - 1.165
+     - 0.8456
+     - 2.151
      - no crossing in this configuration
-     - 29.16 mV
+     - 27.85 mV
      - met
      - whole IP extracted from the assembled top
 
@@ -1488,7 +1488,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - Area
      - Source
    * - wenlo_core
-     - 12,647 um2
+     - 12,992 um2
      - drawn layout, bounding box, signoff/core.toml
    * - wenlo_bias
      - 4,348 um2
@@ -1503,7 +1503,7 @@ Reported only; no row bounds it. Each figure is the bounding box of a drawn cell
      - 827 um2
      - drawn layout, bounding box, signoff/pd.toml
    * - wenlo
-     - 33,507 um2
+     - 33,716 um2
      - assembled top, bounding box, signoff/top.toml
 
 .. end of area table

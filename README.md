@@ -37,7 +37,7 @@ In power-down the bias, amplifier and pass device are off, the pass gate is held
 
 ## Results
 
-Every figure in the two tables below comes from run K, `signoff run signoff/wenlo.toml` on this revision, with every block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core` and `wenlo_div`) extracted from its drawn layout, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. The regulator start after a 10 ms ramp comes from `signoff sim signoff/wenlo.toml start_ramp` on the same netlists after its deck's current tolerance was tightened (run K had stopped on a too-small time step at fs_lo_cold). The run J column gives the same rows on the previous revision (the compact floorplan, before the compensation change), so you can see what the change moved. The mismatch rows draw their 40 samples again whenever the netlists gain devices, so their worst sample moves by more than the design does. The wires between the blocks are simulated only in `signoff/top.toml`, which extracts the whole IP in one piece from its assembled layout: its DC output error from 0 to 1 mA reads 1.16 / 0.85 / 2.15 mV at typical, slow and fast (load_ip bench, this revision), the same as the main configuration's to within 0.01 mV.
+Every figure in the two tables below comes from run K, `signoff run signoff/wenlo.toml` on this revision, with every block (`wenlo_pd`, `wenlo_bias`, `wenlo_ea`, `wenlo_core` and `wenlo_div`) extracted from its drawn layout, at all fifteen corners of `signoff/wenlo.toml`, and 40 fixed-seed mismatch samples where a row sets them. The run J column gives the same rows on the previous revision (the compact floorplan, before the compensation change), so you can see what the change moved. The mismatch rows draw their 40 samples again whenever the netlists gain devices, so their worst sample moves by more than the design does. The wires between the blocks are simulated only in `signoff/top.toml`, which extracts the whole IP in one piece from its assembled layout: its DC output error from 0 to 1 mA reads 1.16 / 0.85 / 2.15 mV at typical, slow and fast (load_ip bench, this revision), the same as the main configuration's to within 0.01 mV.
 
 The compensation change returns the whole fast sense share through MC, so MC's transconductance at 1 mA, and with it the rejection, rises by the boost, and it draws the slow share from MC's own well (XRW) to hold the inner shift. Its cost is visible in the run J column: 0.37 uA more quiescent current, about 6 deg less inner margin at 1 mA, and a few millivolts more output error and undershoot, with every binding row still met.
 
