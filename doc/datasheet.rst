@@ -1406,33 +1406,33 @@ These figures come from run C (``make curves``), ``signoff sim`` on ``signoff/we
      - Point
    * - 0.1 us
      - 100 pF
-     - 278 / 280 / 263 mV
-     - 4.37 / 5.88 / 2.98 us
+     - 281 / 284 / 265 mV
+     - 3.32 / 2.74 / 3.60 us
      - characterisation only
    * - 0.3 us
      - 100 pF
-     - 199 / 205 / 179 mV
-     - 4.53 / 6.04 / 3.17 us
+     - 202 / 210 / 181 mV
+     - 3.67 / 2.89 / 3.95 us
      - characterisation only
    * - 1 us
      - 100 pF
-     - 132 / 143 / 112 mV
-     - 4.90 / 6.40 / 3.56 us
+     - 135 / 147 / 113 mV
+     - 4.12 / 3.21 / 4.27 us
      - the specification's step row
    * - 3 us
      - 100 pF
-     - 87 / 100 / 71 mV
-     - 5.94 / 7.37 / 4.75 us
+     - 90 / 103 / 71 mV
+     - 4.77 / 4.12 / 4.87 us
      - characterisation only
    * - 1 us
      - 10 pF
-     - 143 / 148 / 123 mV
-     - 4.90 / 6.40 / 3.57 us
+     - 140 / 146 / 120 mV
+     - 4.12 / 3.19 / 4.26 us
      - characterisation only
    * - 1 us
      - 30 pF
-     - 141 / 149 / 120 mV
-     - 4.90 / 6.40 / 3.57 us
+     - 141 / 149 / 119 mV
+     - 4.12 / 3.20 / 4.26 us
      - characterisation only
 
 .. list-table::
@@ -1445,24 +1445,24 @@ These figures come from run C (``make curves``), ``signoff sim`` on ``signoff/we
      - Fast
    * - Dropout
      - 1 mA
-     - 61.9 mV
-     - 78.2 mV
-     - 47.9 mV
+     - 53.2 mV
+     - 66.3 mV
+     - 41.9 mV
    * - Line regulation
      - 1.08 V to 1.32 V, 1 mA
-     - 0.128 mV/V
-     - 0.214 mV/V
-     - 0.115 mV/V
+     - 0.001 mV/V
+     - 0.061 mV/V
+     - -0.065 mV/V
    * - Line regulation
      - 1.08 V to 1.32 V, no load
-     - -0.006 mV/V
-     - 0.002 mV/V
-     - 0.062 mV/V
+     - -0.048 mV/V
+     - -0.031 mV/V
+     - -0.004 mV/V
    * - Load regulation
      - 0 to 1 mA, the corner's supply
-     - 0.298 mV/mA
-     - 0.319 mV/mA
-     - 0.199 mV/mA
+     - 0.252 mV/mA
+     - -0.005 mV/mA
+     - 0.472 mV/mA
 
 .. end of curves table
 
