@@ -1058,6 +1058,15 @@ Compensation capacitor too close
 Level-shift diode over its budget
    ``sizing/core.py`` stopped on the level-shift diode, 0.417 V at slow with the new 6 uA control current against 0.40 V. The budget is 0.45 V, which keeps MC's drain 0.35 V below VOUT through a 0.1 V dip; the extracted core reads NC at 0.41 V at slow and 1 mA, 0.49 V below VOUT.
 
+Sense cascode's row shorter than the bank's tracks expect
+   XMSC redrawn as nineteen 0.84 um fingers made its group 3.2 um shorter, the groups below it moved up into the bank's tracks, and ``signoff run signoff/core.toml`` failed on Metal1 and Metal2 spacing with VSS shorted to VOUT. The bank's tracks pass between fixed levels, so the groups keep their old heights (the bank is now 1 um lower for MC's taller group).
+
+Start ramp stopped on a time step
+   The first run of this revision (``signoff run signoff/wenlo.toml``) gave no value for the 10 ms start ramp at fs_lo_cold: "Timestep too small" at VIN 8.4 ms into the ramp. The deck now sets the current tolerance to 1e-13 A, as the wake deck does, and the ramp starts at every corner (0 us after the ramp's end).
+
+LEF writer's new arguments
+   ``tests/test_symbol.py`` called the LEF writer with its former arguments and failed once the writer took the partial metal areas and plates. The test passes empty ones, since it compares only the pins' directions.
+
 Inner margin at 1 mA on the extracted core
    The inner loop crosses near 9.5 MHz at 1 mA, where NL's 39 fF of wiring and VGD's 80 fF matter, and pm_inner at sf_hi_cold and 1 mA reads 48.1 deg on the extracted core against 55.9 deg on the schematic. A larger Cm (2.0 pF) gains 2.4 deg there and loses 1.6 deg at zero load and some rejection, so Cm stays at 1.8 pF.
 
