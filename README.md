@@ -12,7 +12,7 @@ The regulator is a flipped-voltage-follower loop with a single control transisto
      ┌──────►│ 5T+Cc  │          │  MC (gate VCTRL, source VOUT)     │
      │  FB   └───▲────┘          │  level shift  MC ─► NMOS ─► PMOS ─► VG
      │           │ IB_EA         │  MP pass (VIN ─► VOUT), gate VG   │
-     │       ┌───┴────┐ IB_CORE  │  MS sense ─► VG sink, pull-up     ├──► VOUT
+     │       ┌───┴────┐ IB_CORE  │  MS sense ─► VG sink, MC well     ├──► VOUT
      │       │ bias   ├─────────►│  VG conductance, Cm, dynamic sink │
      │       │ β-mult │          └───────────────────────────────────┘
      │       └────────┘                                       │
