@@ -2,7 +2,7 @@
 
 Wenlo is a capacitor-less LDO hard IP on IHP SG13G2 that holds a 0.90 V always-on retention rail. It runs from a 1.08 V to 1.32 V supply over 0 C to 70 C, delivers 0 to 1 mA into up to 100 pF with no external capacitor, and draws 5.31 uA at zero load at typical (iq bench, every block extracted, run K below). A power-down pin PD turns it off to 21.2 nA at typical and wakes it within 12.13 us at any corner (wake bench, run K), and its entry filter ignores PD glitches shorter than 230 ns (pd_pulse bench, run J). Its supply rejection at 100 kHz with 1 mA is 21.9 dB to 30.8 dB over every corner (psrr bench, run K), which meets the specification's 20 dB stretch row. It is placed as one drawn cell of 194.1 um by 173.7 um (33,716 um2, `signoff run signoff/top.toml` on this revision) with five pins on its upper edge. Every device is an sg13_lv transistor or a kit resistor or capacitor, and the circuits are hand-written ngspice netlists.
 
-The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A share of it feeds the VG sink, so the sink and MC's current grow with load (3.5 to 9 times from 0 to 1 mA) while the zero-load current stays small. A second share pulls MC's own well below VOUT through a resistor, and the forward body bias cancels the VSG that MC's larger current would add to VOUT. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload. A copy of the start-up current also sinks from the pass gate and resets the dynamic sink's gate, so the charge that a power-down leaves across the pass gate's capacitors is moved quickly at the wake.
+The regulator is a flipped-voltage-follower loop with a single control transistor (MC). MC senses VOUT at its source, and a current-mirror level shift carries its current up to the pass gate VG, so VG can reach VIN and the pass device (MP) turns fully off. A sense device (MS), one finger of MP's own unit at the centre of its array, copies the pass current. A share of it feeds the VG sink, so the sink and MC's current grow with load (3.5 to 9 times from 0 to 1 mA, load bench, run K, every block extracted) while the zero-load current stays small. A second share pulls MC's own well below VOUT through a resistor, and the forward body bias cancels the VSG that MC's larger current would add to VOUT. A five-transistor error amplifier, with its load mirror on VOUT, compares the divided output with the 0.60 V reference and sets the control gate VCTRL, which removes the follower's own offset and drift. A start-up branch drives VCTRL up while the output is low, and an overvoltage pull-down and a clamp on a starved copy of MC bound it after an overload. A copy of the start-up current also sinks from the pass gate and resets the dynamic sink's gate, so the charge that a power-down leaves across the pass gate's capacitors is moved quickly at the wake.
 
 ```
             VIN ──────────────┬──────────────────────────────┬──────────
