@@ -25,29 +25,29 @@ Pins
      - supply
      - 1.08 V to 1.32 V
      - supply of every block, and the pass device's source
-     - x = 39.50 um to 55.49 um
+     - x = 39.540 um to 55.510 um
    * - VOUT
      - output
      - 0.90 V, 0 to 1 mA, up to 100 pF
      - the regulated rail
-     - x = 56.49 um to 72.48 um
+     - x = 56.510 um to 72.480 um
    * - VREF
      - input
      - 0.60 V, through 10 kohm or less
      - reference, a MOS gate with 29.0 um2 of gate area, so it draws no DC current
-     - x = 119.925 um to 120.225 um
+     - x = 121.125 um to 121.425 um
    * - VSS
      - ground
      - 0 V
      - ground and substrate
-     - x = 122.125 um to 123.125 um
+     - x = 123.325 um to 124.325 um
    * - PD
      - input
      - 0 V (run), or VIN - 0.1 V to VIN (power-down), from VIN-domain logic
      - power-down, a MOS gate with 2.9 um2 of gate area and a switching point at 0.43 to 0.51 of VIN at every corner
-     - x = 121.025 um to 121.325 um
+     - x = 122.225 um to 122.525 um
 
-Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 192.88 um wide and 173.73 um high, so the pins lie at y = 172.73 um to 173.73 um. VSS also ties the substrate inside every block.
+Every pin is a Metal3 bar that ends on the cell's upper edge, so you reach every pin on Metal3 from above the cell. The LEF abstract (``build/lef/wenlo.lef``, written by ``make layout``) gives each pin 1 um deep, obstructs every other layer over the cell, and carries the gate area that VREF and PD reach (ANTENNAGATEAREA) for your router's antenna check. Positions are from the cell's lower-left corner, which is the GDS cell's origin. The cell is 194.075 um wide and 173.725 um high, so the pins lie at y = 172.725 um to 173.725 um. VSS also ties the substrate inside every block.
 
 VIN and VOUT are 16 um wide because each is the top of a Metal3 plate that runs straight down to the pass device's rail. Connect them with wires that carry 1 mA within your own current-density rules and add no more drop than you can spare.
 
@@ -235,14 +235,14 @@ Whole regulator, ``signoff/wenlo.toml``
      - 1.861 dB
      - stretch, met
      - every block extracted
-   * - noise
+   * - noise (zero load)
      - at most 150 uV
      - 134.1
      - 129
      - 142.4
      - 145.3 (sf_lo_hot)
      - 4.668 uV
-     - stretch, met
+     - stretch, met at zero load, missed at 1 mA at slow, ss_hi and ff_wcs
      - every block extracted
    * - inner_shift
      - at most 25 mV
@@ -697,7 +697,7 @@ Whole regulator, ``signoff/wenlo.toml``
      - 27.27
      - 23.46
      - 25.13
-   * - noise
+   * - noise (zero load)
      - 126.8
      - 143
      - 144.7
@@ -1519,4 +1519,5 @@ These items stand in ``signoff/pending``, with their best figures (run K unless 
 - The plan's 10 us design target for the wake-up time: 12.13 us at slow (wake bench); the 20 us limit is met.
 - The compensation change to the core (the whole fast share through MC, the slow share on MC's own well, the level shift at 4:2 and 1:2, XCM at 1.8 pF) has not had a review of its own.
 - There is no output current limit yet, so a short on VOUT is not limited and takes the pass row's rails past the process's current density (design review, R32).
+- The output noise stretch row is judged at zero load only, because the noise bench has no load on VOUT. At 1 mA it is missed at slow, ss_hi and ff_wcs, and no bench of the project's measures the noise at load.
 - The antenna rules are not run by the sign-off's DRC. ``make antenna`` runs the kit's antenna deck on the whole IP in CI instead, and it reads no violation.

@@ -28,6 +28,9 @@ CELLS = {"core": "wenlo_core", "bias": "wenlo_bias", "ea": "wenlo_ea", "div": "w
 # where each bench's figure comes from
 BLOCK_BENCHES = {"bias": "bias", "bias_held": "bias", "bias_ramp": "bias", "ea": "amplifier"}
 
+# rows whose bench has no load on VOUT, with their standing at 1 mA
+ZERO_LOAD = {"noise": "missed at 1 mA at slow, ss_hi and ff_wcs"}
+
 
 def rows_of(name):
     """The configuration's rows in order, with limits, units and flags, and its corner names."""
@@ -96,12 +99,19 @@ def number(value):
     return f"{value:.4g}"
 
 
+def label(name):
+    return f"{name} (zero load)" if name in ZERO_LOAD else name
+
+
 def status(row, figure):
+    verdict = "met" if figure >= 0 else "missed"
+    if row["name"] in ZERO_LOAD:
+        verdict += " at zero load" + (f", {ZERO_LOAD[row['name']]}" if figure >= 0 else "")
     if row.get("stretch"):
-        return "stretch, " + ("met" if figure >= 0 else "missed")
-    if figure >= 0:
-        return "met"
-    return "missed, out of reach" if row.get("out_of_reach") else "missed"
+        return "stretch, " + verdict
+    if figure < 0 and row.get("out_of_reach"):
+        return verdict + ", out of reach"
+    return verdict
 
 
 def tables(config):
@@ -129,11 +139,11 @@ def tables(config):
         every = [item for items in by_corner.values() for item in items]
         value = worst(row, every)[0]
         unit = unit_of(row)
-        main += [f"   * - {name}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
+        main += [f"   * - {label(name)}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
         main += [f"     - {crossing}", f"     - {number(margin(row, value))} {unit}".rstrip(), f"     - {status(row, margin(row, value))}",
                  f"     - {source(config, row)}"]
         if judged:
-            detail += [f"   * - {name}"] + [f"     - {number(worst(row, by_corner[c])[0]) if c in by_corner else '-'}"
+            detail += [f"   * - {label(name)}"] + [f"     - {number(worst(row, by_corner[c])[0]) if c in by_corner else '-'}"
                                             for c in crossings]
     return main, detail if len(detail) > 4 + len(crossings) else []
 

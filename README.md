@@ -57,7 +57,7 @@ Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and cap
 | Wake-up, 0 and 1 mA, PD high 0.5 us, 5 us and 1 ms | wake | at most 20 us | 7.30 / 12.1 / 5.20 us | 10.3 us (ss_hi) | 7.496 / 11.05 / 5.517 us | met |
 | Model against transistors | model | at most 5 mV | 0.170 / 0.266 / 0.086 mV | 0.251 mV (ss_hi) | 0.0226 / 0.0179 / 0.0575 mV | met |
 | Supply rejection at 100 kHz, 1 mA (stretch) | psrr | at least 20 dB | 25.2 / 26.7 / 23.0 dB | 21.9 dB (fs_lo_hot) | 12.63 / 10.89 / 13.52 dB | met |
-| Output noise, 10 Hz to 100 kHz (stretch) | noise | at most 150 uVrms | 134.1 / 129.0 / 142.4 uVrms | 145.3 uVrms (sf_lo_hot) | 135 / 128.7 / 144.6 uVrms | met |
+| Output noise, 10 Hz to 100 kHz, zero load (stretch) | noise | at most 150 uVrms | 134.1 / 129.0 / 142.4 uVrms | 145.3 uVrms (sf_lo_hot) | 135 / 128.7 / 144.6 uVrms | met at zero load, missed at 1 mA at slow, ss_hi and ff_wcs |
 
 A start-up figure of 0 us means the output or the bias current was already inside its band when the ramp ended. The bias bench runs the bias block alone. The project adds its own rows for the design review's cases, run in the same command.
 
