@@ -243,6 +243,9 @@ Resistor chain strapped at the wrong end
 Well spacing not flagged
    A trial with 1.2 um between the transistor groups, which leaves 0.72 um between the n-wells of VIN, VOUT and XS against the 1.8 um of NW.b1, passed the kit's KLayout deck as run by signoff. The script keeps 2.4 um between groups (1.92 um between wells) by construction, and the planted layout fault is an LVS slip instead.
 
+Latch-up reach in the NMOS group
+   The kit's rule LU.b keeps every part of an NMOS's diffusion within 20 um of a substrate tie. The core's NMOS group is 73 um by 44 um, and its ring alone would leave the middle of the lower sense row up to 20.6 um from a tie (core x = 19 um to 51 um, y = -99.1 um). The kit's KLayout deck as run by signoff does not flag it, because its LU.b asks only whether a tie's 20 um reach touches each diffusion shape, and the row's ends are within reach. A substrate tie strip now runs level with the reset's power-down unit (XMRP), from its right end across the group to the ring's right side, level with that unit's diffusion, where no wiring runs and only XCZ lies above. Every NMOS in the IP now lies within 17 um of a tie (distances read from ``build/gds/wenlo.gds`` with KLayout, outside CI), and the group's size and every other shape are unchanged.
+
 Inner margin on the extracted core
    The first extracted core read 39.1 deg of inner margin at fast and 100 uA, against 53.0 deg on the schematic (loop bench). Deleting the extracted capacitance net by net showed that the level shift's two mirror nodes (NL and NC) cost 5 deg and 2 deg, and the coupling from SD to SDO across the sense filter 2 deg. Tracks now run only from a net's first finger to the trunks, every group and bank sits against the trunks, the trunks are 1.2 um apart in an order that puts supplies between those nodes, and the MIM plates with a high-impedance net face up. The level shift's mirrors were shrunk as well (NMOS units from 1/4 um to 1/2 um, PMOS units from 2/2 um to 1/1 um), which raises both mirror poles, and the worst inner margin on the extracted core is now 55.2 deg (typ, zero load).
 

@@ -377,10 +377,19 @@ def row_height(width, fingers, wide=None):
     return above, below
 
 
-class Group:
-    """Rows of one kind stacked downwards from top, inside a tie ring (and an n-well for PMOS)."""
+TIE_WIDTH = 0.36  # a tie strip, as wide as a ring's side
+TIE_GAP = 1.04  # from a row's diffusion to a tie, as the ring keeps
+TIE_JOINT = 0.3  # uncontacted length where a strip meets the ring, clear of the ring's contacts
 
-    def __init__(self, cell, kind, net, x, top, rows):
+
+class Group:
+    """Rows of one kind stacked downwards from top, inside a tie ring (and an n-well for PMOS).
+
+    ties names rows, by index, that a tie strip runs beside, for a group too large for its ring alone
+    to keep every device within the kit's latch-up reach of a tie.
+    """
+
+    def __init__(self, cell, kind, net, x, top, rows, ties=()):
         self.cell, self.kind, self.net = cell, kind, net
         self.rows = []
         cursor = top - 1.4
@@ -397,9 +406,28 @@ class Group:
         else:
             box(cell, SUBSTRATE, self.x0, self.y0, self.x1, self.y1)
 
+        for index in ties:
+            self.tie(self.rows[index])
+
         # the ring's own net leaves from its top side
         self.ring_track = self.y1 - 0.18
         via(cell, self.x1 - 0.6, self.ring_track, 1)
+
+    def tie(self, row):
+        """Tie strip level with a short row, from its right end to the ring's right side, which it joins.
+
+        It lies level with the row's diffusion, where the row's tracks leave room, so it needs none of its own.
+        """
+        kind = "n" if self.kind == "p" else "p"
+        middle = row.y + row.width / 2
+        y0, y1 = middle - TIE_WIDTH / 2, middle + TIE_WIDTH / 2
+        end = self.x1 - TIE_WIDTH - TIE_JOINT
+        tap(self.cell, kind, row.right + TIE_GAP, y0, end, y1)
+        # the joint, over the strip's end and into the ring's side
+        box(self.cell, ACTIV, end - 0.1, y0, self.x1, y1)
+        box(self.cell, METAL1, end - 0.1, y0 + 0.02, self.x1, y1 - 0.02)
+        if kind == "p":
+            box(self.cell, PSD, end - 0.1, y0 - 0.03, self.x1, y1 + 0.03)
 
     def connections(self):
         """(net, level, x) for every track end that must reach a trunk."""
@@ -523,14 +551,16 @@ class Drawn:
 AT = "at"  # in place of a bank's ring net: the bank's lower left corner follows
 
 
-def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, gaps=None, bank_gap=2.0):
+def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=None, gaps=None, bank_gap=2.0,
+          ties=None):
     """Draw a block. feeds maps a port to (group, row, start, end): a plate over that share of the row.
 
-    gaps adds room above a group, by its index, and bank_gap above a bank below the groups. A capacitor
+    gaps adds room above a group, by its index, and bank_gap above a bank below the groups. ties gives a
+    group, by its index, the rows that a tie strip runs beside. A capacitor
     given a fifth item, (length, x, y, joint), is drawn side x length at (x, y) instead of in the column
     at the left.
     """
-    feeds, gaps = feeds or {}, gaps or {}
+    feeds, gaps, ties = feeds or {}, gaps or {}, ties or {}
     library = gdstk.Library("wenlo", unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
 
@@ -548,10 +578,10 @@ def build(name, path, groups, banks, capacitors, ports, order, over=None, feeds=
     for index, ((kind, net, rows, *shift), width) in enumerate(zip(groups, widths)):
         top -= gaps.get(index, 0.0)
         if shift:
-            group = Group(cell, kind, net, right - shift[0] - width, placed[-1].y1, rows)
+            group = Group(cell, kind, net, right - shift[0] - width, placed[-1].y1, rows, ties.get(index, ()))
             top = min(top, group.y0 - 2.4)
         else:
-            group = Group(cell, kind, net, right - width, top, rows)
+            group = Group(cell, kind, net, right - width, top, rows, ties.get(index, ()))
             top = group.y0 - 2.4
         placed.append(group)
     connections = [item for group in placed for item in group.connections()]

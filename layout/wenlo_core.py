@@ -70,6 +70,11 @@ BANKS = [
 # room for the bank's tracks above the NMOS group
 GAPS = {5: 2.0}
 
+# The NMOS group is 73 um by 44 um, so its ring alone would leave the lower sense row up to 20.6 um from a
+# tie, past the kit's latch-up reach of 20 um (LU.b). A substrate tie beside the reset's power-down unit
+# crosses the group to the ring, and every NMOS lies within 17 um of a tie.
+TIES = {5: [4]}
+
 # cap_cmim over the devices: width, name, top plate, bottom plate, then length, lower left corner and joints
 # XCZ covers the whole NMOS group and MC, and XC1 the whole pass array, so no matched set lies half under a plate.
 # XCZ's top edge stays below XMSG, so neither half of the sense-drain pair lies under a plate.
@@ -163,7 +168,7 @@ def path(drawn, rise):
 
 if __name__ == "__main__":
     drawn = build("wenlo_core", sys.argv[1] if len(sys.argv) > 1 else "build/gds/wenlo_core.gds", GROUPS, BANKS,
-                  CAPACITORS, PORTS, TRUNKS, feeds=FEEDS, gaps=GAPS)
+                  CAPACITORS, PORTS, TRUNKS, feeds=FEEDS, gaps=GAPS, ties=TIES)
 
     # report the load current's path from the top's pins, and stop on a path over its budget
     over = []
